@@ -1,0 +1,41 @@
+* column periphery stand-in
+
+.subckt fixture VDDF VSS VBP VCASP VCASN VBN VBSF VPRE VTHR VREF
+.param vthr_set=0.7
+
+* csa load and cascodes
+ibp VBP VSS 7u
+xmaster_bp VBP VBP VDDF VDDF sg13_hv_pmos w=2u l=2u ng=1 m=1
+icasp VCASP VSS 1u
+xmaster_casp VCASP VCASP VDDF VDDF sg13_hv_pmos w=0.5u l=10u ng=1 m=1
+icasn VDDF VCASN 1u
+xmaster_casn VCASN VCASN VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
+
+* comparator tail
+ibn VDDF VBN 0.5u
+xmaster_bn VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1
+
+* follower current
+ibsf VBSF VSS 4u
+xmaster_bsf VBSF VBSF VDDF VDDF sg13_hv_pmos w=6u l=2u ng=1 m=1
+
+* replica csa held in reset
+xreplica VPRE VPRE VPRE VSS VDDF VBP VCASP VCASN VDDF VSS csa
+
+* threshold setting
+ethreshold thr_in VSS VPRE VSS 1
+vthreshold thr_set thr_in {vthr_set}
+rthreshold thr_set VTHR 1k
+vreference ref_set VSS 0.4
+rreference ref_set VREF 1k
+
+* column decoupling
+cdec_bp VBP VDDF 10p
+cdec_casp VCASP VDDF 10p
+cdec_casn VCASN VSS 10p
+cdec_bn VBN VSS 10p
+cdec_bsf VBSF VDDF 10p
+cdec_pre VPRE VSS 10p
+cdec_thr VTHR VSS 10p
+cdec_ref VREF VSS 10p
+.ends fixture

@@ -1,0 +1,34 @@
+laurel-frontend pedestal: forced gain switch with no input, pre-charging running and disabled
+
+.include ../cells/pixel.sp
+.include fixture.sp
+.include phases.sp
+
+vdd vdd 0 {vdd}
+vddf vddf 0 {vdd}
+xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
+xphases rst bline cdsg sh sel 0 phases
+xphases_disabled rst_unused bline_disabled cdsg_unused sh_unused sel_unused 0 phases bline_fall=100n
+
+* pre-charging running
+xcolumn col gcol vddf 0 column
+xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vdd 0 pixel_nodes
+cdetector in 0 70f
+
+* pre-charging disabled: BLINE ends with RST
+xcolumn_disabled col_disabled gcol_disabled vddf 0 column
+xpix_disabled in_disabled out_disabled clf_disabled col_disabled gcol_disabled rst bline_disabled cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vdd 0 pixel_nodes
+cdetector_disabled in_disabled 0 70f
+
+vtp tp 0 0
+
+* two unforced frames, two forced frames, one unforced
+vforce force_drive 0 pwl(0 0 2500n 0 2501n {vdd} 2900n {vdd} 2901n 0 3500n 0 3501n {vdd} 3900n {vdd} 3901n 0)
+rforce force_drive force 1k
+
+.control
+save v(col) v(gcol) v(col_disabled) v(gcol_disabled)
+tran 0.5n 5u
+wrdata pedestal.txt v(col) v(gcol) v(col_disabled) v(gcol_disabled)
+.endc
+.end

@@ -1,0 +1,22 @@
+* laurel-frontend pixel
+
+.subckt pixel IN COL GCOL RST BLINE CDSG SH SEL FORCE TP VTHR VPRE VREF VBP VCASP VCASN VBN VBSF VDD VSS
+xpixel IN OUT CLF COL GCOL RST BLINE CDSG SH SEL FORCE TP VTHR VPRE VREF VBP VCASP VCASN VBN VBSF VDD VSS pixel_nodes
+.ends pixel
+
+* the same pixel with OUT and CLF brought out, for benches that hold it static
+.subckt pixel_nodes IN OUT CLF COL GCOL RST BLINE CDSG SH SEL FORCE TP VTHR VPRE VREF VBP VCASP VCASN VBN VBSF VDD VSS
+xcsa IN OUT CLF LG RST VBP VCASP VCASN VDD VSS csa
+xcomparator OUT VTHR RST FORCE LG VBN VDD VSS comparator
+xprecharge CLF VPRE BLINE VDD VSS precharge
+xcds OUT CDSG VREF SH B VBSF VDD VSS cds
+xreadout B LG SH SEL COL GCOL TP IN VDD VSS readout
+
+* estimated wire loads
+xwire_feedback OUT IN cparasitic c=0.5f
+xwire_in IN VSS cparasitic c=3f
+xwire_out OUT VSS cparasitic c=5f
+xwire_clf CLF VSS cparasitic c=3f
+xwire_lg LG VSS cparasitic c=2f
+xwire_b B VSS cparasitic c=3f
+.ends pixel_nodes

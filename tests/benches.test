@@ -1,0 +1,283 @@
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set tests_folder [file dirname [file normalize [info script]]]
+set scripts [file join [file dirname $tests_folder] scripts]
+foreach script {frames cycle gain swpt settle linearity pedestal noise loop} {
+    source [file join $scripts $script.tcl]
+}
+
+proc near {relative absolute expected actual} {
+    foreach wanted $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $wanted) > $relative * abs($wanted) + $absolute} {
+            return 0
+        }
+    }
+    expr {[llength $expected] == [llength $actual]}
+}
+customMatch percent [list near 1e-2 0]
+customMatch close [list near 1e-6 1e-12]
+
+# waves sampled every ns over whole frames: level(t) gives a dict of node values
+proc synthetic {frames level} {
+    set waves [dict create time {}]
+    for {set step 0} {$step <= $frames * 1000} {incr step} {
+        set t [expr {$step * 1e-9}]
+        dict lappend waves time $t
+        dict for {name value} [{*}$level $t] {
+            dict lappend waves $name $value
+        }
+    }
+    return $waves
+}
+
+# a 2 ns detector pulse of q fC at 410 ns in each listed frame
+proc pulse {charges t} {
+    set frame [expr {int($t / 1e-6)}]
+    set local [expr {$t - $frame * 1e-6}]
+    set q [lindex $charges $frame]
+    expr {$q ne "" && $local >= 410e-9 && $local <= 412e-9 ? $q * 1e-15 / 2e-9 : 0.0}
+}
+
+# column level of a frame: 1.0 V plus gain times charge
+proc column_level {charges gains t} {
+    set frame [expr {int($t / 1e-6)}]
+    set local [expr {$t - $frame * 1e-6}]
+    if {$local < 900e-9} { return 0.2 }
+    expr {1.0 + 1e-3 * [lindex $gains $frame] * [lindex $charges $frame]}
+}
+
+test integral-1.1 {charge of a 2 ns pulse} -body {
+    set waves [synthetic 2 {apply {t {dict create i [pulse {0 3} $t]}}}]
+    expr {1e15 * [frames::integral $waves i 1e-6 2e-6]}
+} -match percent -result 3.0
+
+test integral-1.2 {a window outside the run is refused} -body {
+    set waves [synthetic 1 {apply {t {dict create i 0}}}]
+    frames::integral $waves i 0 2e-6
+} -returnCodes error -match glob -result {*outside the run*}
+
+test load-1.1 {a missing file is refused} -body {
+    frames::load [file join $tests_folder cases no_such_file.txt] {a b}
+} -returnCodes error -match glob -result {*no_such_file*}
+
+test load-1.2 {two vectors read from wrdata columns} -body {
+    set waves [frames::load [file join $tests_folder cases two_vectors.txt] {a b}]
+    list [llength [dict get $waves time]] [dict keys $waves]
+} -match glob -result {* {time a b}}
+
+test gain-1.1 {slope of 180 mV/fC over 0.2 to 1.0 fC} -body {
+    set charges {0 0 0.2 0.4 0.6 0.8 1.0}
+    set waves [synthetic 7 [list apply {{charges t} {
+        dict create charge [pulse $charges $t] col [column_level $charges {180 180 180 180 180 180 180} $t] gcol 3.3
+    }} $charges]]
+    dict get [gain::figures $waves 3.3] hg_mv_fc
+} -match percent -result 180
+
+test gain-1.2 {a high-gain frame with its gain bit set fails the bench} -body {
+    set charges {0 0 0.2 0.4 0.6 0.8 1.0}
+    set waves [synthetic 7 [list apply {{charges t} {
+        dict create charge [pulse $charges $t] col [column_level $charges {180 180 180 180 180 180 180} $t] \
+            gcol [expr {$t > 6.5e-6 ? 0.0 : 3.3}]
+    }} $charges]]
+    gain::figures $waves 3.3
+} -returnCodes error -match glob -result {frame 6 set the gain bit*}
+
+test swpt-1.1 {charge at the flip of a known ramp} -body {
+    # 10 nA from 410 ns, flip at 610 ns: 2 fC
+    set waves [synthetic 1 {apply {t {dict create \
+        charge [expr {$t >= 410e-9 && $t <= 790e-9 ? 10e-9 : 0.0}] \
+        lg [expr {$t >= 610e-9 ? 3.3 : 0.0}]}}}]
+    dict get [swpt::figures $waves 3.3] q_sw_fc
+} -match percent -result 2.0
+
+test swpt-1.2 {no flip fails the bench} -body {
+    set waves [synthetic 1 {apply {t {dict create charge 0.0 lg 0.0}}}]
+    swpt::figures $waves 3.3
+} -returnCodes error -match glob -result {*cross*}
+
+test settle-1.1 {worst of three first-order steps, both directions} -body {
+    # tau of 10, 20 and 15 ns in frames 1 to 3: 0.5% after tau ln 200
+    set waves [synthetic 4 {apply {t {
+        set frame [expr {int($t / 1e-6)}]
+        set local [expr {$t - $frame * 1e-6}]
+        set tau [lindex {10e-9 10e-9 20e-9 15e-9 15e-9} $frame]
+        set target [lindex {1.2 2.4 1.3 1.6 1.6} $frame]
+        set start [lindex {1.2 1.2 2.4 1.3 1.3} $frame]
+        if {$local < 380e-9} {
+            dict create b $start charge 0.0
+        } else {
+            dict create b [expr {$target + ($start - $target) * exp(-($local - 380e-9) / $tau)}] charge 0.0
+        }
+    }}}]
+    set figures [settle::figures $waves]
+    list [dict get $figures time_ns] [dict get $figures large_ns] [dict get $figures back_ns]
+} -match percent -result [list [expr {20 * log(200)}] [expr {10 * log(200)}] [expr {20 * log(200)}]]
+
+test linearity-1.1 {low-gain line with one bent point} -body {
+    set charges {0 0 0.5 1 2 4 8 12 16 21.9 25 0}
+    set switched {0 0 0 0 1 1 1 1 1 1 1 1}
+    set linearity::frames 11
+    set waves [synthetic 11 [list apply {{charges switched t} {
+        set frame [expr {int($t / 1e-6)}]
+        set local [expr {$t - $frame * 1e-6}]
+        set q [lindex $charges $frame]
+        set bit [lindex $switched $frame]
+        set step [expr {$bit ? 37e-3 * $q : 180e-3 * $q}]
+        if {$q == 8} { set step [expr {$step + 0.01 * 37e-3 * 19.9}] }
+        dict create charge [pulse $charges $t] \
+            col [expr {$local < 900e-9 ? 0.2 : 1.0 + $step}] \
+            gcol [expr {$local >= 900e-9 && $bit ? 0.0 : 3.3}]
+    }} $charges $switched]]
+    set figures [linearity::figures $waves 3.3]
+    list [dict get $figures first_lg_fc] [dict get $figures range_fc]
+} -cleanup {
+    set linearity::frames 22
+} -match percent -result {2 25}
+
+test linearity-1.2 {a high-gain frame above a switched one fails} -body {
+    set charges {0 0 1 4 8}
+    set waves [synthetic 5 [list apply {{charges t} {
+        set frame [expr {int($t / 1e-6)}]
+        set local [expr {$t - $frame * 1e-6}]
+        dict create charge [pulse $charges $t] col 1.0 \
+            gcol [expr {$local >= 900e-9 && $frame == 3 ? 0.0 : 3.3}]
+    }} $charges]]
+    set linearity::frames 5
+    linearity::figures $waves 3.3
+} -cleanup {
+    set linearity::frames 22
+} -returnCodes error -match glob -result {frame 4 *read in high gain above a switched frame}
+
+# forced frames 2 and 3 step by the given volts on each pixel
+proc forced {on off} {
+    synthetic 5 [list apply {{on off t} {
+        set frame [expr {int($t / 1e-6)}]
+        set local [expr {$t - $frame * 1e-6}]
+        set forced [expr {$frame == 2 || $frame == 3}]
+        set bit [expr {$forced && $local >= 900e-9 ? 0.0 : 3.3}]
+        set index [expr {$frame - 2}]
+        dict create \
+            col [expr {1.0 + ($forced ? [lindex $on $index] : 0)}] gcol $bit \
+            col_disabled [expr {1.0 + ($forced ? [lindex $off $index] : 0)}] gcol_disabled $bit
+    }} $on $off]
+}
+
+test pedestal-1.1 {worst suppression of two forced frames, worst first} -body {
+    dict get [pedestal::figures [forced {-0.010 -0.002} {-0.100 -0.100}] 3.3] suppression_db
+} -match percent -result 20.0
+
+test pedestal-1.2 {worst suppression of two forced frames, worst last} -body {
+    dict get [pedestal::figures [forced {0.002 0.010} {0.100 0.100}] 3.3] suppression_db
+} -match percent -result 20.0
+
+test pedestal-1.3 {a forced frame read in high gain fails} -body {
+    set waves [forced {0.001 0.001} {0.1 0.1}]
+    dict set waves gcol [lrepeat [llength [dict get $waves time]] 3.3]
+    pedestal::figures $waves 3.3
+} -returnCodes error -match glob -result {forced frame 2 of col was read in high gain}
+
+# white density over 1 Hz to 200 MHz with a flat transimpedance of 1/(w C)
+proc noise_file {path density feedback} {
+    set channel [open $path w]
+    for {set k 0} {$k <= 40000} {incr k} {
+        set f [expr {1.0 + $k * 5000.0}]
+        set z [expr {1.0 / (2 * acos(-1) * $f * $feedback)}]
+        puts $channel [format "%.9e %.9e %.9e %.9e" $f $density $f [expr {$density / $z}]]
+    }
+    close $channel
+}
+
+test noise-1.1 {white noise over many CDS periods, with both kT/C terms} -body {
+    set path [makeFile {} noise_white.txt]
+    noise_file $path 20e-9 4e-15
+    lassign [noise::enc $path 300.0] electrons gain
+    set sampled [expr {1.380649e-23 * 300 * (1 / 300e-15 + 1 / 100e-15)}]
+    set expected [expr {sqrt(2 * 20e-9 ** 2 * 200e6 + $sampled) * 4e-15 / 1.602176634e-19}]
+    list $electrons [expr {$gain * 4e-15}]
+} -cleanup {
+    removeFile noise_white.txt
+} -match percent -result [list [expr {sqrt(2 * 20e-9 ** 2 * 200e6 + 1.380649e-23 * 300 * (1 / 300e-15 + 1 / 100e-15)) * 4e-15 / 1.602176634e-19}] 1.0]
+
+test noise-1.2 {a garbled spectrum fails} -body {
+    set path [makeFile "1e3 2e-8 1e3 oops" noise_bad.txt]
+    noise::enc $path 300.0
+} -cleanup {
+    removeFile noise_bad.txt
+} -returnCodes error -match glob -result {*noise_bad.txt*}
+
+# closed loop of an amplifier with two poles and a capacitive network, as the bench sees it
+proc closed_loop {a0 p1 p2 feedback input} {
+    set pi [expr {acos(-1)}]
+    set frequencies {}
+    foreach name {in_re in_im out_re out_im} { set $name {} }
+    for {set k 0} {$k <= 240} {incr k} {
+        set f [expr {1e3 * 10 ** ($k / 40.0)}]
+        set w [expr {2 * $pi * $f}]
+        # A = a0 / ((1 + jw/p1)(1 + jw/p2))
+        set dr [expr {1 - $w * $w / ($p1 * $p2)}]
+        set di [expr {$w / $p1 + $w / $p2}]
+        set d2 [expr {$dr * $dr + $di * $di}]
+        set ar [expr {$a0 * $dr / $d2}]
+        set ai [expr {-$a0 * $di / $d2}]
+        # V_in = 1 / (jw (C_in + C_f (1 + A)))
+        set sr [expr {-$w * $feedback * $ai}]
+        set si [expr {$w * ($input + $feedback * (1 + $ar))}]
+        set s2 [expr {$sr * $sr + $si * $si}]
+        set vr [expr {$sr / $s2}]
+        set vi [expr {-$si / $s2}]
+        lappend frequencies $f
+        lappend in_re $vr
+        lappend in_im $vi
+        lappend out_re [expr {-($ar * $vr - $ai * $vi)}]
+        lappend out_im [expr {-($ar * $vi + $ai * $vr)}]
+    }
+    list $frequencies $in_re $in_im $out_re $out_im
+}
+
+# crossover of a0 beta over two poles, by bisection in log frequency
+proc two_pole_margin {gain first second} {
+    set low 1.0
+    set high 1e12
+    for {set k 0} {$k < 200} {incr k} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {$gain / sqrt((1 + ($f / $first) ** 2) * (1 + ($f / $second) ** 2))}]
+        if {$magnitude > 1} { set low $f } else { set high $f }
+    }
+    expr {180 - (atan($f / $first) + atan($f / $second)) * 180 / acos(-1)}
+}
+
+test loop-1.1 {phase margin of a known two-pole loop} -body {
+    # beta 0.1, loop gain 100 with poles at 10 kHz and 2 MHz: about 52 degrees
+    set pi [expr {acos(-1)}]
+    lassign [closed_loop 1000.0 [expr {2 * $pi * 10e3}] [expr {2 * $pi * 2e6}] 4e-15 36e-15] f vr vi or oi
+    lassign [loop::gain $f $vr $vi $or $oi] gain feedback total
+    lassign [loop::margin $gain] degrees crossing
+    list $feedback $total $degrees
+} -match percent -result [list 4e-15 40e-15 [two_pole_margin 100.0 10e3 2e6]]
+
+test loop-1.2 {a loop that never reaches unity fails} -body {
+    loop::margin {{1e3 0.5 0} {1e4 0.2 0}}
+} -returnCodes error -match glob -result {*below 1 at the lowest frequency*}
+
+test cycle-1.1 {a missing gain bit counts one error} -body {
+    set charges {0 0.5 0 10 0 0}
+    set gains {0 180 0 37 0 0}
+    set waves [synthetic 6 [list apply {{charges gains t} {
+        set frame [expr {int($t / 1e-6)}]
+        set local [expr {$t - $frame * 1e-6}]
+        set q [lindex $charges $frame]
+        set ramp [expr {$frame == 5 && $local >= 410e-9 && $local <= 790e-9 ? 13e-9 : 0.0}]
+        set lg [expr {$frame == 5 && $local >= 560e-9 && $local < 800e-9 ? 3.3 : 0.0}]
+        set bit [expr {$frame == 3 && $local >= 900e-9}]
+        dict create col [expr {$local < 900e-9 ? 0.3 : 1.0 + 1e-3 * [lindex $gains $frame] * $q}] \
+            gcol [expr {$bit ? 0.0 : 3.3}] lg $lg \
+            out [expr {$local < 100e-9 ? 0.7 : 0.85}] \
+            charge [expr {[pulse $charges $t] + $ramp}] supply -15e-6
+    }} $charges $gains]]
+    set figures [cycle::figures $waves 3.3]
+    list [dict get $figures errors] [dict get $figures hg_mv_fc] [dict get $figures p_mv] [dict get $figures idd_ua] [dict get $figures q_sw_fc]
+} -match percent -result {1 180 150 15 1.95}
+
+cleanupTests

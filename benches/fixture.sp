@@ -4,8 +4,8 @@
 .param vthr_set=0.7
 
 * csa load and cascodes
-ibp VBP VSS 7u
-xmaster_bp VBP VBP VDDF VDDF sg13_hv_pmos w=2u l=2u ng=1 m=1
+ibp VBP VSS 8.5u
+xmaster_bp VBP VBP VDDF VDDF sg13_hv_pmos w=1u l=6u ng=1 m=1
 icasp VCASP VSS 1u
 xmaster_casp VCASP VCASP VDDF VDDF sg13_hv_pmos w=0.5u l=10u ng=1 m=1
 icasn VDDF VCASN 1u

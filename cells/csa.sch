@@ -15,12 +15,12 @@ C {iopin.sym} -400 -260 0 0 {name=p8 lab=VCASN}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=VSS}
 T {amplifier} -20 -480 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M3 l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=LOAD}
-T {load, long for low noise and output resistance} 60 -410 0 0 0.2 0.2 {}
+T {load, long and narrow so its gm and noise stay low} 60 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l5 lab=VCASP}
 C {lab_pin.sym} 20 -330 0 1 {name=l6 lab=LOAD}
@@ -31,12 +31,12 @@ C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=VCASN}
 C {lab_pin.sym} 20 -230 0 1 {name=l10 lab=OUT}
 C {lab_pin.sym} 20 -200 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 -170 0 1 {name=l12 lab=CASCODE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M1 l=0.6u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M1 l=0.6u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l13 lab=IN}
 C {lab_pin.sym} 20 -130 0 1 {name=l14 lab=CASCODE}
 C {lab_pin.sym} 20 -100 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -70 0 1 {name=l16 lab=VSS}
-T {input, 7 uA near weak inversion, about 12 fF of gate} 60 -110 0 0 0.2 0.2 {}
+T {input, 8.5 uA in weak inversion, wide for flicker noise} 60 -110 0 0 0.2 0.2 {}
 T {feedback} 300 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C1 model=cap_cmim w=1.5u l=1.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -430 0 0 {name=l17 lab=OUT}
@@ -46,6 +46,10 @@ C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=
 C {lab_pin.sym} 300 -330 0 0 {name=l19 lab=OUT}
 C {lab_pin.sym} 300 -270 0 0 {name=l20 lab=CLF}
 T {C_L, 16 fF, 21.9 fC in 1.1 V} 330 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C3 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -130 0 0 {name=l45 lab=OUT}
+C {lab_pin.sym} 300 -70 0 0 {name=l46 lab=VSS}
+T {86 fF on OUT sets the high-gain noise bandwidth near 5 MHz, within the settling time} 330 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=M5 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l21 lab=RST}
 C {lab_pin.sym} 320 -230 0 1 {name=l22 lab=OUT}

@@ -6,11 +6,12 @@
 
 vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
-xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
+xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture vthr_block={vthr_block}
 xphases rst bline cdsg sh sel 0 phases
 xcolumn col gcol vddf 0 column
 xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vdd 0 pixel_nodes
 vtp tp 0 0
+.param vthr_block=1.5
 
 * detector, with the charge current read through vcharge
 cdetector in 0 70f

@@ -261,23 +261,32 @@ test loop-1.2 {a loop that never reaches unity fails} -body {
     loop::margin {{1e3 0.5 0} {1e4 0.2 0}}
 } -returnCodes error -match glob -result {*below 1 at the lowest frequency*}
 
-test cycle-1.1 {a missing gain bit counts one error} -body {
-    set charges {0 0.5 0 10 0 0}
-    set gains {0 180 0 37 0 0}
-    set waves [synthetic 6 [list apply {{charges gains t} {
+# frames of the cycle bench; the gain bit of frame 3 is left clear, which must count one error
+proc cycle_waves {bits} {
+    set charges {0 0.5 0 10 0 0 3.5 3.5 0}
+    set gains {0 180 0 37 0 0 180 180 0}
+    synthetic 8 [list apply {{charges gains bits t} {
         set frame [expr {int($t / 1e-6)}]
         set local [expr {$t - $frame * 1e-6}]
         set q [lindex $charges $frame]
-        set ramp [expr {$frame == 5 && $local >= 410e-9 && $local <= 790e-9 ? 13e-9 : 0.0}]
-        set lg [expr {$frame == 5 && $local >= 560e-9 && $local < 800e-9 ? 3.3 : 0.0}]
-        set bit [expr {$frame == 3 && $local >= 900e-9}]
+        set ramp [expr {$frame == 5 && $local >= 110e-9 && $local <= 590e-9 ? 10.42e-9 : 0.0}]
+        set lg [expr {$frame == 5 && $local >= 350e-9 && $local < 800e-9 ? 3.3 : 0.0}]
+        set bit [expr {[lindex $bits $frame] == 1 && $local >= 900e-9}]
         dict create col [expr {$local < 900e-9 ? 0.3 : 1.0 + 1e-3 * [lindex $gains $frame] * $q}] \
             gcol [expr {$bit ? 0.0 : 3.3}] lg $lg \
             out [expr {$local < 100e-9 ? 0.7 : 0.85}] \
             charge [expr {[pulse $charges $t] + $ramp}] supply -15e-6
-    }} $charges $gains]]
-    set figures [cycle::figures $waves 3.3]
-    list [dict get $figures errors] [dict get $figures hg_mv_fc] [dict get $figures p_mv] [dict get $figures idd_ua] [dict get $figures q_sw_fc]
-} -match percent -result {1 180 150 15 1.95}
+    }} $charges $gains $bits]
+}
+
+test cycle-1.1 {a missing gain bit counts one error} -body {
+    set figures [cycle::figures [cycle_waves {0 0 0 0 0 1 0 0 0}] 3.3]
+    list [dict get $figures errors] [dict get $figures hg_mv_fc] [dict get $figures p_mv] \
+        [dict get $figures idd_ua] [dict get $figures q_sw_fc]
+} -match percent -result {1 180 150 15 2.5}
+
+test cycle-1.2 {a late frame read in low gain with a high-gain value counts one error} -body {
+    dict get [cycle::figures [cycle_waves {0 0 0 1 0 1 1 0 0}] 3.3] errors
+} -result 1
 
 cleanupTests

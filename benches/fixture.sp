@@ -1,7 +1,7 @@
 * column periphery stand-in
 
 .subckt fixture VDDF VSS VBP VCASP VCASN VBN VBSF VPRE VTHR VREF
-.param vthr_set=0.7 vthr_block=1.5
+.param vthr_set=0.7 vthr_block=1.0
 
 * csa load and cascodes
 ibp VBP VSS 8.5u
@@ -22,10 +22,11 @@ xmaster_bsf VBSF VBSF VDDF VDDF sg13_hv_pmos w=6u l=2u ng=1 m=1
 * replica csa held in reset
 xreplica VPRE VPRE VPRE VSS VDDF VBP VCASP VCASN VDDF VSS csa
 
-* threshold setting, raised from 600 ns to the next reset so that no new decision comes too late to settle
+* threshold setting, raised over 600 to 660 ns and back before the next reset so that no new decision
+* comes too late to settle; the slow ramp keeps its kick through the comparator off OUT
 ethreshold thr_in VSS VPRE VSS 1
 vthreshold thr_set thr_in {vthr_set}
-vblock thr_block thr_set pulse(0 {vthr_block} 600n 1n 1n 398n 1u)
+vblock thr_block thr_set pulse(0 {vthr_block} 500n 1n 40n 419n 1u)
 rthreshold thr_block VTHR 1k
 vreference ref_set VSS 0.4
 rreference ref_set VREF 1k

@@ -11,7 +11,7 @@ xphases rst bline cdsg sh sel 0 phases
 xcolumn col gcol vddf 0 column
 xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vdd 0 pixel_nodes
 vtp tp 0 0
-.param vthr_block=1.5
+.param vthr_block=1.0
 
 * detector, with the charge current read through vcharge
 cdetector in 0 70f

@@ -35,8 +35,8 @@ test:
 	tclsh tests/all.tcl
 
 check: netlists test
-	signoff run $(CONFIG)
-	@echo "pending:"; cat signoff/pending
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
 	rm -rf build

@@ -22,8 +22,8 @@ xmaster_bsf VBSF VBSF VDDF VDDF sg13_hv_pmos w=6u l=2u ng=1 m=1
 * replica csa held in reset
 xreplica VPRE VPRE VPRE VSS VDDF VBP VCASP VCASN VDDF VSS csa
 
-* threshold setting, raised over 600 to 660 ns and back before the next reset so that no new decision
-* comes too late to settle; the slow ramp keeps its kick through the comparator off OUT
+* threshold setting, raised at 500 ns and back before the next reset so that no new decision comes too
+* late to settle; its kick through the comparator onto OUT recovers while the signal is still settling
 ethreshold thr_in VSS VPRE VSS 1
 vthreshold thr_set thr_in {vthr_set}
 vblock thr_block thr_set pulse(0 {vthr_block} 500n 1n 40n 419n 1u)

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who took no part in it and
      - Charge left on CLF by the pre-charge switch reaches IN when the gain switch closes, so the forced step is only 12.6 dB below the disabled step.
      - serious
      - The gain switch has half-width dummies on both sides, which cancel because CLF and IN are joined once it closes. A half-width dummy on the pre-charge switch over-cancelled by 1 fC (see the notes), so the pre-charge switch is a minimum device with no dummy. BLINE falls at 388 ns and CDSG at 390 ns.
-     - pedestal_step at every corner: 36.5 to 45.3 dB. Planted fault ``precharge_wrong_plate`` fails it.
+     - pedestal_step at every corner: 36.3 to 45.9 dB. Planted fault ``precharge_wrong_plate`` fails it.
    * - 4
      - With BLINE merely held low, CLF's level on a forced frame is arbitrary, and an earlier low-gain frame can leave a ghost on C_L.
      - serious

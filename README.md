@@ -52,11 +52,11 @@ Figures come from the schematic with estimated wire loads, from the run `signoff
 |---|---|---|---|
 | pixel_cycle_typ, pixel_cycle (errors) | 0 | 0 | 0 |
 | supply_current (uA, SEL window) | at most 20 | 18.1 | typical only |
-| hg_gain (mV/fC at COL) | 140 to 230 | 194.7 | 175.9 (slow) to 217.7 (fast) |
+| hg_gain (mV/fC at COL) | 140 to 230 | 194.7 | 175.8 (slow) to 217.6 (fast) |
 | hg_enc (electrons, estimate) | at most 40 | 33.9 | 35.5 (slow) |
 | lg_range (fC) | at least 21.9 | 30 | 30 |
-| lg_inl (% of range) | at most 2 | 0.72 | 0.72 (typ) |
-| pedestal_step (dB) | at least 20 | 40.6 | 36.5 (slow) |
+| lg_inl (% of range) | at most 2 | 0.75 | 0.75 (typ) |
+| pedestal_step (dB) | at least 20 | 40.6 | 36.3 (slow) |
 | switching_spread (sigma/mean, 30 samples) | at most 0.05 | slow only | 0.012 (slow) |
 | cds_settling (ns) | at most 200 | slow corners only | 162.6 (slow) |
 | csa_stability (degrees) | at least 45 | 84.7 | 84.2 (fast) |

@@ -13,10 +13,7 @@ xfixture vddf VSS vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
 xcolumn col gcol vddf VSS column
 vrst rst VSS 0
 vbline bline VSS 0
-* an open clamp leaves A with no DC path, so CDSG sits where a replica of the clamp passes 10 pA (a few GOhm)
-iclamp_replica vddf cdsg_open 10p
-xclamp_replica cdsg_open cdsg_open vref VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-cclamp_replica cdsg_open VSS 10p
+xclamp_open cdsg_open vref vddf VSS clamp_open
 ecdsg cdsg VSS vol='clamp > 0 ? clamp : v(cdsg_open)'
 vsh sh VSS {vdd}
 vsel sel VSS 0

@@ -10,10 +10,7 @@ xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
 vtp tp 0 0
 
 * signal phase held static: reset, pre-charge and clamp open, S/H tracking
-* an open clamp leaves A with no DC path, so CDSG sits where a replica of the clamp passes 10 pA (a few GOhm)
-iclamp_replica vddf cdsg 10p
-xclamp_replica cdsg cdsg vref 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-cclamp_replica cdsg 0 10p
+xclamp_open cdsg vref vddf 0 clamp_open
 vrst rst 0 0
 vbline bline 0 0
 vsh sh 0 {vdd}

@@ -4,7 +4,7 @@ laurel-frontend swpt: charge ramp to the comparator's flip
 vforce force 0 0
 
 * 1.3 fC, below every corner's point, then a ramp to 3.0 fC over the rest of the frame, slow enough
-* that the comparator's delay adds little; the threshold is not raised at 600 ns here
+* that the comparator's delay adds little; the threshold is held fixed here
 .param vthr_block=0
 idetector in charge pwl(0 0 110n 0 110.1n 0.65u 112n 0.65u 112.1n 0 120n 0 120.1n 1.95n 990n 1.95n 990.1n 0)
 

@@ -40,23 +40,29 @@ C {lab_pin.sym} 170 370 0 1 {name=l_MTAIL_t lab=tail}
 C {lab_pin.sym} 170 430 0 1 {name=l_MTAIL_b lab=VSS}
 C {lab_pin.sym} 170 400 0 1 {name=l_MTAIL_k lab=VSS}
 T {0.5 uA, same size as the bias master} 110 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MFB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MFB l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=l_MFB_g lab=decision}
 C {lab_pin.sym} 620 70 0 1 {name=l_MFB_t lab=drive}
-C {lab_pin.sym} 620 130 0 1 {name=l_MFB_b lab=tail}
+C {lab_pin.sym} 620 130 0 1 {name=l_MFB_b lab=fb_tail}
 C {lab_pin.sym} 620 100 0 1 {name=l_MFB_k lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 850 100 0 0 {name=MFORCE l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 830 100 0 0 {name=l_MFORCE_g lab=FORCE}
 C {lab_pin.sym} 870 70 0 1 {name=l_MFORCE_t lab=drive}
-C {lab_pin.sym} 870 130 0 1 {name=l_MFORCE_b lab=tail}
+C {lab_pin.sym} 870 130 0 1 {name=l_MFORCE_b lab=fb_tail}
 C {lab_pin.sym} 870 100 0 1 {name=l_MFORCE_k lab=VSS}
-T {latch and force steal the tail current} 560 150 0 0 0.2 0.2 {}
+T {latch and force sink from their own source, so a threshold step cannot take their current away} 560 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 725 400 0 0 {name=MFBS l=4u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 705 400 0 0 {name=l_MFBS_g lab=VBN}
+C {lab_pin.sym} 745 370 0 1 {name=l_MFBS_t lab=fb_tail}
+C {lab_pin.sym} 745 430 0 1 {name=l_MFBS_b lab=VSS}
+C {lab_pin.sym} 745 400 0 1 {name=l_MFBS_k lab=VSS}
+T {0.75 uA, half as much again as the tail so a held decision beats the mirror} 685 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MRST l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l_MRST_g lab=rst_b}
 C {lab_pin.sym} 620 -230 0 1 {name=l_MRST_t lab=VDD}
 C {lab_pin.sym} 620 -170 0 1 {name=l_MRST_b lab=drive}
 C {lab_pin.sym} 620 -200 0 1 {name=l_MRST_k lab=VDD}
-T {reset wins because every pull-down on drive is tail limited} 560 -300 0 0 0.2 0.2 {}
+T {reset clears decision first, which turns the latch device off} 560 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -200 0 0 {name=MOUT l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1130 -200 0 0 {name=l_MOUT_g lab=drive}
 C {lab_pin.sym} 1170 -230 0 1 {name=l_MOUT_t lab=VDD}
@@ -74,12 +80,12 @@ C {lab_pin.sym} 1380 100 0 0 {name=l_MCLR_g lab=RST}
 C {lab_pin.sym} 1420 70 0 1 {name=l_MCLR_t lab=decision}
 C {lab_pin.sym} 1420 130 0 1 {name=l_MCLR_b lab=VSS}
 C {lab_pin.sym} 1420 100 0 1 {name=l_MCLR_k lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -200 0 0 {name=MBUF1P l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -200 0 0 {name=MBUF1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -200 0 0 {name=l_MBUF1P_g lab=decision}
 C {lab_pin.sym} 1720 -230 0 1 {name=l_MBUF1P_t lab=VDD}
 C {lab_pin.sym} 1720 -170 0 1 {name=l_MBUF1P_b lab=decision_b}
 C {lab_pin.sym} 1720 -200 0 1 {name=l_MBUF1P_k lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=MBUF1N l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=MBUF1N l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 100 0 0 {name=l_MBUF1N_g lab=decision}
 C {lab_pin.sym} 1720 70 0 1 {name=l_MBUF1N_t lab=decision_b}
 C {lab_pin.sym} 1720 130 0 1 {name=l_MBUF1N_b lab=VSS}
@@ -95,6 +101,7 @@ C {lab_pin.sym} 1970 70 0 1 {name=l_MBUF2N_t lab=LG}
 C {lab_pin.sym} 1970 130 0 1 {name=l_MBUF2N_b lab=VSS}
 C {lab_pin.sym} 1970 100 0 1 {name=l_MBUF2N_k lab=VSS}
 T {lg is buffered so that charge shared from the readout hold node cannot set the latch} 1660 180 0 0 0.2 0.2 {}
+T {first stage trips well above the latch point, so lg moves only once the latch holds} 1660 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -200 0 0 {name=MINVP l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 -200 0 0 {name=l_MINVP_g lab=RST}
 C {lab_pin.sym} 2320 -230 0 1 {name=l_MINVP_t lab=VDD}

@@ -62,7 +62,7 @@ C {lab_pin.sym} 580 -400 0 0 {name=l25 lab=LG}
 C {lab_pin.sym} 620 -430 0 1 {name=l26 lab=CLF}
 C {lab_pin.sym} 620 -400 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 -370 0 1 {name=l28 lab=IN}
-T {same size as the pre-charge switch} 660 -410 0 0 0.2 0.2 {}
+T {1 um, far wider than the pre-charge switch; the dummies below take back its charge} 660 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -300 0 0 {name=M7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -300 0 0 {name=l29 lab=LG_B}
 C {lab_pin.sym} 620 -330 0 1 {name=l30 lab=CLF}

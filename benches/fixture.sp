@@ -22,11 +22,11 @@ xmaster_bsf VBSF VBSF VDDF VDDF sg13_hv_pmos w=6u l=2u ng=1 m=1
 * replica csa held in reset
 xreplica VPRE VPRE VPRE VSS VDDF VBP VCASP VCASN VDDF VSS csa
 
-* threshold setting, raised at 500 ns and back before the next reset so that no new decision comes too
-* late to settle; its kick through the comparator onto OUT recovers while the signal is still settling
+* threshold setting, raised when the decision window closes (clock 50) and held until the next reset,
+* so that no new decision comes too late for B to settle
 ethreshold thr_in VSS VPRE VSS 1
 vthreshold thr_set thr_in {vthr_set}
-vblock thr_block thr_set pulse(0 {vthr_block} 500n 1n 40n 419n 1u)
+vblock thr_block thr_set pulse(0 {vthr_block} 500n 1n 1n 499n 1u)
 rthreshold thr_block VTHR 1k
 vreference ref_set VSS 0.4
 rreference ref_set VREF 1k

@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
 xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
 xphases rst bline cdsg sh sel 0 phases
-xphases_disabled rst_unused bline_disabled cdsg_unused sh_unused sel_unused 0 phases bline_fall=100n
+xphases_disabled rst_unused bline_disabled cdsg_unused sh_unused sel_unused 0 phases bline_end=10
 
 * pre-charging running
 xcolumn col gcol vddf 0 column
@@ -27,6 +27,7 @@ vforce force_drive 0 pwl(0 0 2500n 0 2501n {vdd} 2900n {vdd} 2901n 0 3500n 0 350
 rforce force_drive force 1k
 
 .control
+optran 0 0 0 20n 50u 0
 save v(col) v(gcol) v(col_disabled) v(gcol_disabled)
 tran 0.5n 5u
 wrdata pedestal.txt v(col) v(gcol) v(col_disabled) v(gcol_disabled)

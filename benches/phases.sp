@@ -1,11 +1,14 @@
-* frame phases of the column sequencer, 1000 ns a frame
+* frame phases of the column sequencer, on its 10 ns clock
 
-.subckt phases RST BLINE CDSG SH SEL VSS bline_fall=388n
-vrst rst_drive VSS pulse({vdd} 0 100n 1n 1n 898n 1u)
-vbline bline_drive VSS pulse({vdd} 0 {bline_fall} 1n 1n {998n - bline_fall} 1u)
-vcdsg cdsg_drive VSS pulse({vdd} 0 390n 1n 1n 608n 1u)
-vsh sh_drive VSS pulse({vdd} 0 800n 1n 1n 578n 1u)
-vsel sel_drive VSS pulse(0 {vdd} 900n 1n 1n 98n 1u)
+* a frame is 96 clocks; the bench triggers one every 100 clocks
+.param clock=10n trigger=1u
+
+.subckt phases RST BLINE CDSG SH SEL VSS bline_end=39
+vrst rst_drive VSS pulse({vdd} 0 {10*clock} 1n 1n {trigger - 10*clock - 1n} {trigger})
+vbline bline_drive VSS pulse({vdd} 0 {bline_end*clock} 1n 1n {trigger - bline_end*clock - 1n} {trigger})
+vcdsg cdsg_drive VSS pulse({vdd} 0 {39*clock} 1n 1n {trigger - 39*clock - 1n} {trigger})
+vsh sh_drive VSS pulse(0 {vdd} {15*clock} 1n 1n {65*clock - 1n} {trigger})
+vsel sel_drive VSS pulse(0 {vdd} {87*clock} 1n 1n {8*clock - 1n} {trigger})
 
 * sequencer output impedance
 rrst rst_drive RST 1k

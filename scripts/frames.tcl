@@ -3,6 +3,8 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval frames {
     variable period 1e-6
+    variable read_at 940e-9
+    variable select {915e-9 945e-9}
 }
 
 proc frames::run_folder {} {
@@ -38,6 +40,16 @@ proc frames::at {waves name t} {
 proc frames::start {frame} {
     variable period
     expr {$frame * $period}
+}
+
+# column value and gain bit, read late in the SEL window
+proc frames::read {waves name frame} {
+    variable read_at
+    at $waves $name [expr {[start $frame] + $read_at}]
+}
+
+proc frames::bit {waves name frame vdd} {
+    expr {[read $waves $name $frame] < $vdd / 2}
 }
 
 proc frames::integral {waves name t0 t1} {

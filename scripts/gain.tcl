@@ -6,11 +6,11 @@ namespace eval gain {}
 proc gain::figures {waves vdd} {
     foreach frame {1 2 3 4 5 6} {
         set t [frames::start $frame]
-        if {[frames::at $waves gcol [expr {$t + 990e-9}]] < $vdd / 2} {
+        if {[frames::bit $waves gcol $frame $vdd]} {
             error "frame $frame set the gain bit, so a high-gain frame was read in low gain"
         }
         lappend charges [expr {1e15 * [frames::integral $waves charge $t [expr {$t + 1e-6}]]}]
-        lappend levels [expr {1e3 * [frames::at $waves col [expr {$t + 990e-9}]]}]
+        lappend levels [expr {1e3 * [frames::read $waves col $frame]}]
     }
     set empty [lindex $levels 0]
     foreach level $levels { lappend steps [expr {$level - $empty}] }

@@ -6,17 +6,16 @@ namespace eval pedestal {
 
 # frames 1 and 4 unforced, 2 and 3 forced; steps against the mean unforced level
 proc pedestal::steps {waves col gcol vdd} {
-    set sample {frame {expr {[frames::start $frame] + 990e-9}}}
     foreach frame {1 4} {
-        lappend unforced [frames::at $waves $col [apply $sample $frame]]
+        lappend unforced [frames::read $waves $col $frame]
     }
     set reference [expr {([lindex $unforced 0] + [lindex $unforced 1]) / 2}]
     set steps {}
     foreach frame {2 3} {
-        if {[frames::at $waves $gcol [apply $sample $frame]] > $vdd / 2} {
+        if {![frames::bit $waves $gcol $frame $vdd]} {
             error "forced frame $frame of $col was read in high gain"
         }
-        lappend steps [expr {[frames::at $waves $col [apply $sample $frame]] - $reference}]
+        lappend steps [expr {[frames::read $waves $col $frame] - $reference}]
     }
     return $steps
 }

@@ -1,68 +1,210 @@
-source [file join [file dirname [info script]] frames.tcl]
+source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval cycle {
-    # expected gain bit of each frame: 0 empty, 1 high gain, 3 low gain, 5 ramp, 6 either, 7 late charge
-    variable bits {0 0 0 1 0 1 - 0}
+    # charge of each frame in fC, and the gain bit that it must give
+    variable frames {
+        0    0
+        0.5  0
+        0    0
+        10   1
+        0    0
+        21.9 1
+        0    0
+        0    0
+    }
+    variable reference 7
+    variable after_frames {2 4 6}
     variable hg_window {90 270}
     variable lg_window {18 56}
-    variable ghost_mv 10
     variable col_floor 0.25
-    # decoded charge of the two-step frames, within 2% of the 21.9 fC range
-    variable decode_fc 0.438
+    variable range_fc 21.9
+    variable band_pct 2
+    variable memory_limit_e 20
+
+    # race search through the close of the decision window
+    variable race_start {1.0 1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0}
+    variable race_window {480e-9 510e-9}
+    variable race_step 1e-9
+    variable race_resolution_fc 2e-4
+    variable race_rounds 24
+    variable probes {
+        {col v(col)} {gcol v(gcol)} {lg v(xpix.lg)} {out v(out)} {supply i(vdd)}
+        {latch v(xpix.xcomparator.decision)}
+    }
+}
+
+proc cycle::charges {} {
+    variable frames
+    lmap {charge bit} $frames {set charge}
+}
+
+proc cycle::decode {value bit pedestal hg lg} {
+    expr {1e3 * ($value - $pedestal) / ($bit ? $lg : $hg)}
 }
 
 proc cycle::figures {waves vdd} {
-    variable bits
+    variable frames
+    variable reference
+    variable after_frames
     variable hg_window
     variable lg_window
-    variable ghost_mv
     variable col_floor
-    variable decode_fc
+    variable memory_limit_e
 
     set errors 0
     set idd 0.0
-    foreach frame {0 1 2 3 4 5 6 7} wanted $bits {
+    set frame 0
+    foreach {charge wanted} $frames {
         set t [frames::start $frame]
-        lappend charge [expr {1e15 * [frames::integral $waves charge $t [expr {$t + 1e-6}]]}]
-        lappend col [frames::at $waves col [expr {$t + 990e-9}]]
-        set bit [expr {[frames::at $waves gcol [expr {$t + 990e-9}]] < $vdd / 2}]
-        lappend bit_read $bit
-        if {$wanted ne "-" && $bit != $wanted} { incr errors }
+        lappend col [frames::read $waves col $frame]
+        set bit [frames::bit $waves gcol $frame $vdd]
+        if {$bit != $wanted} { incr errors }
         if {$frame > 0 && [frames::at $waves lg [expr {$t + 50e-9}]] > $vdd / 2} { incr errors }
         if {[lindex $col end] < $col_floor} { incr errors }
-        lappend pedestal [expr {[frames::at $waves out [expr {$t + 380e-9}]] - [frames::at $waves out [expr {$t + 90e-9}]]}]
-        set current [expr {-1e6 * [frames::average $waves supply [expr {$t + 910e-9}] [expr {$t + 990e-9}]]}]
+        lappend pedestal [expr {[frames::at $waves out [expr {$t + 389e-9}]] - [frames::at $waves out [expr {$t + 90e-9}]]}]
+        lassign $frames::select from to
+        set current [expr {-1e6 * [frames::average $waves supply [expr {$t + $from}] [expr {$t + $to}]]}]
         set idd [expr {max($idd, $current)}]
+        incr frame
     }
 
-    # steps against the empty frame before the low-gain frame
-    set empty [lindex $col 2]
-    set hg [expr {1e3 * ([lindex $col 1] - $empty) / [lindex $charge 1]}]
-    set lg [expr {1e3 * ([lindex $col 3] - $empty) / [lindex $charge 3]}]
+    set empty [lindex $col $reference]
+    set hg [expr {1e3 * ([lindex $col 1] - $empty) / [lindex $frames 2]}]
+    set lg [expr {1e3 * ([lindex $col 3] - $empty) / [lindex $frames 6]}]
     lassign $hg_window low high
     if {$hg < $low || $hg > $high} { incr errors }
     lassign $lg_window low high
     if {$lg < $low || $lg > $high} { incr errors }
-    if {abs([lindex $col 4] - $empty) * 1e3 > $ghost_mv} { incr errors }
 
-    # a value and its gain bit must decode to the charge, however late the decision
-    foreach frame {6 7} {
-        set gain [expr {[lindex $bit_read $frame] ? $lg : $hg}]
-        set decoded [expr {1e3 * ([lindex $col $frame] - $empty) / $gain}]
-        if {abs($decoded - [lindex $charge $frame]) > $decode_fc} { incr errors }
+    # an empty frame must not remember the frame before it
+    set memory {}
+    foreach frame $after_frames {
+        lappend memory [expr {abs([lindex $col $frame] - $empty) / ($hg * 1e-3) * 1e-15 / $measure::electron_charge}]
     }
+    set memory [measure::worst $memory]
+    if {$memory > $memory_limit_e} { incr errors }
 
-    # switching point from the ramp frame
-    set t [frames::start 5]
-    set flip [measure::cross [dict get $waves time] [dict get $waves lg] [expr {$vdd / 2}] rise [expr {$t + 100e-9}]]
-    set q_sw [expr {1e15 * [frames::integral $waves charge $t $flip]}]
+    dict create errors $errors idd_ua $idd hg_mv_fc $hg lg_mv_fc $lg \
+        pedestal_mv [expr {1e3 * $empty}] p_mv [expr {1e3 * [lindex $pedestal $reference]}] \
+        memory_e $memory
+}
 
-    dict create errors $errors idd_ua $idd hg_mv_fc $hg pedestal_mv [expr {1e3 * $empty}] \
-        q_sw_fc $q_sw p_mv [expr {1e3 * [lindex $pedestal 2]}] lg_mv_fc $lg \
-        late_bit [lindex $bit_read 6]
+# time at which the latch node first leaves its rest, or an empty string
+proc cycle::latch_time {waves frame vdd} {
+    set t [frames::start $frame]
+    set times [dict get $waves time]
+    set level [expr {$vdd / 10}]
+    if {[catch {measure::cross $times [dict get $waves latch] $level rise [expr {$t + 400e-9}]} crossing]} {
+        if {[string match "measure::cross: no rise crossing*" $crossing]} {
+            return ""
+        }
+        error $crossing
+    }
+    if {$crossing >= $t + $frames::read_at} {
+        return ""
+    }
+    expr {$crossing - $t}
+}
+
+proc cycle::race_frames {waves charges vdd} {
+    set frame 0
+    set results {}
+    foreach charge $charges {
+        lappend results [dict create charge $charge latch [latch_time $waves $frame $vdd] \
+            value [frames::read $waves col $frame] bit [frames::bit $waves gcol $frame $vdd]]
+        incr frame
+    }
+    return $results
+}
+
+# bisection on the charge between frames whose latch times are more than a step apart
+# inside the window, where a missing latch time counts as late; simulate takes a list
+# of charges and returns one dict a frame with its charge and latch time
+proc cycle::search {simulate start window step resolution rounds} {
+    lassign $window from to
+    set by_charge [list apply {{a b} {
+        expr {[dict get $a charge] < [dict get $b charge] ? -1 : [dict get $a charge] > [dict get $b charge]}
+    }}]
+    set results [{*}$simulate $start]
+    for {set round 0} {$round < $rounds} {incr round} {
+        set results [lsort -command $by_charge $results]
+        set next {}
+        foreach low [lrange $results 0 end-1] high [lrange $results 1 end] {
+            set late [dict get $low latch]
+            set early [dict get $high latch]
+            if {$early eq "" || $early > $to} continue
+            if {$late ne "" && ($late < $from || $late - $early <= $step)} continue
+            set q_low [dict get $low charge]
+            set q_high [dict get $high charge]
+            if {$q_high - $q_low <= $resolution} continue
+            lappend next [expr {($q_low + $q_high) / 2.0}]
+        }
+        if {![llength $next]} {
+            return [dict create frames $results closed 1 rounds $round]
+        }
+        lappend results {*}[{*}$simulate $next]
+    }
+    dict create frames [lsort -command $by_charge $results] closed 0 rounds $rounds
+}
+
+# race frames decoded with their own gain bit
+proc cycle::race_figures {search figures} {
+    variable range_fc
+    variable band_pct
+    variable race_window
+    lassign $race_window from to
+    set band [expr {$band_pct / 100.0 * $range_fc}]
+    set pedestal [expr {1e-3 * [dict get $figures pedestal_mv]}]
+    set errors [expr {[dict get $search closed] ? 0 : 1}]
+    set worst 0.0
+    set count 0
+    set lines {}
+    set q_sw ""
+    foreach frame [dict get $search frames] {
+        dict with frame {
+            set decoded [decode $value $bit $pedestal [dict get $figures hg_mv_fc] [dict get $figures lg_mv_fc]]
+            set error_fc [expr {$decoded - $charge}]
+            if {$bit && $q_sw eq ""} { set q_sw $charge }
+            if {$latch eq "" || $latch < $from || $latch > $to} continue
+            incr count
+            set worst [expr {max($worst, abs($error_fc))}]
+            if {abs($error_fc) > $band} { incr errors }
+            lappend lines [format "race: %.5f fC, latch moves at %.2f ns, gain bit %d, decoded %.4f fC" \
+                $charge [expr {1e9 * $latch}] $bit $decoded]
+        }
+    }
+    if {$q_sw eq ""} {
+        error "no race frame set the gain bit"
+    }
+    dict create errors $errors race_frames $count race_worst_fc $worst q_sw_fc $q_sw lines $lines
+}
+
+proc cycle::main {} {
+    variable probes
+    variable race_start
+    variable race_window
+    variable race_step
+    variable race_resolution_fc
+    variable race_rounds
+    set vdd [frames::supply]
+
+    set figures [figures [spice::frames cycle [charges] $probes] $vdd]
+
+    variable round 0
+    set simulate [list apply {{vdd probes charges} {
+        set waves [spice::frames race_[incr ::cycle::round] $charges $probes]
+        cycle::race_frames $waves $charges $vdd
+    }} $vdd $probes]
+    set race [race_figures [search $simulate $race_start $race_window $race_step $race_resolution_fc $race_rounds] $figures]
+
+    foreach line [dict get $race lines] { puts $line }
+    dict set figures errors [expr {[dict get $figures errors] + [dict get $race errors]}]
+    foreach name {race_frames race_worst_fc q_sw_fc} {
+        dict set figures $name [dict get $race $name]
+    }
+    frames::report $figures
 }
 
 if {[info script] eq $::argv0} {
-    set waves [frames::load [file join [frames::run_folder] cycle.txt] {col gcol lg out charge supply}]
-    frames::report [cycle::figures $waves [frames::supply]]
+    cycle::main
 }

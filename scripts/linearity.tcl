@@ -1,37 +1,133 @@
-source [file join [file dirname [info script]] frames.tcl]
+source [file join [file dirname [info script]] spice.tcl]
 
 namespace eval linearity {
-    variable frames 22
+    # frame 1 is the empty pedestal
+    variable coarse {0 0 0.25 0.5 1 1.5 2 2.5 3 3.5 4 5 6.5 8 10 12 14 16 18 20 21.9 24 26 28 30}
+    variable bracket_fc 0.01
+    variable fine_step 0.01
+    variable fine_span 0.3
+    variable range_fc 21.9
+    variable band_pct 2
+    variable extend_step 2.0
+    variable range_step 0.1
+    variable bracket_runs 10
+    variable range_runs 12
+    variable probes {{col v(col)} {gcol v(gcol)}}
 }
 
-# frame 1 is the empty reference, later frames carry rising charges
-proc linearity::figures {waves vdd} {
-    variable frames
-    set empty [frames::at $waves col [expr {[frames::start 1] + 990e-9}]]
-    set switched 0
-    for {set frame 2} {$frame < $frames} {incr frame} {
-        set t [frames::start $frame]
-        set charge [expr {1e15 * [frames::integral $waves charge $t [expr {$t + 1e-6}]]}]
-        set step [expr {1e3 * ([frames::at $waves col [expr {$t + 990e-9}]] - $empty)}]
-        set bit [expr {[frames::at $waves gcol [expr {$t + 990e-9}]] < $vdd / 2}]
-        if {$switched && !$bit} {
-            error "frame $frame ([format %.3g $charge] fC) is read in high gain above a switched frame"
-        }
-        if {$bit} {
-            set switched 1
-            lappend charges $charge
-            lappend steps $step
+proc linearity::read {waves charges vdd} {
+    set frame 0
+    set results {}
+    foreach charge $charges {
+        lappend results [list $charge [frames::read $waves col $frame] [frames::bit $waves gcol $frame $vdd]]
+        incr frame
+    }
+    return $results
+}
+
+# decoded figures of every signal frame against the pedestal
+proc linearity::figures {results pedestal} {
+    variable range_fc
+    variable band_pct
+    set signal [lsearch -all -inline -index 0 -real -not $results 0]
+    set figures [measure::decoded_linearity [lmap frame $signal {lindex $frame 0}] \
+        [lmap frame $signal {lindex $frame 1}] [lmap frame $signal {lindex $frame 2}] \
+        $pedestal $range_fc $band_pct]
+    dict set figures frames [llength $signal]
+    return $figures
+}
+
+# highest high-gain frame below the lowest low-gain frame
+proc linearity::bracket {results} {
+    set results [lsort -real -index 0 $results]
+    set first_low [lsearch -inline -index 2 $results 1]
+    if {$first_low eq ""} {
+        error "no frame set the gain bit"
+    }
+    set high_gain 0.0
+    foreach frame $results {
+        lassign $frame charge value bit
+        if {$charge >= [lindex $first_low 0]} break
+        if {!$bit} { set high_gain $charge }
+    }
+    list $high_gain [lindex $first_low 0]
+}
+
+# first frame, in charge order, outside the band, and the last one inside it
+proc linearity::range_edge {results pedestal} {
+    set figures [figures $results $pedestal]
+    set inside [dict get $figures range_fc]
+    set next ""
+    foreach frame [lsort -real -index 0 $results] {
+        if {[lindex $frame 0] > $inside} {
+            set next [lindex $frame 0]
+            break
         }
     }
-    if {!$switched} {
-        error "no frame switched to low gain"
+    list $inside $next
+}
+
+proc linearity::main {} {
+    variable coarse
+    variable bracket_fc
+    variable fine_step
+    variable fine_span
+    variable extend_step
+    variable range_step
+    variable bracket_runs
+    variable range_runs
+    variable probes
+    set vdd [frames::supply]
+    set simulate {{name charges} {
+        upvar 1 probes probes vdd vdd
+        linearity::read [spice::frames $name $charges $probes] $charges $vdd
+    }}
+
+    set results [apply $simulate coarse $coarse]
+    set pedestal [lindex $results 1 1]
+
+    # switching point to within the fine step
+    lassign [bracket $results] low high
+    set round 0
+    while {$high - $low > $bracket_fc} {
+        if {[incr round] > $bracket_runs} {
+            error "switching point not bracketed within $bracket_runs runs"
+        }
+        set middle [expr {($low + $high) / 2.0}]
+        lappend results {*}[apply $simulate bracket_$round [list $middle]]
+        lassign [bracket $results] low high
     }
-    set fit [measure::linearity $charges $steps 21.9 2]
-    dict create range_fc [dict get $fit range_fc] inl_pct [dict get $fit inl_pct] \
-        lg_mv_fc [dict get $fit slope] first_lg_fc [lindex $charges 0]
+
+    # fine frames through the first part of the low-gain range
+    set fine {}
+    for {set step 1} {$low + $step * $fine_step <= $high + $fine_span + 1e-9} {incr step} {
+        lappend fine [expr {$low + $step * $fine_step}]
+    }
+    lappend results {*}[apply $simulate fine $fine]
+
+    # charges beyond the largest one applied until a frame leaves the band, then its edge
+    lassign [range_edge $results $pedestal] inside outside
+    set round 0
+    while {$outside eq "" || $outside - $inside > $range_step} {
+        if {[incr round] > $range_runs} {
+            error "end of range not found within $range_runs runs"
+        }
+        if {$outside eq ""} {
+            set next [expr {$inside + $extend_step}]
+        } else {
+            set next [expr {($inside + $outside) / 2.0}]
+        }
+        lappend results {*}[apply $simulate range_$round [list $next]]
+        lassign [range_edge $results $pedestal] inside outside
+    }
+
+    set figures [figures $results $pedestal]
+    dict set figures q_sw_fc [expr {($low + $high) / 2.0}]
+    dict set figures hg_mv_fc [expr {1e3 * [dict get $figures hg_slope]}]
+    dict set figures lg_mv_fc [expr {1e3 * [dict get $figures lg_slope]}]
+    frames::report [dict remove $figures hg_slope lg_slope]
 }
 
 if {[info script] eq $::argv0} {
-    set waves [frames::load [file join [frames::run_folder] linearity.txt] {col gcol charge}]
-    frames::report [linearity::figures $waves [frames::supply]]
+    linearity::main
 }

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide measure 1.0
 
 namespace eval measure {
-    namespace export read_columns column interp cross fit linearity \
+    namespace export read_columns column interp cross fit decoded_linearity \
         settle_time enc worst slope_gain
     variable electron_charge 1.602176634e-19
     variable largest_double 1.7976931348623157e308
@@ -283,70 +283,72 @@ proc measure::slope_gain {charges values} {
     return [dict get [FitLine slope_gain $charges $values] slope]
 }
 
-proc measure::linearity {charges values {span_max 21.9} {limit_pct 2}} {
-    RequirePairs linearity charges $charges values $values 0
-    RequireNumber linearity span_max $span_max
-    RequireNumber linearity limit_pct $limit_pct
-    if {$limit_pct <= 0} {
-        Fail linearity "limit_pct must be positive, got $limit_pct"
+# frames decoded with their own gain bit: each gain's slope is fitted through the pedestal
+# over the frames up to the range, INL is the worst decoded error up to the range in percent
+# of it, and the range ends below the first frame, in charge order, outside the band
+proc measure::decoded_linearity {charges values bits pedestal {range_fc 21.9} {band_pct 2}} {
+    RequirePairs decoded_linearity charges $charges values $values 1
+    RequirePairs decoded_linearity charges $charges bits $bits 1
+    RequireNumber decoded_linearity pedestal $pedestal
+    RequireNumber decoded_linearity range_fc $range_fc
+    RequireNumber decoded_linearity band_pct $band_pct
+    if {$range_fc <= 0 || $band_pct <= 0} {
+        Fail decoded_linearity "range_fc and band_pct must be positive"
     }
+    foreach bit $bits {
+        if {$bit ni {0 1}} {
+            Fail decoded_linearity "gain bit \"$bit\" is neither 0 nor 1"
+        }
+    }
+    foreach charge $charges {
+        if {$charge <= 0} {
+            Fail decoded_linearity "charge $charge fC is not a signal frame"
+        }
+    }
+
+    foreach gain {0 1} {
+        set moment 0.0
+        set square 0.0
+        foreach charge $charges value $values bit $bits {
+            if {$bit == $gain && $charge <= $range_fc} {
+                set moment [expr {$moment + $charge * ($value - $pedestal)}]
+                set square [expr {$square + $charge * $charge}]
+            }
+        }
+        if {$square == 0 || $moment == 0} {
+            Fail decoded_linearity "no frame within the range was read with gain bit $gain"
+        }
+        lappend slopes [expr {$moment / $square}]
+    }
+
     set points {}
-    foreach charge $charges value $values {
-        lappend points [list $charge $value]
+    foreach charge $charges value $values bit $bits {
+        set decoded [expr {($value - $pedestal) / [lindex $slopes $bit]}]
+        lappend points [list $charge [expr {$decoded - $charge}]]
     }
     set points [lsort -real -index 0 $points]
-    set fitted_charges {}
-    set fitted_values {}
+
+    set worst 0.0
+    set worst_charge [lindex $points 0 0]
+    set band [expr {$band_pct / 100.0 * $range_fc}]
+    set range 0.0
+    set inside 1
     foreach point $points {
-        lassign $point charge value
-        if {$charge <= $span_max} {
-            lappend fitted_charges $charge
-            lappend fitted_values $value
-        }
-    }
-    if {[llength $fitted_charges] < 3} {
-        Fail linearity "too few points to fit: need at least 3 with charge\
-            <= $span_max fC, got [llength $fitted_charges]"
-    }
-    set line [FitLine linearity $fitted_charges $fitted_values]
-    set slope [dict get $line slope]
-    set intercept [dict get $line intercept]
-    set low [lindex $fitted_charges 0]
-    set high [lindex $fitted_charges end]
-    set span [expr {abs($slope * ($high - $low))}]
-    if {$span == 0} {
-        Fail linearity "fitted line is flat, span is zero"
-    }
-    # worst fitted point
-    set worst_deviation -1.0
-    foreach charge $fitted_charges value $fitted_values {
-        set deviation [expr {abs($value - ($intercept + $slope * $charge))}]
-        if {$deviation > $worst_deviation} {
-            set worst_deviation $deviation
+        lassign $point charge error
+        if {$charge <= $range_fc && abs($error) > $worst} {
+            set worst [expr {abs($error)}]
             set worst_charge $charge
         }
-    }
-    # range over all points
-    set limit [expr {$limit_pct / 100.0 * $span}]
-    foreach point $points {
-        lassign $point charge value
-        set deviation [expr {abs($value - ($intercept + $slope * $charge))}]
-        if {$deviation > $limit} {
-            break
+        if {$inside && abs($error) > $band} {
+            set inside 0
         }
-        set range $charge
+        if {$inside} {
+            set range $charge
+        }
     }
-    if {![info exists range]} {
-        lassign [lindex $points 0] charge value
-        Fail linearity "no range: lowest charge $charge fC already deviates\
-            more than $limit_pct % of the span"
-    }
-    return [dict create \
-        slope $slope \
-        intercept $intercept \
-        inl_pct [expr {$worst_deviation / $span * 100.0}] \
-        range_fc [expr {double($range)}] \
-        worst_charge [expr {double($worst_charge)}]]
+    dict create hg_slope [lindex $slopes 0] lg_slope [lindex $slopes 1] \
+        inl_pct [expr {100.0 * $worst / $range_fc}] worst_fc [expr {double($worst_charge)}] \
+        range_fc [expr {double($range)}]
 }
 
 proc measure::settle_time {ts vs t0 t_end frac} {

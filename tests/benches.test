@@ -17,6 +17,10 @@ proc near {relative absolute expected actual} {
     expr {[llength $expected] == [llength $actual]}
 }
 customMatch percent [list near 1e-2 0]
+
+proc pick {result keys} {
+    lmap key $keys {dict get $result $key}
+}
 customMatch close [list near 1e-6 1e-12]
 
 # waves sampled every ns over whole frames: level(t) gives a dict of node values
@@ -97,58 +101,64 @@ test swpt-1.2 {no flip fails the bench} -body {
     swpt::figures $waves 3.3
 } -returnCodes error -match glob -result {*cross*}
 
-test settle-1.1 {worst of three first-order steps, both directions} -body {
-    # tau of 10, 20 and 15 ns in frames 1 to 3: 0.5% after tau ln 200
+test settle-1.1 {worst of the signal steps and the return of B, both directions} -body {
+    # signal tau of 10, 20 and 15 ns in frames 1 to 3; B returns with 25 ns after SH closes in frame 2
     set waves [synthetic 4 {apply {t {
-        set frame [expr {int($t / 1e-6)}]
+        set frame [expr {min(int($t / 1e-6), 3)}]
         set local [expr {$t - $frame * 1e-6}]
-        set tau [lindex {10e-9 10e-9 20e-9 15e-9 15e-9} $frame]
-        set target [lindex {1.2 2.4 1.3 1.6 1.6} $frame]
-        set start [lindex {1.2 1.2 2.4 1.3 1.3} $frame]
-        if {$local < 380e-9} {
-            dict create b $start charge 0.0
+        set tau [lindex {10e-9 10e-9 20e-9 15e-9} $frame]
+        set signal [lindex {0 1.2 -0.1 0.3} $frame]
+        set held [lindex {0 0 1.2 -0.1} $frame]
+        if {$local < 150e-9} {
+            set b [expr {1.2 + $held}]
+        } elseif {$local < 410e-9} {
+            set b [expr {1.2 + ($frame == 2 ? $held * exp(-($local - 150e-9) / 25e-9) : 0)}]
         } else {
-            dict create b [expr {$target + ($start - $target) * exp(-($local - 380e-9) / $tau)}] charge 0.0
+            set b [expr {1.2 + $signal * (1 - exp(-($local - 410e-9) / $tau))}]
         }
+        dict create b $b charge 0.0
     }}}]
     set figures [settle::figures $waves]
-    list [dict get $figures time_ns] [dict get $figures large_ns] [dict get $figures back_ns]
-} -match percent -result [list [expr {20 * log(200)}] [expr {10 * log(200)}] [expr {20 * log(200)}]]
+    pick $figures {time_ns large_ns back_ns high_gain_ns back_recovery_ns}
+} -match percent -result [list [expr {25 * log(200)}] [expr {10 * log(200)}] [expr {20 * log(200)}] \
+    [expr {15 * log(200)}] [expr {25 * log(200)}]]
 
-test linearity-1.1 {low-gain line with one bent point} -body {
-    set charges {0 0 0.5 1 2 4 8 12 16 21.9 25 0}
-    set switched {0 0 0 0 1 1 1 1 1 1 1 1}
-    set linearity::frames 11
-    set waves [synthetic 11 [list apply {{charges switched t} {
-        set frame [expr {int($t / 1e-6)}]
-        set local [expr {$t - $frame * 1e-6}]
-        set q [lindex $charges $frame]
-        set bit [lindex $switched $frame]
-        set step [expr {$bit ? 37e-3 * $q : 180e-3 * $q}]
-        if {$q == 8} { set step [expr {$step + 0.01 * 37e-3 * 19.9}] }
-        dict create charge [pulse $charges $t] \
-            col [expr {$local < 900e-9 ? 0.2 : 1.0 + $step}] \
-            gcol [expr {$local >= 900e-9 && $bit ? 0.0 : 3.3}]
-    }} $charges $switched]]
-    set figures [linearity::figures $waves 3.3]
-    list [dict get $figures first_lg_fc] [dict get $figures range_fc]
-} -cleanup {
-    set linearity::frames 22
-} -match percent -result {2 25}
+# results of frames as charge, column value and gain bit, 180 and 37 mV/fC on 0.4 V
+proc frames_of {charges {switch 2.5}} {
+    lmap charge $charges {
+        set bit [expr {$charge > $switch}]
+        list $charge [expr {0.4 + 1e-3 * ($bit ? 37 : 180) * $charge}] $bit
+    }
+}
 
-test linearity-1.2 {a high-gain frame above a switched one fails} -body {
-    set charges {0 0 1 4 8}
-    set waves [synthetic 5 [list apply {{charges t} {
-        set frame [expr {int($t / 1e-6)}]
-        set local [expr {$t - $frame * 1e-6}]
-        dict create charge [pulse $charges $t] col 1.0 \
-            gcol [expr {$local >= 900e-9 && $frame == 3 ? 0.0 : 3.3}]
-    }} $charges]]
-    set linearity::frames 5
-    linearity::figures $waves 3.3
-} -cleanup {
-    set linearity::frames 22
-} -returnCodes error -match glob -result {frame 4 *read in high gain above a switched frame}
+test linearity-1.1 {decoded figures skip the empty frames} -body {
+    set figures [linearity::figures [frames_of {0 0 1 2 3 8 16 21.9 24}] 0.4]
+    list {*}[pick $figures {hg_slope lg_slope range_fc frames}] [expr {[dict get $figures inl_pct] < 1e-9}]
+} -match percent -result {0.18 0.037 24 7 1}
+
+test linearity-1.2 {switching bracket from unordered frames} -body {
+    linearity::bracket [frames_of {4 0 2.4 1 2.6 3}]
+} -result {2.4 2.6}
+
+test linearity-1.3 {a frame read in high gain above the switch does not move the bracket} -body {
+    set results [frames_of {1 2.4 2.6 3 4}]
+    lset results 3 2 0
+    linearity::bracket $results
+} -result {2.4 2.6}
+
+test linearity-1.4 {no frame set the gain bit} -body {
+    linearity::bracket [frames_of {0 1 2}]
+} -returnCodes error -result {no frame set the gain bit}
+
+test linearity-1.5 {edge of the range between the last frame inside the band and the next} -body {
+    set results [frames_of {0 1 2 3 8 16 21.9 24 26 28}]
+    lset results 8 1 [lindex $results 7 1]
+    linearity::range_edge $results 0.4
+} -result {24.0 26}
+
+test linearity-1.6 {range not yet left} -body {
+    linearity::range_edge [frames_of {0 1 2 3 8 16 21.9 24}] 0.4
+} -result {24.0 {}}
 
 # forced frames 2 and 3 step by the given volts on each pixel
 proc forced {on off} {
@@ -262,31 +272,84 @@ test loop-1.2 {a loop that never reaches unity fails} -body {
 } -returnCodes error -match glob -result {*below 1 at the lowest frequency*}
 
 # frames of the cycle bench; the gain bit of frame 3 is left clear, which must count one error
-proc cycle_waves {bits} {
-    set charges {0 0.5 0 10 0 0 3.5 3.5 0}
-    set gains {0 180 0 37 0 0 180 180 0}
-    synthetic 8 [list apply {{charges gains bits t} {
-        set frame [expr {int($t / 1e-6)}]
+# frames of the cycle testbench with their gain bits, and extra volts on each column value
+proc cycle_waves {bits {extra {0 0 0 0 0 0 0 0}}} {
+    set charges {0 0.5 0 10 0 21.9 0 0}
+    synthetic 8 [list apply {{charges bits extra t} {
+        set frame [expr {min(int($t / 1e-6), 7)}]
         set local [expr {$t - $frame * 1e-6}]
-        set q [lindex $charges $frame]
-        set ramp [expr {$frame == 5 && $local >= 110e-9 && $local <= 590e-9 ? 10.42e-9 : 0.0}]
-        set lg [expr {$frame == 5 && $local >= 350e-9 && $local < 800e-9 ? 3.3 : 0.0}]
-        set bit [expr {[lindex $bits $frame] == 1 && $local >= 900e-9}]
-        dict create col [expr {$local < 900e-9 ? 0.3 : 1.0 + 1e-3 * [lindex $gains $frame] * $q}] \
-            gcol [expr {$bit ? 0.0 : 3.3}] lg $lg \
-            out [expr {$local < 100e-9 ? 0.7 : 0.85}] \
-            charge [expr {[pulse $charges $t] + $ramp}] supply -15e-6
-    }} $charges $gains $bits]
+        set bit [lindex $bits $frame]
+        set gain [expr {$bit ? 37 : 180}]
+        dict create col [expr {$local < 880e-9 ? 0.3 : 1.0 + 1e-3 * $gain * [lindex $charges $frame] + [lindex $extra $frame]}] \
+            gcol [expr {$bit && $local >= 880e-9 ? 0.0 : 3.3}] lg 0.0 \
+            out [expr {$local < 100e-9 ? 0.7 : 0.85}] supply -15e-6 latch 0.0
+    }} $charges $bits $extra]
 }
 
-test cycle-1.1 {a missing gain bit counts one error} -body {
-    set figures [cycle::figures [cycle_waves {0 0 0 0 0 1 0 0 0}] 3.3]
-    list [dict get $figures errors] [dict get $figures hg_mv_fc] [dict get $figures p_mv] \
-        [dict get $figures idd_ua] [dict get $figures q_sw_fc]
-} -match percent -result {1 180 150 15 2.5}
+test cycle-1.1 {figures of a working pixel} -body {
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0}] 3.3] {errors hg_mv_fc lg_mv_fc p_mv idd_ua pedestal_mv}
+} -match percent -result {0 180 37 150 15 1000}
 
-test cycle-1.2 {a late frame read in low gain with a high-gain value counts one error} -body {
-    dict get [cycle::figures [cycle_waves {0 0 0 1 0 1 1 0 0}] 3.3] errors
+test cycle-1.2 {a missing gain bit counts one error} -body {
+    dict get [cycle::figures [cycle_waves {0 0 0 0 0 1 0 0}] 3.3] errors
+} -result 2
+
+test cycle-1.3 {an empty frame 1 mV low after the largest frame is remembered} -body {
+    # 1 mV at 180 mV/fC is 34.7 electrons
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0} {0 0 0 0 0 0 -1e-3 0}] 3.3] {errors memory_e}
+} -match percent -result [list 1 [expr {1e-18 / 180e-3 / 1.602176634e-19}]]
+
+test cycle-1.4 {half a millivolt is within the limit} -body {
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0} {0 0 0.5e-3 0 0 0 0 0}] 3.3] {errors memory_e}
+} -match percent -result [list 0 [expr {0.5e-18 / 180e-3 / 1.602176634e-19}]]
+
+# latch time 410 + 30 ln(1/(q - 2.5)) ns, none for a crossing after 505 ns
+proc late_latch {charges} {
+    lmap charge $charges {
+        set latch ""
+        if {$charge > 2.5} {
+            set latch [expr {(410 + 30 * log(1.0 / ($charge - 2.5))) * 1e-9}]
+            if {$latch > 505e-9} { set latch "" }
+        }
+        dict create charge $charge latch $latch value 0.0 bit [expr {$latch ne ""}]
+    }
+}
+
+test cycle-2.1 {race search closes with steps of 1 ns or less through the window} -body {
+    set search [cycle::search late_latch {1 2 3 4 5} {480e-9 510e-9} 1e-9 2e-4 24]
+    set times {}
+    foreach frame [dict get $search frames] {
+        set latch [dict get $frame latch]
+        if {$latch ne "" && $latch >= 479e-9} { lappend times $latch }
+    }
+    set times [lsort -real $times]
+    set widest 0
+    foreach early [lrange $times 0 end-1] late [lrange $times 1 end] {
+        set widest [expr {max($widest, $late - $early)}]
+    }
+    list [dict get $search closed] [expr {[lindex $times 0] < 480e-9}] \
+        [expr {[lindex $times end] > 504e-9}] [expr {$widest <= 1e-9}]
+} -result {1 1 1 1}
+
+test cycle-2.2 {a search cut short is not closed} -body {
+    dict get [cycle::search late_latch {1 2 3 4 5} {480e-9 510e-9} 1e-9 2e-4 3] closed
+} -result 0
+
+test cycle-2.3 {a race frame read with a value its gain bit does not decode} -body {
+    # the second frame moved part of its charge onto C_L and then read high gain, 344 mV low
+    set frames [list \
+        [dict create charge 2.48 latch "" value 1.4464 bit 0] \
+        [dict create charge 2.50 latch 499e-9 value 0.656 bit 0] \
+        [dict create charge 2.55 latch 495e-9 value [expr {1.0 + 0.037 * 2.55}] bit 1] \
+        [dict create charge 2.70 latch 470e-9 value [expr {1.0 + 0.037 * 2.7}] bit 1]]
+    set figures [dict create pedestal_mv 1000 hg_mv_fc 180 lg_mv_fc 37]
+    pick [cycle::race_figures [dict create frames $frames closed 1] $figures] {errors race_frames race_worst_fc q_sw_fc}
+} -match percent -result [list 1 2 [expr {0.344 / 0.18 + 2.5}] 2.55]
+
+test cycle-2.4 {an open search counts as an error} -body {
+    set frames [list [dict create charge 3.0 latch 490e-9 value [expr {1.0 + 0.037 * 3}] bit 1]]
+    set figures [dict create pedestal_mv 1000 hg_mv_fc 180 lg_mv_fc 37]
+    dict get [cycle::race_figures [dict create frames $frames closed 0] $figures] errors
 } -result 1
 
 cleanupTests

@@ -281,67 +281,80 @@ test slope_gain-2.2 {same charge} -body {
     measure::slope_gain {3 3} {1 2}
 } -returnCodes error -match glob -result {measure::slope_gain: all x values are equal*}
 
-# linearity
+# decoded_linearity
 
-test linearity-1.1 {middle point bent, shuffled} -body {
-    pick [measure::linearity {3 0 4 2 1} {130 100 140 122 110}] \
-        {slope intercept inl_pct worst_charge range_fc}
-} -match tight -result {10 100.4 4 2 1}
-
-test linearity-1.2 {off-centre bend} -body {
-    pick [measure::linearity {0 5 10 15 20} {100 150 200 255 300}] \
-        {slope intercept inl_pct worst_charge range_fc}
-} -match tight -result [list 10.1 100 [expr {350.0 / 202}] 15 20]
-
-test linearity-1.3 {tighter limit cuts range before the bend} -body {
-    dict get [measure::linearity {0 5 10 15 20} {100 150 200 255 300} 21.9 1.5] \
-        range_fc
-} -match tight -result 10
-
-test linearity-1.4 {range cut above the fitted span} -body {
-    set charges {0 4 8 12 16 20 22 24 26 28}
+# an ideal pixel: 180 mV/fC up to 2.5 fC, then 37 mV/fC, on a 100 mV pedestal
+proc two_gain {charges {offset 0}} {
     set values {}
-    foreach charge $charges extra {0 0 0 0 0 0 2 4 12 1} {
-        lappend values [expr {50 + 20 * $charge + $extra}]
+    set bits {}
+    foreach charge $charges {
+        set bit [expr {$charge > 2.5}]
+        lappend bits $bit
+        lappend values [expr {100 + ($bit ? 37 * $charge + $offset : 180 * $charge)}]
     }
-    set result [measure::linearity $charges $values]
-    list [dict get $result range_fc] [expr {[dict get $result inl_pct] < 1e-9}]
-} -result {24.0 1}
+    list $charges $values $bits
+}
 
-test linearity-1.5 {default span excludes saturated points} -body {
-    pick [measure::linearity {0 5 10 15 20 25 30} {50 150 250 350 450 400 300}] \
-        {slope intercept range_fc}
-} -match tight -result {20 50 20}
+test decoded_linearity-1.1 {ideal pixel, shuffled} -body {
+    lassign [two_gain {16 0.5 3 21.9 1 2 26 8 2.6}] charges values bits
+    set result [measure::decoded_linearity $charges $values $bits 100]
+    list {*}[pick $result {hg_slope lg_slope range_fc}] [expr {[dict get $result inl_pct] < 1e-9}]
+} -match tight -result {180 37 26 1}
 
-test linearity-1.6 {falling transfer} -body {
-    pick [measure::linearity {0 1 2 3 4} {900 870 842 810 780}] \
-        {slope intercept inl_pct worst_charge range_fc}
-} -match tight -result [list -30 900.4 [expr {1.6 / 120 * 100}] 2 4]
+test decoded_linearity-1.2 {a frame with a wrong gain bit} -body {
+    lassign [two_gain {0.5 1 2 3 8 16 21.9}] charges values bits
+    lset bits 3 0
+    # the 3 fC frame joins the high-gain fit with slope 1278/14.25, so 2 fC decodes as
+    # 360/slope and 0.5 fC is already outside the band
+    pick [measure::decoded_linearity $charges $values $bits 100] {hg_slope inl_pct worst_fc range_fc}
+} -match tight -result [list [expr {1278 / 14.25}] [expr {100 * (360 / (1278 / 14.25) - 2) / 21.9}] 2 0]
 
-test linearity-1.7 {span starts at the lowest fitted charge} -body {
-    pick [measure::linearity {6 2 4 3 5} {140 100 122 110 130}] \
-        {slope intercept inl_pct worst_charge range_fc}
-} -match tight -result {10 80.4 4 4 3}
+test decoded_linearity-1.3 {low-gain line offset at the switch} -body {
+    # 20 mV left at the switch: the low-gain slope through the pedestal tilts, and the
+    # first low-gain frame reads high
+    lassign [two_gain {1 2 3 8 16 21.9} 20] charges values bits
+    set squares [expr {9 + 64 + 256 + 21.9 ** 2}]
+    set slope [expr {37 + 20 * (3 + 8 + 16 + 21.9) / $squares}]
+    set error [expr {(37 * 3 + 20) / $slope - 3}]
+    pick [measure::decoded_linearity $charges $values $bits 100] {lg_slope inl_pct worst_fc}
+} -match tight -result [list [expr {37 + 20 * 48.9 / (329 + 21.9 ** 2)}] \
+    [expr {100 * ((37 * 3 + 20) / (37 + 20 * 48.9 / (329 + 21.9 ** 2)) - 3) / 21.9}] 3]
 
-test linearity-2.1 {too few fitted points} -body {
-    measure::linearity {1 2 30 40} {1 2 3 4}
-} -returnCodes error -match glob -result {measure::linearity: too few points to fit: need at least 3*got 2}
+test decoded_linearity-1.4 {range ends below the first frame outside the band} -body {
+    lassign [two_gain {1 2 3 8 16 21.9 24 26 28}] charges values bits
+    # 26 fC clipped to the 24 fC level, 28 fC back on the line
+    lset values 7 [lindex $values 6]
+    dict get [measure::decoded_linearity $charges $values $bits 100] range_fc
+} -match tight -result 24
 
-test linearity-2.2 {flat transfer} -body {
-    measure::linearity {0 1 2} {5 5 5}
-} -returnCodes error -match glob -result {measure::linearity: fitted line is flat*}
+test decoded_linearity-1.5 {worst frame picked in either order} -body {
+    lassign [two_gain {1 2 3 8 16 21.9}] charges values bits
+    lset values 1 [expr {[lindex $values 1] + 9}]
+    lset values 4 [expr {[lindex $values 4] + 3.7}]
+    set forward [dict get [measure::decoded_linearity $charges $values $bits 100] worst_fc]
+    set backward [dict get [measure::decoded_linearity [lreverse $charges] [lreverse $values] [lreverse $bits] 100] worst_fc]
+    list $forward $backward
+} -result {16.0 16.0}
 
-test linearity-2.3 {lowest point already outside limit} -body {
-    measure::linearity {0 1 2} {1 1 2} 21.9 10
-} -returnCodes error -match glob -result {measure::linearity: no range: lowest charge 0 fC*}
+test decoded_linearity-2.1 {a missing frame value} -body {
+    lassign [two_gain {1 2 3 8}] charges values bits
+    measure::decoded_linearity $charges [lrange $values 0 end-1] $bits 100
+} -returnCodes error -match glob -result {measure::decoded_linearity: charges and values differ in length*}
 
-test linearity-2.4 {length mismatch} -body {
-    measure::linearity {0 1 2} {1 2}
-} -returnCodes error -match glob -result {measure::linearity: charges and values differ in length*}
+test decoded_linearity-2.2 {a garbled gain bit} -body {
+    lassign [two_gain {1 2 3 8}] charges values bits
+    measure::decoded_linearity $charges $values {0 0 1 x} 100
+} -returnCodes error -match glob -result {measure::decoded_linearity: bits element 3 is not a finite number*}
 
-test linearity-2.5 {non-positive limit} -body {
-    measure::linearity {0 1 2} {1 2 3} 21.9 0
-} -returnCodes error -match glob -result {measure::linearity: limit_pct must be positive*}
+test decoded_linearity-2.3 {no low-gain frame} -body {
+    lassign [two_gain {0.5 1 2}] charges values bits
+    measure::decoded_linearity $charges $values $bits 100
+} -returnCodes error -match glob -result {measure::decoded_linearity: no frame within the range was read with gain bit 1}
+
+test decoded_linearity-2.4 {an empty frame among the signal frames} -body {
+    lassign [two_gain {0 1 3}] charges values bits
+    measure::decoded_linearity $charges $values $bits 100
+} -returnCodes error -match glob -result {measure::decoded_linearity: charge 0 fC is not a signal frame}
 
 # settle_time
 

@@ -1,0 +1,84 @@
+package require Tcl 8.6
+source [file join [file dirname [info script]] frames.tcl]
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable pulse_ns 2.0
+    variable arrival_ns 410.0
+}
+
+proc spice::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set, so this must run as a signoff command bench"
+    }
+    return $::env($name)
+}
+
+# detector current of one 2 ns pulse a frame, charges in fC
+proc spice::detector {charges} {
+    variable pulse_ns
+    variable arrival_ns
+    set points {0 0}
+    set frame 0
+    foreach charge $charges {
+        if {![string is double -strict $charge] || $charge < 0} {
+            error "charge \"$charge\" of frame $frame is not a charge in fC"
+        }
+        if {$charge > 0} {
+            set start [expr {1e3 * $frame + $arrival_ns}]
+            set end [expr {$start + $pulse_ns}]
+            set current [expr {$charge * 1e-15 / ($pulse_ns * 1e-9)}]
+            lappend points [format %.4fn $start] 0 [format %.4fn [expr {$start + 0.1}]] [format %.9g $current] \
+                [format %.4fn $end] [format %.9g $current] [format %.4fn [expr {$end + 0.1}]] 0
+        }
+        incr frame
+    }
+    return "idetector in charge pwl([join $points { }])"
+}
+
+# one ngspice run in the run folder; any error in its log fails the bench
+proc spice::run {name body} {
+    variable root
+    set folder [setting SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel "laurel-frontend $name"
+    puts $channel ".include [setting SIGNOFF_HEADER]"
+    puts $channel ".include [setting SIGNOFF_NETLIST]"
+    puts $channel [string map [list @ROOT@ $root] $body]
+    puts $channel ".end"
+    close $channel
+
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "ngspice failed on $name.sp: $message (see $log)"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{\merror\M} {timestep too small} {simulation interrupted} {aborted}} {
+        if {[regexp -nocase -line "^.*$pattern.*$" $text line]} {
+            error "ngspice reported \"[string trim $line]\" in $name.sp (see $log)"
+        }
+    }
+}
+
+# frames of the given charges through the whole pixel, with the named vectors written out
+proc spice::frames {name charges vectors {extra ""}} {
+    set stop [format %.0fn [expr {1e3 * [llength $charges]}]]
+    set data [file join [setting SIGNOFF_DIR] $name.txt]
+    set names [lmap vector $vectors {lindex $vector 0}]
+    set probes [join [lmap vector $vectors {lindex $vector 1}] { }]
+    run $name [join [list \
+        ".include @ROOT@/benches/frame.sp" \
+        "vforce force 0 0" \
+        $extra \
+        [detector $charges] \
+        ".control" \
+        "optran 0 0 0 20n 50u 0" \
+        "save $probes" \
+        "tran 0.5n $stop 0 2n" \
+        "wrdata $data $probes" \
+        ".endc"] \n]
+    frames::load $data $names
+}

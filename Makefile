@@ -8,8 +8,11 @@ CONFIG := signoff/pixel.toml
 BENCHES := cycle gain noise linearity pedestal swpt settle loop
 CORNERS := typ slow slow_cold fast
 CORNER ?= typ
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := csa cds
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists typ corners mc test check clean
+.PHONY: all netlists layout lvs pex typ corners crossings mc test check clean
 
 all: netlists
 
@@ -21,20 +24,38 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; rm -f $@; exit 1; }
 
-typ: netlists
+layout: $(LAYOUTS)
+
+# each script draws its cell and writes CELL.gds in the folder it runs in
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+lvs: netlists layout
+	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs || exit 1; done
+
+pex: netlists layout
+	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+
+typ: netlists layout
 	signoff sim $(CONFIG) cycle --corner typ
 
-corners: netlists
+corners: netlists layout
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
-	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
-mc: netlists
-	signoff sim $(CONFIG) swpt --corner slow --samples 30
+crossings: netlists layout
+	signoff sim signoff/crossings/pixel.toml $(BENCHES) --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --samples 0
+
+mc: netlists layout
+	signoff sim $(CONFIG) swpt pedestal cycle --corner slow --samples 30
 
 test:
 	tclsh tests/all.tcl
 
-check: netlists test
+check: netlists layout test
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -15,9 +15,8 @@ xmaster_casn VCASN VCASN VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 m=1
 ibn VDDF VBN 0.5u
 xmaster_bn VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1
 
-* follower current
-ibsf VBSF VSS 4u
-xmaster_bsf VBSF VBSF VDDF VDDF sg13_hv_pmos w=6u l=2u ng=1 m=1
+* follower current and clamp reference
+xfollower_bias VDDF VSS VBSF VREF follower_bias
 
 * replica csa held in reset
 xreplica VPRE VPRE VPRE VSS VDDF VBP VCASP VCASN VDDF VSS csa
@@ -28,19 +27,24 @@ ethreshold thr_in VSS VPRE VSS 1
 vthreshold thr_set thr_in {vthr_set}
 vblock thr_block thr_set pulse(0 {vthr_block} 500n 1n 1n 499n 1u)
 rthreshold thr_block VTHR 1k
-vreference ref_set VSS 0.4
-rreference ref_set VREF 1k
 
 * column decoupling
 cdec_bp VBP VDDF 10p
 cdec_casp VCASP VDDF 10p
 cdec_casn VCASN VSS 10p
 cdec_bn VBN VSS 10p
-cdec_bsf VBSF VDDF 10p
 cdec_pre VPRE VSS 10p
 cdec_thr VTHR VSS 10p
-cdec_ref VREF VSS 10p
 .ends fixture
+
+.subckt follower_bias VDDF VSS VBSF VREF
+ibsf VBSF VSS 4u
+xmaster_bsf VBSF VBSF VDDF VDDF sg13_hv_pmos w=6u l=2u ng=1 m=1
+vreference ref_set VSS 0.4
+rreference ref_set VREF 1k
+cdec_bsf VBSF VDDF 10p
+cdec_ref VREF VSS 10p
+.ends follower_bias
 
 * an open clamp leaves A with no DC path, so testbenches that hold it static put CDSG where a
 * replica of the clamp passes 10 pA, which makes the clamp a resistor of a few GOhm

@@ -1,5 +1,7 @@
 * laurel-frontend pixel
 
+.include wires.sp
+
 .subckt pixel IN COL GCOL RST BLINE CDSG SH SEL FORCE TP VTHR VPRE VREF VBP VCASP VCASN VBN VBSF VDD VSS
 xpixel IN OUT CLF COL GCOL RST BLINE CDSG SH SEL FORCE TP VTHR VPRE VREF VBP VCASP VCASN VBN VBSF VDD VSS pixel_nodes
 .ends pixel
@@ -12,11 +14,5 @@ xprecharge CLF VPRE BLINE VDD VSS precharge
 xcds OUT CDSG VREF SH B VBSF VDD VSS cds
 xreadout B LG SH SEL COL GCOL TP IN VDD VSS readout
 
-* estimated wire loads
-xwire_feedback OUT IN cparasitic c=0.5f
-xwire_in IN VSS cparasitic c=3f
-xwire_out OUT VSS cparasitic c=5f
-xwire_clf CLF VSS cparasitic c=3f
-xwire_lg LG VSS cparasitic c=2f
-xwire_b B VSS cparasitic c=3f
+xwires IN OUT CLF LG B VSS wires
 .ends pixel_nodes

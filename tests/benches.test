@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 
 set tests_folder [file dirname [file normalize [info script]]]
 set scripts [file join [file dirname $tests_folder] scripts]
-foreach script {frames cycle gain swpt settle linearity pedestal noise loop} {
+foreach script {frames cycle gain swpt settle linearity pedestal noise loop cds_settle} {
     source [file join $scripts $script.tcl]
 }
 
@@ -122,6 +122,28 @@ test settle-1.1 {worst of the signal steps and the return of B, both directions}
     pick $figures {time_ns large_ns back_ns high_gain_ns back_recovery_ns}
 } -match percent -result [list [expr {25 * log(200)}] [expr {10 * log(200)}] [expr {20 * log(200)}] \
     [expr {15 * log(200)}] [expr {25 * log(200)}]]
+
+test cds_settle-1.1 {worst of the block's steps and returns, each against its own swing} -body {
+    # steps of 1.1, 0.061, 0.6 and 0.061 V in frames 1 to 4 with 20, 30, 25 and 15 ns; B returns
+    # with 12 ns after SH closes in frames 2 to 4
+    set waves [synthetic 5 {apply {t {
+        set frame [expr {min(int($t / 1e-6), 4)}]
+        set local [expr {$t - $frame * 1e-6}]
+        set steps {0 1.1 0.061 0.6 0.061}
+        set taus {1e-9 20e-9 30e-9 25e-9 15e-9}
+        set held [expr {$frame > 0 ? [lindex $steps $frame-1] : 0}]
+        if {$local < 150e-9} {
+            set b [expr {1.2 + $held}]
+        } elseif {$local < 410e-9} {
+            set b [expr {1.2 + $held * exp(-($local - 150e-9) / 12e-9)}]
+        } else {
+            set b [expr {1.2 + [lindex $steps $frame] * (1 - exp(-($local - 410e-9) / [lindex $taus $frame]))}]
+        }
+        dict create b $b
+    }}}]
+    pick [cds_settle::figures $waves] {time_ns large_ns small_ns large_back_ns full_scale_ns}
+} -match percent -result [list [expr {30 * log(200)}] [expr {20 * log(200)}] [expr {30 * log(200)}] \
+    [expr {12 * log(200)}] [expr {25 * log(200)}]]
 
 # results of frames as charge, column value and gain bit, 180 and 37 mV/fC on 0.4 V
 proc frames_of {charges {switch 2.5}} {

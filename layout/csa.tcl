@@ -1,0 +1,264 @@
+# csa: the charge-sensitive amplifier of cells/csa.sch, drawn from the kit's device generators.
+# Run by make (magic -dnull, kit magicrc) in build/layout; writes csa.gds there and quits.
+#
+# Floor plan, in um from the lower left:
+#   y  0.45-0.85  substrate tie, VSS rail (Metal1)
+#   y  1.5 -5.5   NMOS row: M10 | M7 M6 M8 | M1 (dummy, 4 fingers, dummy) | M5 | M2
+#                 the switches sit at the top of the row, beside the IN bar
+#   y  6.0 -6.3   IN bar (Metal1) from M6 and M8 over the gates of M1 to M5, under a VSS Metal2 cover
+#   y  6.35-10.6  NWell: VDD tie rail, then M9 | M3 | M4
+#   above all     C_L | C_H | 86 fF on Metal5/MIM/TopMetal1, a VSS Metal4 shield under C_L and C_H,
+#                 and one TopMetal1 plate on OUT over the three
+# Phase lines (RST, LG, LG_B) come from below the switches and stay away from the IN bar.
+
+# ---- helpers ----------------------------------------------------------------------------------
+
+# a device cell from the kit's generator; every cell is centred on its own origin
+proc device {name type params} {
+    load $name -silent
+    box values 0 0 0 0
+    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] \
+        {viasrc 0 viadrn 0 viagate 0 guard 0 doports 0} $params]
+}
+
+# place a device cell with its origin at x y of the top cell
+proc put {name x y} {
+    load csa -silent
+    box values 0 0 0 0
+    getcell $name child 0 0 parent $x $y
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# one cut of via n (1: Metal1-Metal2 ... 4: Metal4-Metal5, 5: TopVia1) centred at x y, with metal pads
+# large enough for the enclosure and minimum-area rules
+proc via {n x y} {
+    if {$n == 5} {
+        rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        return
+    }
+    foreach m [list m$n m[expr {$n + 1}]] {
+        set h [expr {$m eq "m1" ? 0.15 : 0.2}]
+        rect $m [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# vias from metal a up to metal b at one place
+proc stack {x y a b} {
+    for {set n $a} {$n < $b} {incr n} { via $n $x $y }
+}
+
+# a port label on metal, in the top cell
+proc pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# ---- devices ----------------------------------------------------------------------------------
+# sizes as in the schematic; gate contacts on one side only (topc/botc), no vias or guard rings
+# (the wiring below adds them); M1 has 6 fingers of 4 um, the outer two being dummies
+
+device m1_input sg13_hv_nmos {w 4 l 0.6 nf 6 topc 1 botc 0 gate_ring 0 conn_gates 0}
+device m2_cascode sg13_hv_nmos {w 2 l 0.45 topc 0 botc 1}
+device m3_load sg13_hv_pmos {w 1 l 6 topc 1 botc 0}
+device m4_cascode sg13_hv_pmos {w 2 l 0.45 topc 1 botc 0}
+device m5_reset sg13_hv_nmos {w 0.3 l 0.45 topc 0 botc 1}
+device m6_gain sg13_hv_nmos {w 1 l 0.45 topc 0 botc 1}
+device m78_dummy sg13_hv_nmos {w 0.5 l 0.45 topc 0 botc 1}
+device m9_drive sg13_hv_pmos {w 0.6 l 0.45 topc 1 botc 0}
+device m10_drive sg13_hv_nmos {w 0.3 l 0.45 topc 1 botc 0}
+device c1_high cap_cmim {w 1.5 l 1.5 cap_surround 0}
+device c2_low cap_cmim {w 3.2 l 3.2}
+device c3_band cap_cmim {w 7.5 l 7.5}
+
+# ---- placement --------------------------------------------------------------------------------
+# A transistor is placed by the centre x of its gate and the bottom y of its diffusion; the kit's
+# generator shifts the diffusion by 0.095 um away from a one-sided gate contact.
+# name: cell x ybottom w l contact-side
+set devices {
+    M10 m10_drive   1.0  1.5 0.3 0.45 t
+    M7  m78_dummy   3.0  5.0 0.5 0.45 b
+    M6  m6_gain     4.5  4.5 1.0 0.45 b
+    M8  m78_dummy   6.0  5.0 0.5 0.45 b
+    M1  m1_input   10.2  1.5 4.0 0.6  t
+    M5  m5_reset   14.2  5.2 0.3 0.45 b
+    M2  m2_cascode 15.7  1.5 2.0 0.45 b
+    M9  m9_drive    1.5  7.9 0.6 0.45 t
+    M3  m3_load    10.6  7.9 1.0 6.0  t
+    M4  m4_cascode 14.87 7.9 2.0 0.45 t
+}
+foreach {name cell x yb w l side} $devices {
+    set dev($name) [list $x $yb $w $l $side]
+    put $cell $x [expr {$yb + $w / 2 + ($side eq "t" ? 0.095 : -0.095)}]
+}
+
+# x of the source/drain contact column k (0 at the left) of a device of nf fingers
+proc column {name k {nf 1}} {
+    lassign $::dev($name) x yb w l
+    expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}
+}
+# x of gate k, and y of the gate contacts
+proc gate {name {k 0} {nf 1}} {
+    lassign $::dev($name) x yb w l
+    expr {$x + ($k - $nf / 2.0 + 0.5) * ($l + 0.38)}
+}
+proc gate_y {name} {
+    lassign $::dev($name) x yb w l side
+    expr {$side eq "t" ? $yb + $w + 0.22 : $yb - 0.22}
+}
+# Metal1 on a column from y1 to y2 (the column's own Metal1 is 0.26 wide)
+proc column_wire {x y1 y2} { rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2 }
+# a via 1 on a gate contact, moved off um away from the diffusion and dx um along the gate contact
+proc gate_via {name {off 0.05} {dx 0}} {
+    lassign $::dev($name) x yb w l side
+    set g [gate $name]
+    set gy [gate_y $name]
+    set y [expr {$gy + ($side eq "t" ? $off : -$off)}]
+    via 1 [expr {$g + $dx}] $y
+    set h [expr {$l / 2 - 0.02}]
+    rect m1 [expr {min($g - $h, $g + $dx - 0.15)}] [expr {min($gy - 0.08, $y - 0.15)}] \
+        [expr {max($g + $h, $g + $dx + 0.15)}] [expr {max($gy + 0.08, $y + 0.15)}]
+    return $y
+}
+
+load csa -silent
+
+# ---- wells and ties ---------------------------------------------------------------------------
+# substrate tie and VSS rail along the bottom
+box values 0.3um 0.58um 18.4um 0.74um
+sg13g2::hvsubconn_draw
+rect m1 0.2 0.45 18.5 0.85
+# NWell over the PMOS row, with its VDD tie rail
+rect nwell 0.2 6.35 16.2 10.6
+rect hvnsc 0.9 7.07 15.5 7.23
+rect hvnsd 0.83 7.0 15.57 7.3
+rect m1 0.5 6.95 16.0 7.35
+
+# ---- NMOS row ---------------------------------------------------------------------------------
+# M1: fingers 1-4 are the input, 0 and 5 are dummies with gate, source and drain on VSS;
+# columns 0 1 3 5 6 are VSS, 2 and 4 CASCODE
+foreach k {0 1 3 5 6} { column_wire [column M1 $k 6] 0.85 1.6 }
+foreach k {0 6} { column_wire [column M1 $k 6] 5.4 5.8 }
+rect m1 [expr {[column M1 0 6] - 0.13}] 5.64 [expr {[gate M1 0 6] + 0.28}] 5.8
+rect m1 [expr {[gate M1 5 6] - 0.28}] 5.64 [expr {[column M1 6 6] + 0.13}] 5.8
+column_wire [column M10 1] 0.85 1.6
+
+# IN bar: gates 1-4 of M1, M6's source, both ends of M8, M5's source
+rect m1 [expr {[column M6 1] - 0.13}] 6.0 [expr {[column M5 0] + 0.13}] 6.3
+foreach k {1 2 3 4} {
+    set g [gate M1 $k 6]
+    rect m1 [expr {$g - 0.28}] 5.64 [expr {$g + 0.28}] 6.3
+}
+foreach {name k} {M6 1 M8 0 M8 1 M5 0} { column_wire [column $name $k] 5.4 6.3 }
+# CLF bar: both ends of M7, M6's drain
+rect m1 [expr {[column M7 0] - 0.13}] 6.0 [expr {[column M6 0] + 0.13}] 6.3
+foreach {name k} {M7 0 M7 1 M6 0} { column_wire [column $name $k] 5.4 6.3 }
+
+# CASCODE on Metal2 across the middle of M1 to M2's source
+rect m2 [expr {[column M1 2 6] - 0.2}] 2.3 [expr {[column M2 1] + 0.2}] 2.7
+foreach x [list [column M1 2 6] [column M1 4 6] [column M2 1]] { via 1 $x 2.5 }
+
+# OUT: M5's drain to M2's drain, up on Metal2 to M4's drain, right to the capacitors' plate
+column_wire [column M2 0] 3.4 5.5
+rect m1 [expr {[column M5 1] - 0.13}] 5.27 [expr {[column M2 0] + 0.13}] 5.5
+via 1 [column M2 0] 5.3
+via 1 [column M4 1] 8.9
+rect m2 [expr {[column M2 0] - 0.1}] 5.1 [expr {[column M2 0] + 0.1}] 9.1
+rect m2 [expr {[column M2 0] - 0.1}] 5.95 18.1 6.35
+stack 17.9 6.15 2 6
+
+# RST on Metal3 straight down from M5's gate; VCASN on Metal2 straight down from M2's gate
+set y [gate_via M5]
+via 2 [gate M5] $y
+rect m3 [expr {[gate M5] - 0.1}] 0 [expr {[gate M5] + 0.1}] $y
+set y [gate_via M2]
+rect m2 [expr {[gate M2] - 0.1}] 0 [expr {[gate M2] + 0.1}] $y
+
+# LG on Metal3: M6's gate, M10's gate, M9's gate, along the left edge
+set y6 [gate_via M6]
+via 2 [gate M6] $y6
+set y10 [gate_via M10 0.2 0.2]
+via 2 [expr {[gate M10] + 0.2}] $y10
+set y9 [gate_via M9 0.2]
+via 2 [gate M9] $y9
+rect m3 0.2 [expr {$y6 - 0.1}] [gate M6] [expr {$y6 + 0.1}]
+rect m3 0.2 [expr {$y10 - 0.1}] [expr {[gate M10] + 0.2}] [expr {$y10 + 0.1}]
+rect m3 0.2 [expr {$y9 - 0.1}] [gate M9] [expr {$y9 + 0.1}]
+rect m3 0.2 [expr {$y10 - 0.1}] 0.4 [expr {$y9 + 0.1}]
+
+# LG_B on Metal2: drains of M10 and M9 to the gates of the dummies M7 and M8
+via 1 [column M10 0] 1.6
+via 1 [column M9 0] 8.2
+set xb [column M10 0]
+rect m2 [expr {$xb - 0.1}] 1.6 [expr {$xb + 0.1}] 8.2
+rect m2 [expr {$xb - 0.1}] 8.0 [column M9 0] 8.4
+rect m2 [expr {$xb - 0.1}] 3.1 [expr {[gate M8] + 0.1}] 3.5
+foreach name {M7 M8} {
+    set y [gate_via $name]
+    rect m2 [expr {[gate $name] - 0.1}] 3.1 [expr {[gate $name] + 0.1}] $y
+}
+
+# ---- NWell row --------------------------------------------------------------------------------
+# M3: left end VDD, right end LOAD; M4: left end LOAD, right end OUT; M9: right end VDD
+column_wire [column M3 0] 7.3 8.0
+column_wire [column M9 1] 7.3 8.0
+rect m1 [expr {[column M3 1] - 0.13}] 8.2 [expr {[column M4 0] + 0.13}] 8.5
+# bias gates up to the top edge
+rect m1 [expr {[gate M3] - 0.1}] 9.04 [expr {[gate M3] + 0.1}] 10.7
+rect m1 [expr {[gate M4] - 0.1}] 10.04 [expr {[gate M4] + 0.1}] 10.7
+
+# ---- capacitors over the transistors ----------------------------------------------------------
+# C_L over the switches and C_H beside it over the IN bar, with a VSS Metal5 strip between their
+# bottom plates (CLF and IN); the 86 fF over M1, M5, M2 and the PMOS row
+set xl 2.4
+set xh 6.7
+set yc 6.15
+put c2_low $xl $yc
+put c1_high $xh $yc
+put c3_band 13.0 6.1
+load csa -silent
+# VSS Metal4 shield under C_L and C_H, and a VSS Metal2 cover over the IN bar, with holes where
+# the CLF and IN stacks rise to the bottom plates; all tied to the 86 fF's bottom plate (VSS)
+rect m4 0.3 3.95 9.2 8.35
+rect m2 [expr {[column M6 1] - 0.1}] 5.9 [expr {[column M5 0] + 0.1}] 6.4
+foreach x [list 3.3 $xh] {
+    box values [expr {$x - 0.5}]um [expr {$yc - 0.5}]um [expr {$x + 0.5}]um [expr {$yc + 0.5}]um
+    erase m4
+    erase m2
+    stack $x $yc 1 5
+}
+rect m5 4.85 3.95 5.1 8.35
+rect via4 4.875 4.2 5.075 4.4
+via 4 8.95 4.5
+stack 5.45 $yc 2 4
+stack 8.5 $yc 2 4
+# VSS down to the tie rail
+rect m5 11.7 0.45 12.3 2.0
+stack 12.0 0.65 1 5
+# one TopMetal1 plate on OUT over the three top plates and the OUT stack
+rect m6 $xl [expr {$yc - 0.82}] 18.72 [expr {$yc + 0.82}]
+
+# ---- ports ------------------------------------------------------------------------------------
+pin IN m1 10.2 6.15
+pin OUT m2 17.0 6.15
+pin CLF m1 3.0 6.15
+pin LG m3 0.3 5.0
+pin RST m3 [gate M5] 0.2
+pin VBP m1 [gate M3] 10.6
+pin VCASP m1 [gate M4] 10.6
+pin VCASN m2 [gate M2] 0.2
+pin VDD m1 8.0 6.98
+pin VSS m1 9.0 0.5
+
+select top cell
+gds write csa.gds
+quit -noprompt

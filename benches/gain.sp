@@ -12,7 +12,7 @@ idetector in charge pwl(0 0
 + 6410n 0 6410.1n 0.5u 6412n 0.5u 6412.1n 0)
 
 .control
-optran 0 0 0 20n 50u 0
+optran 1 1 1 10n 50u 0
 save v(col) v(gcol) i(vcharge)
 tran 0.5n 7u
 wrdata gain.txt v(col) v(gcol) i(vcharge)

@@ -27,7 +27,7 @@ vforce force_drive 0 pwl(0 0 2500n 0 2501n {vdd} 2900n {vdd} 2901n 0 3500n 0 350
 rforce force_drive force 1k
 
 .control
-optran 0 0 0 20n 50u 0
+optran 1 1 1 10n 50u 0
 save v(col) v(gcol) v(col_disabled) v(gcol_disabled)
 tran 0.5n 5u
 wrdata pedestal.txt v(col) v(gcol) v(col_disabled) v(gcol_disabled)

@@ -7,7 +7,8 @@
 vrst rst_drive VSS pulse({vdd} 0 {10*clock} 1n 1n {trigger - 10*clock - 1n} {trigger})
 vbline bline_drive VSS pulse({vdd} 0 {bline_end*clock} 1n 1n {trigger - bline_end*clock - 1n} {trigger})
 vcdsg cdsg_drive VSS pulse({vdd} 0 {39*clock} 1n 1n {trigger - 39*clock - 1n} {trigger})
-vsh sh_drive VSS pulse(0 {vdd} {15*clock} 1n 1n {65*clock - 1n} {trigger})
+* SH is closed from time zero, so B and GH have a DC path at the operating point
+vsh sh_drive VSS pulse({vdd} 0 {80*clock} 1n 1n {trigger - 65*clock - 1n} {trigger})
 vsel sel_drive VSS pulse(0 {vdd} {87*clock} 1n 1n {8*clock - 1n} {trigger})
 
 * sequencer output impedance

@@ -10,7 +10,7 @@ idetector in charge pwl(0 0
 + 3410n 0 3410.1n 0.75u 3412n 0.75u 3412.1n 0)
 
 .control
-optran 0 0 0 20n 50u 0
+optran 1 1 1 10n 50u 0
 save v(xpix.b) i(vcharge)
 tran 0.2n 4u
 wrdata settle.txt v(xpix.b) i(vcharge)

@@ -75,7 +75,7 @@ proc spice::frames {name charges vectors {extra ""}} {
         $extra \
         [detector $charges] \
         ".control" \
-        "optran 0 0 0 20n 50u 0" \
+        "optran 1 1 1 10n 50u 0" \
         "save $probes" \
         "tran 0.5n $stop 0 2n" \
         "wrdata $data $probes" \

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who took no part in it and worked concrete cases by hand. A second set of cases, also found by reading the plan, followed. Each finding is kept below with the fix taken and the testbench or run that covers it. Figures name the run that made them and come from the schematic (``signoff run signoff/pixel.toml``, every corner of the configuration, unless stated).
+The plan was reviewed before design work by reviewers who took no part in it and worked concrete cases by hand. A second set of cases followed the first schematic pixel, found by reading its blocks and rerunning its testbenches with finer charge steps and at the crossings of the ranges. Each finding is kept below with the fix taken and the testbench or run that covers it.
+
+Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`` at the four corners of the configuration, with csa and cds simulated from their extracted layouts (capacitance only) and comparator, precharge and readout as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -15,28 +17,28 @@ The plan was reviewed before design work by reviewers who took no part in it and
    * - 1
      - A PMOS S/H switch with its well at VDD is below threshold at the baseline through body effect, so B stays about 0.12 V high after a large frame.
      - serious
-     - The S/H is a CMOS transmission gate. SH now closes at 380 ns, while the clamp still holds A.
-     - Settle case "0.25 fC after 21.9 fC" (``back_ns``) in the ``settle`` testbench, held by cds_settling at slow and slow_cold. At typ and fast the same testbench was run with ``signoff sim signoff/pixel.toml settle --corner typ,fast``: 101 and 89 ns for this case.
+     - The S/H is a CMOS transmission gate. SH closes at 150 ns, while the clamp holds A.
+     - The ``settle`` testbench measures the return of B after SH closes in the frame of 0.25 fC after 21.9 fC (``back_recovery_ns``), and cds_settling holds it at slow and slow_cold. The same testbench runs at typ and fast in the same configuration.
    * - 2
      - The reset switch's charge puts a pedestal p on OUT that the replica never sees, so the switching point falls and a 1.5 fC gain frame would switch.
      - serious
      - V_THR = V_PRE + 0.7 V, p is budgeted, and the gain frames run from 0.2 to 1.0 fC. A frame read with its gain bit set fails the ``gain`` testbench.
-     - ``cycle`` prints ``p_mv`` (127 to 229 mV) and ``q_sw_fc`` at every corner. The ``swpt`` testbench, run with ``signoff sim signoff/pixel.toml swpt --corner fast --samples 0``, gives 2.0 fC, so 1.0 fC is below 0.6 of the lowest switching point.
+     - ``cycle`` prints ``p_mv`` and ``q_sw_fc`` at every corner. ``swpt`` gives the lowest switching point at fast (1.96 fC), so 1.0 fC is below 0.6 of it.
    * - 3
      - Charge left on CLF by the pre-charge switch reaches IN when the gain switch closes, so the forced step is only 12.6 dB below the disabled step.
      - serious
-     - The gain switch has half-width dummies on both sides, which cancel because CLF and IN are joined once it closes. A half-width dummy on the pre-charge switch over-cancelled by 1 fC (see the notes), so the pre-charge switch is a minimum device with no dummy. BLINE falls at 388 ns and CDSG at 390 ns.
-     - pedestal_step at every corner: 36.3 to 45.9 dB. Planted fault ``precharge_wrong_plate`` fails it.
+     - The gain switch has half-width dummies on both sides. The pre-charge switch is a minimum device with no dummy (see the notes). BLINE and CDSG fall together at 390 ns. In the drawn csa, LG and LG_B are routed so that their coupling into IN and CLF cancels.
+     - pedestal_step at every corner. Planted fault ``precharge_wrong_plate`` fails it.
    * - 4
      - With BLINE merely held low, CLF's level on a forced frame is arbitrary, and an earlier low-gain frame can leave a ghost on C_L.
      - serious
      - With pre-charging disabled, BLINE ends with RST, so C_L is reset every frame.
-     - The ``pedestal`` testbench forces two frames in a row on both pixels and takes steps against unforced frames. ``cycle`` checks the empty frame after a low-gain frame against a 10 mV window.
+     - The ``pedestal`` testbench forces two frames in a row on both pixels. ``cycle`` reads empty frames after 10 fC and 21.9 fC against an empty frame after an empty one (see R6).
    * - 5
      - Settling at slow with 3 uA in SF1 and 165 fF on B takes 283 ns.
      - serious
-     - C_B is 100 fF and SF1 carries 4 uA. The added high-gain bandwidth limit (86 fF on OUT) makes the high-gain case the slowest.
-     - cds_settling at slow and slow_cold: 151 to 163 ns.
+     - C_B is 100 fF and SF1 carries 4 uA. The high-gain bandwidth limit (86 fF on OUT) slows the high-gain case.
+     - cds_settling at slow and slow_cold on the extracted core, and cds_settling_drawn on the extracted cds alone (``signoff run signoff/cds.toml``).
    * - 6
      - An asynchronous trigger moves the charge by up to 10 ns, so a charge at 400 ns meets CDSG falling.
      - serious
@@ -45,18 +47,18 @@ The plan was reviewed before design work by reviewers who took no part in it and
    * - 7
      - The gain bit followed the live comparator while B was held, so a value and its gain bit could disagree.
      - moderate
-     - LG is sampled with SH onto GH, which drives GCOL. The sample is taken from a buffered LG, because the sample switch's charge set the latch (see the notes).
+     - LG is sampled with SH onto GH, which drives GCOL. The sample is taken from a buffered LG (see the notes).
      - ``cycle`` reads GCOL in the SEL window and counts a wrong gain bit as an error.
    * - 8
      - ``idd_ua`` averaged over the whole frame hides the column driver's current.
      - moderate
-     - ``idd_ua`` averages the pixel supply in the SEL window, and the fixture has its own supply.
-     - supply_current at typ: 18.1 uA.
+     - ``idd_ua`` averages the pixel supply over the last 30 ns of the SEL window, after the column has settled, and the fixture has its own supply. The largest frame of the cycle testbench counts.
+     - supply_current at typ.
    * - 9
      - The noise budget did not add up and the low-gain estimate missed the kT/C sampled on CLF.
      - moderate
      - C_CDS is 300 fF and C_B 100 fF. Both kT/C terms are added to the high-gain estimate, and kT(C_L + C_P) to the low-gain one.
-     - hg_enc at every corner: 30.8 to 35.5 electrons. lg_enc_stretch is printed: 88 to 102 electrons.
+     - hg_enc at every corner. lg_enc_stretch is printed.
    * - 10
      - With the clamp and the charge both at 400 ns, part of the step is clamped away.
      - moderate
@@ -65,10 +67,55 @@ The plan was reviewed before design work by reviewers who took no part in it and
    * - B1
      - A decision late in the signal phase (after about 690 ns) latches LG while B has no time to settle, so the value and its valid gain bit disagree.
      - serious
-     - The column periphery raises VTHR by 1.0 V at 500 ns until the end of the frame, which blocks new decisions and keeps a latched LG.
-     - ``cycle`` completes a 3.5 fC charge at 490 ns and at 600 ns and counts an error when the value decoded with its gain bit misses by more than 2% of range.
+     - The column periphery raises VTHR by 1.0 V at 500 ns and holds it until the next reset.
+     - The race frames of ``cycle`` (R1 and R7).
    * - B2
-     - The extracted rows (gain, ENC, settling) are held only on schematics, so a layout slip that adds capacitance to C_H would go unseen.
+     - The extracted rows (gain, ENC, settling) were held only on schematics, so a layout slip that adds capacitance to C_H would go unseen.
      - serious
-     - Not built yet. The core (csa and cds) must be drawn and run in a configuration of kind analog with the gain, noise and settle testbenches on the extracted netlists, at the same corners and limits.
-     - Listed on the pending list until that configuration passes.
+     - csa and cds are drawn in Magic, pass DRC and LVS in their own configurations, and the pixel simulates their extracted netlists.
+     - hg_gain, hg_enc and cds_settling at every corner of ``signoff/pixel.toml``. Planted fault ``csa_out_along_in`` fails hg_gain.
+   * - R1
+     - A charge just above the switching point crosses V_THR as the window closes at 500 ns. LG rose and fell again because M_FB returned its current to the shared tail, and the frame read 344 mV below the empty frame with its gain bit clear.
+     - serious
+     - M_FB and the force device sink from their own current source, and the LG buffer trips well above the latch point, so a decision that has moved LG completes and stays latched until RST. RST clears the latch by pulling the decision node low first (see the notes).
+     - ``cycle`` at every corner (pixel_cycle): the race frames are decoded with their own gain bit, and a miss of more than 2% of 21.9 fC is an error.
+   * - R2
+     - The linearity testbench fitted the low-gain frames alone with a free intercept, left out high-gain frames and dropped the frame of R1 without a count.
+     - serious
+     - Every frame is decoded with its own gain bit: high-gain and low-gain slopes are fitted through one empty frame's pedestal, and INL is the worst decoded error up to 21.9 fC. Frames are stepped by 0.01 fC through the first 0.3 fC above the switching point, found by bisection. No frame is skipped.
+     - lg_inl at every corner. tcltest cases with a wrong gain bit, a low-gain line offset at the switch and a missing frame.
+   * - R3
+     - lg_range printed the largest charge applied, not where the output leaves the 2% band.
+     - moderate
+     - Charges are applied beyond the largest coarse frame until a frame leaves the band, and the edge is bisected to 0.1 fC.
+     - lg_range at every corner. The crossing of slow transistors with bcs passives is run on the extracted core (see the notes on crossings).
+   * - R4
+     - The pending list left out parts that the specification names and that are not built.
+     - moderate
+     - Every part not built stands on the pending list under a key without a colon: the model and its make target, the sequencer, the datasheet, the three blocks not drawn, the whole pixel's area and the two faults not planted.
+     - Reading ``signoff/pending``.
+   * - R5
+     - The gain switch's comment called it the size of the pre-charge switch.
+     - minor
+     - Corrected.
+     - Reading ``cells/csa.sch``.
+   * - R6
+     - Each frame remembered the one before: with SH closing 10 ns before the clamp opened, an empty frame after 21.9 fC read 5.0 mV low at COL at typ.
+     - serious
+     - SH closes at 150 ns, 240 ns before CDSG falls (see the notes on frame memory and bias settling).
+     - ``cycle`` at every corner: empty frames after 0.5 fC, 10 fC and 21.9 fC against one after an empty frame, an error beyond 20 electrons.
+   * - R7
+     - A sweep of crossing times missed the race of R1, because LG moves 8 to 16 ns after the crossing.
+     - serious
+     - ``cycle`` bisects on the charge until the frames whose latch node moves between 480 and 510 ns are at most 1 ns apart, and prints their charges and times.
+     - ``cycle`` at every corner (pixel_cycle). The search logic has tcltest cases with a known latch-time curve.
+   * - R8
+     - Block runs for the model would not see the wire loads that lived in the pixel netlist, and a drawn block would count its own wires twice.
+     - serious
+     - The wires between blocks are one include, ``cells/wires.sp``, which the pixel and the block testbenches share. The IN-OUT coupling inside csa left it when csa was drawn.
+     - model_agreement, once the model is built (pending). ``csa_loop`` and ``cds_settle`` already include the shared loads.
+   * - R9
+     - The benches drove SEL across the end of the 96-clock frame, returned V_THR inside SEL and put BLINE 2 ns before CDSG.
+     - moderate
+     - The phase table is kept in clocks of 10 ns in ``benches/phases.sp``: RST 0 to 10, BLINE and CDSG 0 to 39, SH 15 to 80, SEL 87 to 95, V_THR raised from 50 until the next RST.
+     - Every frame testbench. seq_bench, once the sequencer is built (pending).

@@ -1,17 +1,4 @@
-# csa: the charge-sensitive amplifier of cells/csa.sch, drawn from the kit's device generators.
-# Run by make (magic -dnull, kit magicrc) in build/layout; writes csa.gds there and quits.
-#
-# Floor plan, in um from the lower left:
-#   y  0.45-0.85  substrate tie, VSS rail (Metal1)
-#   y  1.5 -5.5   NMOS row: M10 | M7 M6 M8 | M1 (dummy, 4 fingers, dummy) | M5 | M2
-#                 the switches sit at the top of the row, beside the IN bar
-#   y  6.0 -6.3   IN bar (Metal1) from M6 and M8 over the gates of M1 to M5, under a VSS Metal2 cover
-#   y  6.35-10.6  NWell: VDD tie rail, then M9 | M3 | M4
-#   above all     C_L | C_H | 86 fF on Metal5/MIM/TopMetal1, a VSS Metal4 shield under C_L and C_H,
-#                 and one TopMetal1 plate on OUT over the three
-# Phase lines (RST, LG, LG_B) come from below the switches and stay away from the IN bar.
-
-# ---- helpers ----------------------------------------------------------------------------------
+# helpers
 
 # a device cell from the kit's generator; every cell is centred on its own origin
 proc device {name type params} {
@@ -63,7 +50,7 @@ proc pin {name layer x y} {
     select clear
 }
 
-# ---- devices ----------------------------------------------------------------------------------
+# devices
 # sizes as in the schematic; gate contacts on one side only (topc/botc), no vias or guard rings
 # (the wiring below adds them); M1 has 6 fingers of 4 um, the outer two being dummies
 
@@ -80,15 +67,15 @@ device c1_high cap_cmim {w 1.5 l 1.5 cap_surround 0}
 device c2_low cap_cmim {w 3.2 l 3.2}
 device c3_band cap_cmim {w 7.5 l 7.5}
 
-# ---- placement --------------------------------------------------------------------------------
+# placement
 # A transistor is placed by the centre x of its gate and the bottom y of its diffusion; the kit's
 # generator shifts the diffusion by 0.095 um away from a one-sided gate contact.
 # name: cell x ybottom w l contact-side
 set devices {
     M10 m10_drive   1.0  1.5 0.3 0.45 t
-    M7  m78_dummy   3.0  5.0 0.5 0.45 b
+    M7  m78_dummy   3.0  4.5 0.5 0.45 b
     M6  m6_gain     4.5  4.5 1.0 0.45 b
-    M8  m78_dummy   6.0  5.0 0.5 0.45 b
+    M8  m78_dummy   6.0  4.5 0.5 0.45 b
     M1  m1_input   10.2  1.5 4.0 0.6  t
     M5  m5_reset   14.2  5.2 0.3 0.45 b
     M2  m2_cascode 15.7  1.5 2.0 0.45 b
@@ -132,7 +119,7 @@ proc gate_via {name {off 0.05} {dx 0}} {
 
 load csa -silent
 
-# ---- wells and ties ---------------------------------------------------------------------------
+# wells and ties
 # substrate tie and VSS rail along the bottom
 box values 0.3um 0.58um 18.4um 0.74um
 sg13g2::hvsubconn_draw
@@ -143,7 +130,7 @@ rect hvnsc 0.9 7.07 15.5 7.23
 rect hvnsd 0.83 7.0 15.57 7.3
 rect m1 0.5 6.95 16.0 7.35
 
-# ---- NMOS row ---------------------------------------------------------------------------------
+# NMOS row
 # M1: fingers 1-4 are the input, 0 and 5 are dummies with gate, source and drain on VSS;
 # columns 0 1 3 5 6 are VSS, 2 and 4 CASCODE
 foreach k {0 1 3 5 6} { column_wire [column M1 $k 6] 0.85 1.6 }
@@ -152,16 +139,31 @@ rect m1 [expr {[column M1 0 6] - 0.13}] 5.64 [expr {[gate M1 0 6] + 0.28}] 5.8
 rect m1 [expr {[gate M1 5 6] - 0.28}] 5.64 [expr {[column M1 6 6] + 0.13}] 5.8
 column_wire [column M10 1] 0.85 1.6
 
-# IN bar: gates 1-4 of M1, M6's source, both ends of M8, M5's source
+# IN bar: gates 1-4 of M1, M6's source, M5's source
 rect m1 [expr {[column M6 1] - 0.13}] 6.0 [expr {[column M5 0] + 0.13}] 6.3
 foreach k {1 2 3 4} {
     set g [gate M1 $k 6]
     rect m1 [expr {$g - 0.28}] 5.64 [expr {$g + 0.28}] 6.3
 }
-foreach {name k} {M6 1 M8 0 M8 1 M5 0} { column_wire [column $name $k] 5.4 6.3 }
-# CLF bar: both ends of M7, M6's drain
-rect m1 [expr {[column M7 0] - 0.13}] 6.0 [expr {[column M6 0] + 0.13}] 6.3
-foreach {name k} {M7 0 M7 1 M6 0} { column_wire [column $name $k] 5.4 6.3 }
+foreach {name k} {M6 1 M5 0} { column_wire [column $name $k] 5.4 6.3 }
+# CLF bar: M6's drain
+rect m1 2.1 6.0 [expr {[column M6 0] + 0.13}] 6.3
+column_wire [column M6 0] 5.4 6.3
+
+# dummies M7 and M8: their columns leave sideways and a VSS plate sits between each gate and the
+# bar, so that LG_B couples no more into IN and CLF than LG does. The difference would land on IN
+# as a pedestal when the gain switch closes.
+rect m1 2.1 4.6 [expr {[column M7 0] + 0.13}] 4.95
+rect m1 2.1 4.6 2.36 6.3
+rect m1 [expr {[column M7 1] - 0.13}] 4.6 [expr {[column M6 0] + 0.13}] 4.95
+rect m1 [expr {[column M6 1] - 0.13}] 4.6 [expr {[column M8 0] + 0.13}] 4.95
+rect m1 [expr {[column M8 1] - 0.13}] 4.6 6.9 4.95
+rect m1 6.64 4.6 6.9 6.3
+foreach {x1 x2 xv} {2.75 3.25 3.0 5.75 6.25 6.0} {
+    rect m1 $x1 5.25 $x2 5.78
+    stack $xv 5.55 1 4
+    rect m2 [expr {$xv - 0.2}] 5.35 [expr {$xv + 0.2}] 6.0
+}
 
 # CASCODE on Metal2 across the middle of M1 to M2's source
 rect m2 [expr {[column M1 2 6] - 0.2}] 2.3 [expr {[column M2 1] + 0.2}] 2.7
@@ -183,31 +185,41 @@ rect m3 [expr {[gate M5] - 0.1}] 0 [expr {[gate M5] + 0.1}] $y
 set y [gate_via M2]
 rect m2 [expr {[gate M2] - 0.1}] 0 [expr {[gate M2] + 0.1}] $y
 
-# LG on Metal3: M6's gate, M10's gate, M9's gate, along the left edge
+# LG: down from M6's gate on Metal2, along the bottom on Metal1 to M10's gate, up the left edge on
+# Metal3 to M9's gate
 set y6 [gate_via M6]
-via 2 [gate M6] $y6
 set y10 [gate_via M10 0.2 0.2]
-via 2 [expr {[gate M10] + 0.2}] $y10
 set y9 [gate_via M9 0.2]
+via 1 [gate M6] $y10
+rect m2 [expr {[gate M6] - 0.1}] $y10 [expr {[gate M6] + 0.1}] $y6
+rect m1 [expr {[gate M10] + 0.2}] [expr {$y10 - 0.1}] [expr {[gate M6] + 0.15}] [expr {$y10 + 0.1}]
+via 2 [expr {[gate M10] + 0.2}] $y10
 via 2 [gate M9] $y9
-rect m3 0.2 [expr {$y6 - 0.1}] [gate M6] [expr {$y6 + 0.1}]
 rect m3 0.2 [expr {$y10 - 0.1}] [expr {[gate M10] + 0.2}] [expr {$y10 + 0.1}]
 rect m3 0.2 [expr {$y9 - 0.1}] [gate M9] [expr {$y9 + 0.1}]
 rect m3 0.2 [expr {$y10 - 0.1}] 0.4 [expr {$y9 + 0.1}]
 
-# LG_B on Metal2: drains of M10 and M9 to the gates of the dummies M7 and M8
+# LG_B: drains of M10 and M9 on Metal2, across under the switches on Metal1 to the dummies' gates
 via 1 [column M10 0] 1.6
 via 1 [column M9 0] 8.2
 set xb [column M10 0]
 rect m2 [expr {$xb - 0.1}] 1.6 [expr {$xb + 0.1}] 8.2
 rect m2 [expr {$xb - 0.1}] 8.0 [column M9 0] 8.4
-rect m2 [expr {$xb - 0.1}] 3.1 [expr {[gate M8] + 0.1}] 3.5
+via 1 $xb 3.3
+rect m1 [expr {$xb - 0.15}] 3.2 [expr {[gate M8] + 0.15}] 3.4
 foreach name {M7 M8} {
     set y [gate_via $name]
-    rect m2 [expr {[gate $name] - 0.1}] 3.1 [expr {[gate $name] + 0.1}] $y
+    via 1 [gate $name] 3.3
+    rect m2 [expr {[gate $name] - 0.1}] 3.3 [expr {[gate $name] + 0.1}] $y
 }
 
-# ---- NWell row --------------------------------------------------------------------------------
+# VSS walls between the phase lines and the switches
+rect m1 0.9 3.7 [column M1 0 6] 3.9
+rect m2 1.4 3.75 1.6 7.0
+rect m3 1.4 3.75 1.6 7.0
+stack 1.5 4.0 2 4
+
+# NWell row
 # M3: left end VDD, right end LOAD; M4: left end LOAD, right end OUT; M9: right end VDD
 column_wire [column M3 0] 7.3 8.0
 column_wire [column M9 1] 7.3 8.0
@@ -216,7 +228,7 @@ rect m1 [expr {[column M3 1] - 0.13}] 8.2 [expr {[column M4 0] + 0.13}] 8.5
 rect m1 [expr {[gate M3] - 0.1}] 9.04 [expr {[gate M3] + 0.1}] 10.7
 rect m1 [expr {[gate M4] - 0.1}] 10.04 [expr {[gate M4] + 0.1}] 10.7
 
-# ---- capacitors over the transistors ----------------------------------------------------------
+# capacitors over the transistors
 # C_L over the switches and C_H beside it over the IN bar, with a VSS Metal5 strip between their
 # bottom plates (CLF and IN); the 86 fF over M1, M5, M2 and the PMOS row
 set xl 2.4
@@ -226,11 +238,12 @@ put c2_low $xl $yc
 put c1_high $xh $yc
 put c3_band 13.0 6.1
 load csa -silent
-# VSS Metal4 shield under C_L and C_H, and a VSS Metal2 cover over the IN bar, with holes where
-# the CLF and IN stacks rise to the bottom plates; all tied to the 86 fF's bottom plate (VSS)
-rect m4 0.3 3.95 9.2 8.35
+# VSS Metal4 shield under C_L and C_H and over the phase lines, and a VSS Metal2 cover over the
+# IN bar, with holes where the CLF and IN stacks rise to the bottom plates; all tied to the 86 fF's
+# bottom plate (VSS)
+rect m4 0.1 1.0 9.2 9.3
 rect m2 [expr {[column M6 1] - 0.1}] 5.9 [expr {[column M5 0] + 0.1}] 6.4
-foreach x [list 3.3 $xh] {
+foreach x [list 3.75 $xh] {
     box values [expr {$x - 0.5}]um [expr {$yc - 0.5}]um [expr {$x + 0.5}]um [expr {$yc + 0.5}]um
     erase m4
     erase m2
@@ -247,7 +260,7 @@ stack 12.0 0.65 1 5
 # one TopMetal1 plate on OUT over the three top plates and the OUT stack
 rect m6 $xl [expr {$yc - 0.82}] 18.72 [expr {$yc + 0.82}]
 
-# ---- ports ------------------------------------------------------------------------------------
+# ports
 pin IN m1 10.2 6.15
 pin OUT m2 17.0 6.15
 pin CLF m1 3.0 6.15

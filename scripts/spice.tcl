@@ -77,7 +77,7 @@ proc spice::frames {name charges vectors {extra ""}} {
         ".control" \
         "optran 1 1 1 10n 50u 0" \
         "save $probes" \
-        "tran 0.5n $stop 0 2n" \
+        "tran 0.5n $stop 0 1n" \
         "wrdata $data $probes" \
         ".endc"] \n]
     frames::load $data $names

@@ -23,7 +23,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
      - The reset switch's charge puts a pedestal p on OUT that the replica never sees, so the switching point falls and a 1.5 fC gain frame would switch.
      - serious
      - V_THR = V_PRE + 0.7 V, p is budgeted, and the gain frames run from 0.2 to 1.0 fC. A frame read with its gain bit set fails the ``gain`` testbench.
-     - ``cycle`` prints ``p_mv`` and ``q_sw_fc`` at every corner. ``swpt`` gives the lowest switching point at fast (1.96 fC), so 1.0 fC is below 0.6 of it.
+     - ``cycle`` prints ``p_mv`` and ``q_sw_fc`` at every corner. ``swpt`` gives the lowest switching point at fast, 1.96 fC in ``signoff sim signoff/pixel.toml swpt --corner fast --samples 0``, so 1.0 fC is below 0.6 of it.
    * - 3
      - Charge left on CLF by the pre-charge switch reaches IN when the gain switch closes, so the forced step is only 12.6 dB below the disabled step.
      - serious

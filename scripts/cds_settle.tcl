@@ -1,7 +1,7 @@
-source [file join [file dirname [info script]] frames.tcl]
+source [file join [file dirname [info script]] settle.tcl]
 
 namespace eval cds_settle {
-    # frame, transient and name; a recovery is measured only after a frame with a step
+    # frame, transient and name; a return is measured only after a frame with a step
     variable cases {
         1 signal large
         2 recovery large_back
@@ -11,26 +11,11 @@ namespace eval cds_settle {
         4 recovery full_scale_back
         4 signal small_after_full_scale
     }
-    # ends just before the clamp and SH open
-    variable windows {recovery {150e-9 389e-9} signal {410e-9 799e-9}}
 }
 
-# time from SH closing, or from the step, until B stays within 0.5% of that transient's swing
 proc cds_settle::figures {waves} {
     variable cases
-    variable windows
-    set figures [dict create]
-    set times {}
-    foreach {frame transient name} $cases {
-        lassign [dict get $windows $transient] from to
-        set t [frames::start $frame]
-        set time [measure::settle_time [dict get $waves time] [dict get $waves b] \
-            [expr {$t + $from}] [expr {$t + $to}] 0.005]
-        dict set figures ${name}_ns [expr {1e9 * $time}]
-        lappend times $time
-    }
-    dict set figures time_ns [expr {1e9 * [measure::worst $times]}]
-    return $figures
+    settle::times $waves $cases
 }
 
 if {[info script] eq $::argv0} {

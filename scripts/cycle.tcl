@@ -68,9 +68,10 @@ proc cycle::figures {waves vdd} {
         incr frame
     }
 
+    set charges [charges]
     set empty [lindex $col $reference]
-    set hg [expr {1e3 * ([lindex $col 1] - $empty) / [lindex $frames 2]}]
-    set lg [expr {1e3 * ([lindex $col 3] - $empty) / [lindex $frames 6]}]
+    set hg [expr {1e3 * ([lindex $col 1] - $empty) / [lindex $charges 1]}]
+    set lg [expr {1e3 * ([lindex $col 3] - $empty) / [lindex $charges 3]}]
     lassign $hg_window low high
     if {$hg < $low || $hg > $high} { incr errors }
     lassign $lg_window low high
@@ -147,7 +148,7 @@ proc cycle::search {simulate start window step resolution rounds} {
     dict create frames [lsort -command $by_charge $results] closed 0 rounds $rounds
 }
 
-# race frames decoded with their own gain bit
+# every frame of the search decoded with its own gain bit; those whose latch moved in the window are listed
 proc cycle::race_figures {search figures} {
     variable range_fc
     variable band_pct
@@ -165,10 +166,10 @@ proc cycle::race_figures {search figures} {
             set decoded [decode $value $bit $pedestal [dict get $figures hg_mv_fc] [dict get $figures lg_mv_fc]]
             set error_fc [expr {$decoded - $charge}]
             if {$bit && $q_sw eq ""} { set q_sw $charge }
-            if {$latch eq "" || $latch < $from || $latch > $to} continue
-            incr count
             set worst [expr {max($worst, abs($error_fc))}]
             if {abs($error_fc) > $band} { incr errors }
+            if {$latch eq "" || $latch < $from || $latch > $to} continue
+            incr count
             lappend lines [format "race: %.5f fC, latch moves at %.2f ns, gain bit %d, decoded %.4f fC" \
                 $charge [expr {1e9 * $latch}] $bit $decoded]
         }

@@ -67,6 +67,19 @@ proc linearity::range_edge {results pedestal} {
     list $inside $next
 }
 
+# every frame decoded with its own gain bit, for plots and review
+proc linearity::table {path results pedestal figures} {
+    set channel [open $path w]
+    puts $channel "charge_fc,col_v,gain_bit,decoded_fc,error_fc"
+    foreach frame [lsort -real -index 0 $results] {
+        lassign $frame charge value bit
+        if {$charge == 0} continue
+        set decoded [expr {($value - $pedestal) / [dict get $figures [expr {$bit ? "lg_slope" : "hg_slope"}]]}]
+        puts $channel [format "%.5f,%.6f,%d,%.5f,%.5f" $charge $value $bit $decoded [expr {$decoded - $charge}]]
+    }
+    close $channel
+}
+
 proc linearity::main {} {
     variable coarse
     variable bracket_fc
@@ -122,6 +135,7 @@ proc linearity::main {} {
     }
 
     set figures [figures $results $pedestal]
+    table [file join [spice::setting SIGNOFF_DIR] linearity.csv] $results $pedestal $figures
     dict set figures q_sw_fc [expr {($low + $high) / 2.0}]
     dict set figures hg_mv_fc [expr {1e3 * [dict get $figures hg_slope]}]
     dict set figures lg_mv_fc [expr {1e3 * [dict get $figures lg_slope]}]

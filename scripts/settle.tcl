@@ -1,41 +1,37 @@
 source [file join [file dirname [info script]] frames.tcl]
 
 namespace eval settle {
-    variable cases {1 large 2 back 3 high_gain}
-    variable recovery {2 back}
-    variable sh_close 150e-9
-    variable clamp_open 389e-9
-    variable arrival 410e-9
-    variable sh_open 799e-9
+    # frame, transient and name
+    variable cases {
+        1 signal large
+        2 signal back
+        2 recovery back_recovery
+        3 signal high_gain
+    }
+    # the return of B from SH closing until the clamp opens, the signal until SH opens
+    variable windows {recovery {150e-9 389e-9} signal {410e-9 799e-9}}
 }
 
-# B within 0.5% of each transient: the signal from its arrival until SH opens, and the
-# return of B from the last frame's value from SH closing until the clamp opens
-proc settle::figures {waves} {
-    variable cases
-    variable recovery
-    variable sh_close
-    variable clamp_open
-    variable arrival
-    variable sh_open
+# time until B stays within 0.5% of each transient's swing, and the worst as time_ns
+proc settle::times {waves cases} {
+    variable windows
     set figures [dict create]
     set times {}
-    foreach {frame name} $cases {
+    foreach {frame transient name} $cases {
+        lassign [dict get $windows $transient] from to
         set t [frames::start $frame]
         set time [measure::settle_time [dict get $waves time] [dict get $waves b] \
-            [expr {$t + $arrival}] [expr {$t + $sh_open}] 0.005]
+            [expr {$t + $from}] [expr {$t + $to}] 0.005]
         dict set figures ${name}_ns [expr {1e9 * $time}]
-        lappend times $time
-    }
-    foreach {frame name} $recovery {
-        set t [frames::start $frame]
-        set time [measure::settle_time [dict get $waves time] [dict get $waves b] \
-            [expr {$t + $sh_close}] [expr {$t + $clamp_open}] 0.005]
-        dict set figures ${name}_recovery_ns [expr {1e9 * $time}]
         lappend times $time
     }
     dict set figures time_ns [expr {1e9 * [measure::worst $times]}]
     return $figures
+}
+
+proc settle::figures {waves} {
+    variable cases
+    times $waves $cases
 }
 
 if {[info script] eq $::argv0} {

@@ -22,78 +22,98 @@ The design carries the published 150 nm pixel ("Design of ePixM, a fully-deplete
 
 | Block | Source | Contents |
 |---|---|---|
-| csa | `cells/csa.sch` | NMOS input (16/0.6 um, 8.5 uA), NMOS and PMOS cascodes, PMOS load, C_H (3.6 fF), C_L (16 fF), 86 fF on OUT for the noise bandwidth, reset switch, gain switch with half-width dummies |
-| comparator | `cells/comparator.sch` | NMOS pair against VTHR, class-A output, M_FB latch through the tail, FORCE, RST clear, buffered LG |
+| csa | `cells/csa.sch`, drawn in `layout/csa.tcl` | NMOS input (16/0.6 um, 8.5 uA), NMOS and PMOS cascodes, PMOS load, C_H (3.6 fF), C_L (16 fF), 86 fF on OUT for the noise bandwidth, reset switch, gain switch with half-width dummies |
+| comparator | `cells/comparator.sch` | NMOS pair against VTHR, class-A output, M_FB latch and FORCE on their own current source, RST clear, buffered LG |
 | precharge | `cells/precharge.sch` | minimum switch from CLF to VPRE driven by BLINE |
-| cds | `cells/cds.sch` | C_CDS (300 fF), clamp to VREF, PMOS follower SF1 (4 uA) in its own well, CMOS S/H, C_B (100 fF) |
+| cds | `cells/cds.sch`, drawn in `layout/cds.tcl` | C_CDS (300 fF), clamp to VREF, PMOS follower SF1 (4 uA) in its own well, CMOS S/H, C_B (100 fF) |
 | readout | `cells/readout.sch` | NMOS follower SF2 and select switch to COL, buffered LG sampled onto GH with SH, GCOL pull-down, C_inj (3 fF) |
-| pixel | `cells/pixel.sp` | SPICE top that joins the blocks and holds the estimated wire loads |
+| pixel | `cells/pixel.sp` | SPICE top that joins the blocks |
+| wires | `cells/wires.sp` | estimated loads of the wires between blocks, shared by the pixel and the block testbenches |
 
 The pixel's ports are IN, COL, GCOL, RST, BLINE, CDSG, SH, SEL, FORCE, TP, VTHR, VPRE, VREF, VBP, VCASP, VCASN, VBN, VBSF, VDD and VSS. `pixel_nodes` in the same file is the same circuit with OUT and CLF brought out, for testbenches that probe or hold them. Biases come from the column periphery, which `benches/fixture.sp` stands in for: ideal currents into diode-connected masters, a replica csa held in reset for V_PRE, and V_THR = V_PRE + 0.7 V.
 
+The core (csa and cds) is drawn from the kit's device generators. Its area, from the extraction in `signoff run signoff/csa.toml` and `signoff run signoff/cds.toml`, is 201 um^2 for csa and 478 um^2 for cds. The whole pixel's area waits for the other three layouts.
+
 ## Frame
 
-A frame is 1000 ns. Phases swing 0 to VDD through 1 kOhm with 1 ns edges.
+The frame table is kept in clocks of the 10 ns sequencer clock, and a frame is 96 clocks. The testbenches trigger a frame every 100 clocks and drive the phases through 1 kOhm with 1 ns edges.
 
-| Phase | From (ns) | To (ns) | Asserted |
+| Phase | Clocks | ns | Asserted |
 |---|---|---|---|
-| reset | 0 | 100 | RST, BLINE, CDSG |
-| baseline | 100 | 390 | BLINE until 388 (until 100 with pre-charging disabled), CDSG until 390, SH from 380 |
-| signal | 390 | 800 | SH until 800; the charge arrives at 410 to 412; VTHR raised by 1.0 V from 500 |
-| hold and readout | 800 | next SH | B and GH held; SEL at 900 to 1000 |
+| reset | 0 to 10 | 0 to 100 | RST, BLINE, CDSG |
+| baseline | 10 to 39 | 100 to 390 | BLINE and CDSG until 390 (BLINE until 100 with pre-charging disabled), SH from 150 |
+| signal | 39 to 80 | 390 to 800 | SH until 800; the charge arrives at 410 to 412; VTHR raised by 1.0 V from 500 until the next RST |
+| hold and readout | 80 to 96 | 800 to 960 | B and GH held; SEL from 870 to 950 |
 
-SH closes at 380 ns, while the clamp still holds A, because closing it with A floating disturbed OUT through SF1. VTHR is raised at 500 ns so that no decision comes too late for B to settle. Both are described in `doc/notes/`. T_CDS, from CDSG falling to SH opening, is 410 ns.
+SH closes at 150 ns, while the clamp still holds A, so B gives up the last frame's value before the baseline is taken. VTHR is raised at 500 ns so that no decision comes too late for B to settle, and a decision that has started by then completes. T_CDS, from CDSG falling to SH opening, is 410 ns. In the first frame after power-up SH is closed from time zero, so that B has a DC path at the operating point.
 
 ## Results
 
-Figures come from the schematic with estimated wire loads, from the run `signoff run signoff/pixel.toml` at the corners of the configuration (typ: tt, 3.3 V, 27 C; slow: ss, 3.0 V, 60 C; slow_cold: ss, 3.0 V, -20 C; fast: ff, 3.6 V, -20 C). Noise is an estimate from .noise weighted by the CDS function 4 sin^2(pi f T_CDS), plus the sampled kT/C terms, because ngspice has no periodic noise analysis. No layout has been drawn yet, so no figure is from an extracted netlist.
+Rows of the specification, from the run `signoff run signoff/pixel.toml` (CI's run) at the corners of the configuration: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 60 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with wcs passives at slow and bcs at fast. csa and cds are simulated from their extracted layouts (capacitance only), and comparator, precharge and readout from their schematics with the estimated wire loads. Every figure below therefore comes from this mixed netlist ("extracted core"). Noise is an estimate from .noise weighted by the CDS function 4 sin^2(pi f T_CDS), plus the sampled kT/C terms, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Typical | Worst over corners |
-|---|---|---|---|
-| pixel_cycle_typ, pixel_cycle (errors) | 0 | 0 | 0 |
-| supply_current (uA, SEL window) | at most 20 | 18.1 | typical only |
-| hg_gain (mV/fC at COL) | 140 to 230 | 194.7 | 175.8 (slow) to 217.6 (fast) |
-| hg_enc (electrons, estimate) | at most 40 | 33.9 | 35.5 (slow) |
-| lg_range (fC) | at least 21.9 | 30 | 30 |
-| lg_inl (% of range) | at most 2 | 0.75 | 0.75 (typ) |
-| pedestal_step (dB) | at least 20 | 40.6 | 36.3 (slow) |
-| switching_spread (sigma/mean, 30 samples) | at most 0.05 | slow only | 0.012 (slow) |
-| cds_settling (ns) | at most 200 | slow corners only | 162.6 (slow) |
-| csa_stability (degrees) | at least 45 | 84.7 | 84.2 (fast) |
-| hg_enc_stretch (electrons) | at most 20 | 33.9 | 35.5, not met (stretch) |
-| lg_enc_stretch (electrons) | at most 150 | 96.7 | 101.7 (slow) |
+| Row | Limit | typ | Worst over corners | Source |
+|---|---|---|---|---|
+| pixel_cycle_typ, pixel_cycle (errors) | 0 | 0 | 0 at every corner | extracted core |
+| supply_current (uA, end of the SEL window) | at most 20 | 17.2 | typical only | extracted core |
+| hg_gain (mV/fC at COL) | 140 to 230 | 202.5 | 184.6 (slow) to 223.6 (fast) | extracted core |
+| hg_enc (electrons, estimate) | at most 40 | 33.2 | 34.9 (slow) | extracted core |
+| lg_range (fC) | at least 21.9 | 38.0 | 33.3 (slow) | extracted core |
+| lg_inl (% of 21.9 fC) | at most 2 | 0.99 | 1.00 (slow) | extracted core |
+| pedestal_step (dB) | at least 20 | 30.0 | 27.0 (slow) | extracted core |
+| switching_spread (sigma/mean, 30 samples) | at most 0.05 | slow only | 0.011 (slow) | extracted core |
+| cds_settling (ns) | at most 200 | slow corners only | 176.4 (slow_cold) | extracted core |
+| csa_stability (degrees) | at least 45 | 85.2 | 84.9 (fast) | extracted core |
+| hg_enc_stretch (electrons) | at most 20 | 33.2 | 34.9 (slow), not met (stretch) | extracted core |
+| lg_enc_stretch (electrons) | at most 150 | 97.8 | 103.1 (slow) | extracted core |
 
-The low-gain range is the largest charge the linearity testbench applies (30 fC), so the range reaches at least that. The model, the sequencer and the layouts are not built yet, and their rows are on `signoff/pending`.
+The cycle testbench also prints the figures behind its error count, in the same run:
+
+| Corner | Race frames | Latch moves (ns) | Worst decoded error of the search (fC) | Frame memory (electrons) | Switching point of a 2 ns charge (fC) | p (mV) |
+|---|---|---|---|---|---|---|
+| typ | 36 | 480.4 to 504.5 | 0.10 | 0.8 | 2.50 | 162 |
+| slow | 40 | 480.2 to 504.7 | 0.10 | 0.9 | 3.05 | 118 |
+| slow_cold | 36 | 480.7 to 504.2 | 0.04 | 0.6 | 2.89 | 120 |
+| fast | 39 | 480.3 to 503.4 | 0.09 | 1.7 | 1.98 | 216 |
+
+A frame of the search counts as an error beyond 0.438 fC (2% of 21.9 fC), and frame memory beyond 20 electrons. signoff labels these rows "met on the schematic", because comparator, precharge and readout are still schematics in the same netlist.
+
+The drawn blocks are also judged alone: `signoff run signoff/csa.toml` gives csa_loop_drawn (87.3 to 87.6 degrees over the four corners, worst at slow_cold) and `signoff run signoff/cds.toml` gives cds_settling_drawn (182.8 ns at slow and 180.5 ns at slow_cold), each with zero DRC errors and an LVS match. The model and the sequencer are not built yet, and their rows are on `signoff/pending`.
 
 ## Use
 
-The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, xschem, tclsh and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff run` ends `SIGNOFF OPEN`, because the rows on `signoff/pending` are not met yet.
+The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, xschem, Magic, netgen, KLayout, tclsh and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff run signoff/pixel.toml` ends `SIGNOFF OPEN`, because the rows on `signoff/pending` are not met yet.
 
 | Command | What it does |
 |---|---|
-| `make typ` | the cycle testbench at typical: errors, gain, pedestal, switching point, supply current |
-| `make check` | netlists, tcltest cases and `signoff run` on every configuration in `signoff/`, then the pending list (what CI runs) |
+| `make typ` | the cycle testbench at typical: errors, gain, pedestal, switching point, supply current, frame memory and the race frames |
+| `make check` | netlists, layouts, tcltest cases and `signoff run` on every configuration in `signoff/`, then the pending list (what CI runs) |
 | `make corners CORNER=slow VDD=3.0 TEMP=60` | every testbench at one corner, with optional supply and temperature |
-| `make mc` | the switching-point testbench over 30 mismatch samples at slow |
+| `make crossings` | every testbench at the crossings of the ranges, from `signoff/crossings/pixel.toml` |
+| `make mc` | the switching-point, pedestal and cycle testbenches over 30 mismatch samples at slow |
+| `make layout` | csa and cds drawn by Magic into `build/layout/` |
+| `make lvs` | DRC and LVS of the drawn blocks through `signoff` |
+| `make pex` | the extracted netlists of the drawn blocks through `signoff`, in `build/extracted/` |
 | `make test` | the tcltest cases of the measurement code |
 
 ## Testbenches
 
-Each testbench is an ngspice deck in `benches/` that writes its waveforms, and a Tcl script in `scripts/` that prints its figures.
+Each frame testbench is an ngspice deck in `benches/` with a Tcl script in `scripts/` that prints its figures. The cycle and linearity testbenches are Tcl commands that write and run their own ngspice decks (`scripts/spice.tcl`), because each run chooses the charges of the next.
 
 | Testbench | Figures | Method |
 |---|---|---|
-| cycle | errors, idd_ua, hg_mv_fc, pedestal_mv, q_sw_fc, p_mv | eight frames from power-up: empty, 0.5 fC, empty, 10 fC, empty, a ramp through the switching point, and 3.5 fC completed just before and after VTHR rises. Errors count wrong gain bits read on GCOL, steps outside their windows, a ghost after a low-gain frame, a latch not cleared by reset, and a value that does not decode to its charge with its gain bit |
+| cycle | errors, idd_ua, hg_mv_fc, lg_mv_fc, pedestal_mv, p_mv, memory_e, race_frames, race_worst_fc, q_sw_fc | eight frames from power-up (empty, 0.5 fC, empty, 10 fC, empty, 21.9 fC, empty, empty), then race frames: bisection on the charge until the frames whose latch node leaves rest between 480 and 510 ns are at most 1 ns apart. Errors count wrong gain bits read on GCOL, gains outside their windows, a latch not cleared by reset, a column below 0.25 V, an empty frame more than 20 electrons from the empty frame after an empty one, a frame of the search that its gain bit does not decode within 2% of 21.9 fC, and a search that does not close |
 | gain | hg_mv_fc | slope of COL over frames of 0.2 to 1.0 fC; a frame with its gain bit set fails the testbench |
 | noise | enc_e, enc_lg_e | .noise of B in the signal phase held static, weighted by the CDS function; IN and CLF are held by noiseless 100 GOhm resistors and A by a replica clamp at 10 pA |
-| linearity | range_fc, inl_pct | frames of 0.25 to 30 fC; line fitted to the low-gain frames up to 21.9 fC |
+| linearity | range_fc, inl_pct | frames from 0.25 to 30 fC, the switching point bracketed to 0.01 fC, frames every 0.01 fC through the first 0.3 fC above it, and charges beyond 30 fC until a frame leaves the band. Each frame is decoded with its own gain bit against slopes fitted through one empty frame's pedestal. INL is the worst decoded error up to 21.9 fC in percent of it, and the range ends below the first frame outside 2% of 21.9 fC |
 | pedestal | suppression_db | two pixels, pre-charging running and disabled, FORCE at 500 ns in two frames in a row, steps against unforced frames |
 | swpt | q_sw_fc | 1.3 fC, then a slow ramp to 3.0 fC with VTHR fixed; charge at the flip |
-| settle | time_ns | from SH closing (380 ns): 21.9 fC after an empty frame, 0.25 fC after 21.9 fC, 1.5 fC after 0.25 fC |
+| settle | time_ns | 21.9 fC after an empty frame, 0.25 fC after 21.9 fC and 1.5 fC after 0.25 fC: time from the charge at 410 ns until B stays within 0.5% of its step, and time from SH closing until B stays within 0.5% of its return to the baseline after 21.9 fC |
 | loop | pm_deg | closed-loop AC in both gains with the CDS clamped and released; a capacitive feedback network fitted to V(IN) and V(OUT) gives the loop gain |
+| csa_loop | pm_deg | the loop testbench on csa alone, with the next stages' inputs as kit devices at OUT |
+| cds_settle | time_ns | cds alone driven through a poly resistor standing for the CSA's output resistance, B loaded by the readout's input |
 
-The switching point of the cycle testbench comes from a faster ramp and includes the comparator's delay, so it reads 0.2 to 0.6 fC above the swpt figure.
+The switching point of the cycle and linearity testbenches is that of a 2 ns charge and includes the comparator's delay, so it reads up to 0.35 fC above the swpt figure (0.02 fC at fast, 0.34 fC at slow).
 
 ## Folders
 
-`cells/` schematics and the SPICE top, `benches/` decks and the fixture, `scripts/` Tcl measurements, `tests/` tcltest cases (`cases/` inputs written here, `faults/` planted faults), `signoff/` configuration, limits and pending list, `doc/` design review and notes.
+`cells/` schematics, the SPICE top and the wire loads, `layout/` Magic scripts of the drawn blocks, `benches/` decks and the fixture, `scripts/` Tcl measurements, `tests/` tcltest cases (`cases/` inputs written here, `faults/` planted faults), `signoff/` configurations, limits, crossings and pending list, `doc/` design review and notes.

@@ -6,4 +6,4 @@ M_FB and the force device now sink from their own current source (0.75 uA, half 
 
 A first version tied M_FB straight to ground. Once latched, drive sat at ground below the tail, the input device conducted backwards and the supply rose by 17 uA, and by 39 uA after the threshold step. The current source bounds that path.
 
-The cycle testbench bisects on the charge until the frames whose latch node moves between 480 and 510 ns are at most 1 ns apart, and decodes each with its gain bit. At typ it applied 37 such frames, from 480.5 to 503.7 ns, and the worst decoded error was 0.08 fC on the schematic and 0.13 fC with the extracted core, in runs of `signoff sim signoff/pixel.toml cycle --corner typ`.
+The cycle testbench bisects on the charge until the frames whose latch node moves between 480 and 510 ns are at most 1 ns apart, and decodes each with its gain bit. At typ it applied 37 such frames on the schematic, from 480.5 to 503.7 ns, with a worst decoded error of 0.08 fC (`signoff sim signoff/pixel.toml cycle --corner typ`). Every corner with the extracted core is given in laurel-frontend, Results.

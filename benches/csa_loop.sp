@@ -1,8 +1,5 @@
 laurel-frontend csa_loop: loop gain of the csa alone, both gains, CDS clamped and released
 
-* The same measurement as loop.sp, on the csa block alone (the extracted layout under signoff/csa.toml):
-* it writes loop.txt in loop.sp's columns, and scripts/loop.tcl fits the feedback network and prints pm_deg.
-
 .include fixture.sp
 .include ../cells/wires.sp
 

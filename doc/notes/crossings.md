@@ -6,17 +6,17 @@ The specification's ranges allow four crossings that the configuration's corners
 |---|---|---|---|---|
 | cycle errors | 0 | 0 | 0 | 0 |
 | supply current (uA) | 17.0 | 17.3 | 17.1 | 17.3 |
-| hg_gain (mV/fC) | 188.0 | 219.3 | 218.3 | 189.2 |
+| hg_gain (mV/fC) | 188.1 | 219.3 | 218.3 | 189.2 |
 | hg_enc (electrons) | 30.7 | 35.6 | 34.7 | 30.7 |
-| lg_range (fC) | 32.9 | 29.1 | 26.8 | 29.4 |
-| lg_inl (%) | 0.87 | 0.94 | 0.65 | 1.01 |
-| pedestal_step (dB) | 31.3 | 28.3 | 28.2 | 31.5 |
-| cds_settling (ns) | 173.3 | 175.8 | 171.9 | 173.3 |
+| lg_range (fC) | 33.2 | 29.0 | 26.9 | 30.4 |
+| lg_inl (%) | 0.86 | 0.90 | 0.64 | 0.95 |
+| pedestal_step (dB) | 32.3 | 28.6 | 28.9 | 31.1 |
+| cds_settling (ns) | 173.3 | 175.8 | 172.0 | 173.3 |
 | csa_stability (degrees) | 85.1 | 85.6 | 85.5 | 84.9 |
 | switching point, swpt (fC) | 2.51 | 2.13 | 2.22 | 2.40 |
-| race frames, worst decoded error (fC) | 38, 0.08 | 36, 0.11 | 37, 0.10 | 40, 0.10 |
-| frame memory (electrons) | 3.3 | 1.2 | 0.2 | 0.4 |
+| race frames, worst decoded error (fC) | 35, 0.07 | 35, 0.10 | 37, 0.09 | 39, 0.09 |
+| frame memory (electrons) | 0.5 | 0.8 | 1.0 | 1.0 |
 
-The tightest case is lg_range with slow transistors and bcs passives. The smaller MIM capacitors there give the largest low-gain swing (45.2 mV/fC at COL against 38 with wcs passives), so the output leaves the band soonest. The range ends at 26.8 fC on the extracted core, where the review of the first schematic pixel found 24 fC, and 21.9 fC is needed.
+The tightest case is lg_range with slow transistors and bcs passives. The smaller MIM capacitors there give the largest low-gain swing (45.2 mV/fC at COL against 38 with wcs passives), so the output leaves the band soonest. The range ends at 26.9 fC on the extracted core, where the review of the first schematic pixel found 24 fC, and 21.9 fC is needed.
 
 Figures are from `make crossings` (`signoff sim signoff/crossings/pixel.toml` with every testbench at the four crossings, no mismatch).

@@ -1,11 +1,11 @@
 # Mismatch runs at slow
 
-The specification holds the switching-point spread over 30 fixed-seed mismatch samples at slow, and CI runs that row. The pedestal and cycle testbenches were also run once over the same samples, outside CI, with `make mc` (`signoff sim signoff/pixel.toml swpt pedestal cycle --corner slow --samples 30`), csa and cds extracted.
+The specification holds the switching-point spread over 30 fixed-seed mismatch samples at slow, and CI runs that row. The pedestal and cycle testbenches were also run once over the same samples, outside CI, with `make mc` (`signoff sim signoff/pixel.toml swpt pedestal cycle --corner slow --samples 30`), csa and cds extracted. In that run three cycle samples stopped with a time-step failure (see the note on time steps), so the cycle testbench was run again over the 30 samples after the fix (`signoff sim signoff/pixel.toml cycle --corner slow --samples 30`), and its row below is from that second run.
 
 | Testbench | Result over 30 samples |
 |---|---|
 | swpt | 2.632 to 2.772 fC, sigma/mean 0.011 |
 | pedestal | 18.6 to 40.5 dB; 4 samples below 20 dB (18.6, 18.7, 19.1 and 19.7 dB) |
-| cycle | @CYCLE_MC@ |
+| cycle | 0 errors in every sample; 37 to 40 race frames a sample, worst decoded error 0.22 fC; frame memory at most 1.2 electrons; switching point of a 2 ns charge 2.97 to 3.13 fC |
 
 The pedestal misses are listed on the pending list. In the worst sample (15) the pixel's input level sits 6.2 mV below the replica's V_PRE, and the forced step carries (C_L + C_P)/(C_H + C_L) of that difference, about 5 mV at OUT, on top of the 3.7 mV residual of the switches. The offset comes from the input devices of the pixel and of the column replica, so it is a property of the replica scheme that the architecture chose to follow V_IN over the corners. A lower residual of the switches, a larger input device in both, or a per-pixel trim of V_PRE would each reduce it. None was tried here.

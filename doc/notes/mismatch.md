@@ -1,6 +1,6 @@
 # Mismatch runs at slow
 
-The specification holds the switching-point spread over 30 fixed-seed mismatch samples at slow, and CI runs that row. The pedestal and cycle testbenches were also run once over the same samples, outside CI, with `make mc` (`signoff sim signoff/pixel.toml swpt pedestal cycle --corner slow --samples 30`), csa and cds extracted. In that run three cycle samples stopped with a time-step failure (see the note on time steps), so the cycle testbench was run again over the 30 samples after the fix (`signoff sim signoff/pixel.toml cycle --corner slow --samples 30`), and its row below is from that second run.
+The specification holds the switching-point spread over 30 fixed-seed mismatch samples at slow, and CI runs that row. The pedestal and cycle testbenches were also run once over the same samples, outside CI, with `make mc` (`signoff sim signoff/pixel.toml swpt pedestal cycle --corner slow --samples 30`), csa and cds extracted. In that run one cycle sample stopped with a time-step failure, as two more had in an earlier run with a 2 ns step limit (see the note on time steps), so the cycle testbench was run again over the 30 samples after the fix (`signoff sim signoff/pixel.toml cycle --corner slow --samples 30`), and its row below is from that second run.
 
 | Testbench | Result over 30 samples |
 |---|---|

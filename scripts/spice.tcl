@@ -63,8 +63,9 @@ proc spice::run {name body} {
     }
 }
 
-# frames of the given charges through the whole pixel, with the named vectors written out
-proc spice::frames {name charges vectors {extra ""}} {
+# frames of the given charges through the whole pixel, with the named vectors written out; a
+# failed operating point falls back to 50 us of transient, long enough for the bias lines
+proc spice::frames {name charges vectors} {
     set stop [format %.0fn [expr {1e3 * [llength $charges]}]]
     set data [file join [setting SIGNOFF_DIR] $name.txt]
     set names [lmap vector $vectors {lindex $vector 0}]
@@ -72,7 +73,6 @@ proc spice::frames {name charges vectors {extra ""}} {
     run $name [join [list \
         ".include @ROOT@/benches/frame.sp" \
         "vforce force 0 0" \
-        $extra \
         [detector $charges] \
         ".control" \
         "optran 1 1 1 10n 50u 0" \

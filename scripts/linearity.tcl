@@ -25,11 +25,15 @@ proc linearity::read {waves charges vdd} {
     return $results
 }
 
+proc linearity::signal {results} {
+    lsearch -all -inline -index 0 -real -not $results 0
+}
+
 # decoded figures of every signal frame against the pedestal
 proc linearity::figures {results pedestal} {
     variable range_fc
     variable band_pct
-    set signal [lsearch -all -inline -index 0 -real -not $results 0]
+    set signal [signal $results]
     set figures [measure::decoded_linearity [lmap frame $signal {lindex $frame 0}] \
         [lmap frame $signal {lindex $frame 1}] [lmap frame $signal {lindex $frame 2}] \
         $pedestal $range_fc $band_pct]
@@ -68,13 +72,16 @@ proc linearity::range_edge {results pedestal} {
 }
 
 # every frame decoded with its own gain bit, for plots and review
-proc linearity::table {path results pedestal figures} {
+proc linearity::table {path results figures} {
+    set rows {}
+    foreach frame [signal $results] decoded [dict get $figures decoded] {
+        lassign $frame charge value bit
+        lappend rows [list $charge $value $bit $decoded]
+    }
     set channel [open $path w]
     puts $channel "charge_fc,col_v,gain_bit,decoded_fc,error_fc"
-    foreach frame [lsort -real -index 0 $results] {
-        lassign $frame charge value bit
-        if {$charge == 0} continue
-        set decoded [expr {($value - $pedestal) / [dict get $figures [expr {$bit ? "lg_slope" : "hg_slope"}]]}]
+    foreach row [lsort -real -index 0 $rows] {
+        lassign $row charge value bit decoded
         puts $channel [format "%.5f,%.6f,%d,%.5f,%.5f" $charge $value $bit $decoded [expr {$decoded - $charge}]]
     }
     close $channel
@@ -135,11 +142,11 @@ proc linearity::main {} {
     }
 
     set figures [figures $results $pedestal]
-    table [file join [spice::setting SIGNOFF_DIR] linearity.csv] $results $pedestal $figures
+    table [file join [spice::setting SIGNOFF_DIR] linearity.csv] $results $figures
     dict set figures q_sw_fc [expr {($low + $high) / 2.0}]
     dict set figures hg_mv_fc [expr {1e3 * [dict get $figures hg_slope]}]
     dict set figures lg_mv_fc [expr {1e3 * [dict get $figures lg_slope]}]
-    frames::report [dict remove $figures hg_slope lg_slope]
+    frames::report [dict remove $figures hg_slope lg_slope decoded]
 }
 
 if {[info script] eq $::argv0} {

@@ -285,7 +285,8 @@ proc measure::slope_gain {charges values} {
 
 # frames decoded with their own gain bit: each gain's slope is fitted through the pedestal
 # over the frames up to the range, INL is the worst decoded error up to the range in percent
-# of it, and the range ends below the first frame, in charge order, outside the band
+# of it, and the range ends below the first frame, in charge order, outside the band; the
+# decoded charges come back in the order of the frames
 proc measure::decoded_linearity {charges values bits pedestal {range_fc 21.9} {band_pct 2}} {
     RequirePairs decoded_linearity charges $charges values $values 1
     RequirePairs decoded_linearity charges $charges bits $bits 1
@@ -322,8 +323,10 @@ proc measure::decoded_linearity {charges values bits pedestal {range_fc 21.9} {b
     }
 
     set points {}
+    set decoded_charges {}
     foreach charge $charges value $values bit $bits {
         set decoded [expr {($value - $pedestal) / [lindex $slopes $bit]}]
+        lappend decoded_charges $decoded
         lappend points [list $charge [expr {$decoded - $charge}]]
     }
     set points [lsort -real -index 0 $points]
@@ -348,7 +351,7 @@ proc measure::decoded_linearity {charges values bits pedestal {range_fc 21.9} {b
     }
     dict create hg_slope [lindex $slopes 0] lg_slope [lindex $slopes 1] \
         inl_pct [expr {100.0 * $worst / $range_fc}] worst_fc [expr {double($worst_charge)}] \
-        range_fc [expr {double($range)}]
+        range_fc [expr {double($range)}] decoded $decoded_charges
 }
 
 proc measure::settle_time {ts vs t0 t_end frac} {

@@ -178,6 +178,22 @@ test linearity-1.5 {edge of the range between the last frame inside the band and
     linearity::range_edge $results 0.4
 } -result {24.0 26}
 
+test linearity-1.7 {table of decoded frames in charge order, empty frames left out} -setup {
+    set path [makeFile {} linearity_table.csv]
+} -body {
+    set results [frames_of {0 3 0 1}]
+    lset results 1 1 [expr {[lindex $results 1 1] + 3.7e-3}]
+    set results [linsert $results end {2 0.76 0}]
+    linearity::table $path $results [linearity::figures $results 0.4]
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    # the only low-gain frame, 3.7 mV high, sets the low-gain slope and so decodes exactly
+    lrange $lines 0 end
+} -cleanup {
+    removeFile linearity_table.csv
+} -result {charge_fc,col_v,gain_bit,decoded_fc,error_fc 1.00000,0.580000,0,1.00000,0.00000 2.00000,0.760000,0,2.00000,0.00000 3.00000,0.514700,1,3.00000,0.00000}
+
 test linearity-1.6 {range not yet left} -body {
     linearity::range_edge [frames_of {0 1 2 3 8 16 21.9 24}] 0.4
 } -result {24.0 {}}

@@ -11,8 +11,11 @@ CORNER ?= typ
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := csa cds
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MODEL := build/model/frames
+MODEL_SOURCES := model/pixel.sv model/frames_tb.sv rtl/sequencer.sv
+MODEL_PARAMETERS = build/signoff/pixel.sim.model/spec/model/$(CORNER)/parameters.txt
 
-.PHONY: all netlists layout lvs pex typ corners crossings mc test check clean
+.PHONY: all netlists layout lvs pex typ corners crossings mc model model-transfer model-sequence test check clean
 
 all: netlists
 
@@ -52,10 +55,22 @@ crossings: netlists layout
 mc: netlists layout
 	signoff sim $(CONFIG) swpt pedestal cycle --corner slow --samples 30
 
+$(MODEL): $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing -Wall -Wno-UNUSEDSIGNAL --top-module frames_tb -Mdir build/model/obj -o ../frames $(MODEL_SOURCES) > build/model/verilator.log 2>&1 || { cat build/model/verilator.log; exit 1; }
+
+# block runs at the corner give the parameters, then model and transistors are compared
+model: netlists layout $(MODEL)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# records too long for CI, from the parameters of the model run at the corner
+model-transfer model-sequence: model
+	tclsh scripts/model_records.tcl $(@:model-%=%) $(MODEL_PARAMETERS) build/model
+
 test:
 	tclsh tests/all.tcl
 
-check: netlists layout test
+check: netlists layout $(MODEL) test
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -31,6 +31,8 @@ namespace eval cycle {
         {col v(col)} {gcol v(gcol)} {lg v(xpix.lg)} {out v(out)} {supply i(vdd)}
         {latch v(xpix.xcomparator.decision)}
     }
+    # nodes of a frame, kept in the first deck for the datasheet's waveforms
+    variable frame_probes {{a v(xpix.xcds.a)} {b v(xpix.b)} {gh v(xpix.xreadout.gh)}}
 }
 
 proc cycle::charges {} {
@@ -182,6 +184,7 @@ proc cycle::race_figures {search figures} {
 
 proc cycle::main {} {
     variable probes
+    variable frame_probes
     variable race_start
     variable race_window
     variable race_step
@@ -189,7 +192,7 @@ proc cycle::main {} {
     variable race_rounds
     set vdd [frames::supply]
 
-    set figures [figures [spice::frames cycle [charges] $probes] $vdd]
+    set figures [figures [spice::frames cycle [charges] [concat $probes $frame_probes]] $vdd]
 
     variable round 0
     set simulate [list apply {{vdd probes charges} {

@@ -26,7 +26,7 @@ proc linearity::read {waves charges vdd} {
 }
 
 proc linearity::signal {results} {
-    lsearch -all -inline -index 0 -real -not $results 0
+    lsearch -all -inline -exact -index 0 -real -not $results 0
 }
 
 # decoded figures of every signal frame against the pedestal

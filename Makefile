@@ -13,9 +13,10 @@ DRAWN := csa cds
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MODEL := build/model/frames
 MODEL_SOURCES := model/pixel.sv model/frames_tb.sv rtl/sequencer.sv
-MODEL_PARAMETERS = build/signoff/pixel.sim.model/spec/model/$(CORNER)/parameters.txt
+MODEL_RUN ?= build/signoff/pixel
+MODEL_PARAMETERS = $(MODEL_RUN)/spec/model/$(CORNER)/parameters.txt
 
-.PHONY: all netlists layout lvs pex typ corners crossings mc model model-transfer model-sequence test check clean
+.PHONY: all netlists layout lvs pex typ corners crossings mc model model-transfer model-sequence sequencer flow datasheet test check clean
 
 all: netlists
 
@@ -63,15 +64,30 @@ $(MODEL): $(MODEL_SOURCES)
 model: netlists layout $(MODEL)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# records too long for CI, from the parameters of the model run at the corner
-model-transfer model-sequence: model
+# long records from the parameters that a model run took at the corner: by default the last
+# whole run (make check), or MODEL_RUN=build/signoff/pixel.sim.model after make model
+model-transfer model-sequence: $(MODEL)
+	@test -s $(MODEL_PARAMETERS) || { echo "$(MODEL_PARAMETERS) is missing: run make check, or make model and give MODEL_RUN"; exit 1; }
 	tclsh scripts/model_records.tcl $(@:model-%=%) $(MODEL_PARAMETERS) build/model
+
+# the sequencer's testbench and reset test in Icarus, and the stock flow at slow and fast
+sequencer:
+	tclsh scripts/seq_sim.tcl build/sequencer
+
+flow:
+	tclsh scripts/seq_flow.tcl build/flow
+
+# collects what make check and the model records left in build/
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 test:
 	tclsh tests/all.tcl
 
 check: netlists layout $(MODEL) test
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory model-transfer model-sequence CORNER=typ
+	$(MAKE) --no-print-directory datasheet
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

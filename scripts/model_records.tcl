@@ -45,6 +45,8 @@ proc records::decode {results} {
     }
     dict set figures errors $errors
     dict set figures frames [llength $signal]
+    dict set figures worst_error_fc [expr {[dict get $figures inl_pct] / 100.0 * $range_fc}]
+    dict set figures worst_charge_fc [dict get $figures worst_fc]
     return $figures
 }
 
@@ -79,7 +81,7 @@ proc records::transfer {folder parameters} {
     set figures [decode $results]
     dict set figures q_sw_fc [switching_point $results]
     linearity::table [file join $folder transfer.csv] $results $figures
-    write_summary [file join $folder transfer.txt] $figures {frames errors q_sw_fc inl_pct range_fc worst_fc}
+    write_summary [file join $folder transfer.txt] $figures {frames errors q_sw_fc inl_pct worst_error_fc worst_charge_fc range_fc}
     return $figures
 }
 
@@ -137,7 +139,7 @@ proc records::sequence {folder parameters} {
     dict set figures memory_frames $count
     dict set figures seed $sequence_seed
     write_summary [file join $folder sequence.txt] $figures \
-        {frames errors inl_pct worst_fc memory_e memory_frames seed}
+        {frames errors inl_pct worst_error_fc worst_charge_fc memory_e memory_frames seed}
     return $figures
 }
 

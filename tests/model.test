@@ -217,8 +217,8 @@ test records-1.2 {frames of both gains decode with no error} -body {
 test records-1.3 {a low-gain line 30 mV high puts its small frames outside the band} -body {
     # the slope fit through the pedestal takes up part of the offset, and leaves 0.67 and
     # 0.65 fC at 2.5 and 3 fC against a band of 0.438 fC
-    dict get [records::decode [transfer_frames {0 0.5 1 2 2.5 3 21.9} 0.03]] errors
-} -result 2
+    pick [records::decode [transfer_frames {0 0.5 1 2 2.5 3 21.9} 0.03]] {errors worst_error_fc worst_charge_fc}
+} -match percent -result {2 0.6686 2.5}
 
 test records-1.4 {frames without an empty one fail} -body {
     records::decode [transfer_frames {0.5 1 2.5 5}]

@@ -113,9 +113,9 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
      - Block runs for the model would not see the wire loads that lived in the pixel netlist, and a drawn block would count its own wires twice.
      - serious
      - The wires between blocks are one include, ``cells/wires.sp``, which the pixel and the block testbenches share. The IN-OUT coupling inside csa left it when csa was drawn.
-     - model_agreement, once the model is built (pending). ``csa_loop`` and ``cds_settle`` already include the shared loads.
+     - model_agreement at every corner: the model's csa, cds and readout runs include ``cells/wires.sp`` and see the extracted core. ``csa_loop`` and ``cds_settle`` include the same loads. The planted fault on SF1's bias in ``cells/pixel.sp``, which the block runs cannot see, fails model_agreement.
    * - R9
      - The benches drove SEL across the end of the 96-clock frame, returned V_THR inside SEL and put BLINE 2 ns before CDSG.
      - moderate
      - The phase table is kept in clocks of 10 ns in ``benches/phases.sp``: RST 0 to 10, BLINE and CDSG 0 to 39, SH 15 to 80, SEL 87 to 95, V_THR raised from 50 until the next RST.
-     - Every frame testbench. seq_bench, once the sequencer is built (pending).
+     - Every frame testbench. seq_bench compares every output of ``rtl/sequencer.sv`` at every clock with its own copy of the table, and the model's gain frames run through the sequencer. The planted fault with BLINE falling at clock 45 fails seq_bench.

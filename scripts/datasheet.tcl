@@ -11,6 +11,7 @@ namespace eval datasheet {
     variable values_header {row where value unit netlist}
     variable transfer_header {charge_fc col_v gain_bit decoded_fc error_fc}
     variable sequence_keys {frames errors worst_error_fc memory_e}
+    variable transfer_keys {frames errors q_sw_fc worst_error_fc}
     variable cycle_vectors {col gcol lg out supply latch a b gh}
     # zero-based frames of the cycle testbench: 0.5 fC in high gain and 10 fC across the switch
     variable cycle_frames {1 3}
@@ -333,9 +334,18 @@ proc datasheet::transfer {path} {
     return $rows
 }
 
-# name = value lines, in file order; the figures that every record needs are numbers
 proc datasheet::sequence {path} {
     variable sequence_keys
+    record $path $sequence_keys
+}
+
+proc datasheet::transfer_record {path} {
+    variable transfer_keys
+    record $path $transfer_keys
+}
+
+# name = value lines, in file order; the figures that every record needs are numbers
+proc datasheet::record {path keys} {
     set record {}
     set line_number 0
     foreach line [split [read_text $path] \n] {
@@ -351,7 +361,7 @@ proc datasheet::sequence {path} {
         }
         dict set record $name $value
     }
-    foreach key $sequence_keys {
+    foreach key $keys {
         if {![dict exists $record $key]} {
             fail "$path: no $key"
         }
@@ -688,9 +698,12 @@ proc datasheet::main {arguments} {
     set sequence_path [file join $model sequence.txt]
     set model_transfer [transfer $transfer_path]
     set record [sequence $sequence_path]
+    set transfer_summary_path [file join $model transfer.txt]
+    set transfer_summary [transfer_record $transfer_summary_path]
     dict set fields run.transfer [run_of $transfer_path]
     dict set fields run.sequence [run_of $sequence_path]
     dict set fields sequence [table {Name Value} [lmap {name value} $record {list $name $value}]]
+    dict set fields transfer_record [table {Name Value} [lmap {name value} $transfer_summary {list $name $value}]]
 
     # waveforms and spectra
     set linearity_path [file join $build signoff pixel spec linearity typ linearity.csv]

@@ -80,8 +80,10 @@ proc records::transfer {folder parameters} {
 
     set figures [decode $results]
     dict set figures q_sw_fc [switching_point $results]
+    dict set figures signal_frames [dict get $figures frames]
+    dict set figures frames [llength $results]
     linearity::table [file join $folder transfer.csv] $results $figures
-    write_summary [file join $folder transfer.txt] $figures {frames errors q_sw_fc inl_pct worst_error_fc worst_charge_fc range_fc}
+    write_summary [file join $folder transfer.txt] $figures {frames signal_frames errors q_sw_fc inl_pct worst_error_fc worst_charge_fc}
     return $figures
 }
 
@@ -138,8 +140,10 @@ proc records::sequence {folder parameters} {
     dict set figures memory_e [expr {$worst / $hg / $::records::electron_fc}]
     dict set figures memory_frames $count
     dict set figures seed $sequence_seed
+    dict set figures signal_frames [dict get $figures frames]
+    dict set figures frames [llength $results]
     write_summary [file join $folder sequence.txt] $figures \
-        {frames errors inl_pct worst_error_fc worst_charge_fc memory_e memory_frames seed}
+        {frames signal_frames errors inl_pct worst_error_fc worst_charge_fc memory_e memory_frames seed}
     return $figures
 }
 

@@ -47,6 +47,56 @@ The frame table is kept in clocks of the 10 ns sequencer clock, and a frame is 9
 
 SH closes at 150 ns, while the clamp still holds A, so B gives up the last frame's value before the baseline is taken. VTHR is raised at 500 ns so that no decision comes too late for B to settle, and a decision that has started by then completes. T_CDS, from CDSG falling to SH opening, is 410 ns. In the first frame after power-up SH is closed from time zero, so that B has a DC path at the operating point.
 
+## Sequencer
+
+`rtl/sequencer.sv` produces the frame table above from a 100 MHz clock. The trigger is asynchronous and passes a two-stage synchroniser, so a frame starts two clocks after the trigger's rising edge is sampled. A frame runs exactly 96 clocks, and the sequencer then waits for the next trigger. A trigger during a frame is ignored and counted. The settings pc_en, force_lg and tp_en are taken at the start of each frame.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 100 MHz clock |
+| reset_n | input | asynchronous reset, active low |
+| trigger | input | asynchronous frame trigger, rising edge |
+| pc_en | input | pre-charging: BLINE falls at clock 39, or with RST at clock 10 when low |
+| force_lg | input | FORCE asserted from clock 50 to 90 |
+| tp_en | input | TP asserted from clock 0 to 41 |
+| rst, bline, cdsg, sh, sel | output | frame phases as in the table above |
+| force_gain | output | the pixel's FORCE |
+| tp | output | test pulse; its fall at clock 41 injects C_inj VDD of signal charge (9.9 fC at 3.3 V) |
+| close | output | close of the decision window, from clock 50 until the next frame starts; the column raises VTHR from it |
+| busy | output | asserted during a frame |
+| ignored[7:0] | output | triggers ignored during a frame, saturating at 255 |
+
+After reset every output is low except close, which is high as between frames. The test pulse rises while RST holds the CSA, because a rising TP pushes charge of the wrong sign into IN.
+
+The sequencer's testbench (`rtl/sequencer_tb.sv`, Icarus) drives the model below. Triggers come at spacings of 99 and 101 clocks, at offsets between clock edges, with one trigger during a frame, and the settings change between frames. Every output is compared at every clock with the testbench's own copy of the table, the synchroniser latency must be the same in every frame, and frames of 0 to 20 fC and a test-pulse frame are decoded from COL and GCOL within 2% of 21.9 fC. A separate reset test (`rtl/sequencer_reset_tb.sv`) counts outputs that are x or z during and after reset, with the trigger toggling and in the middle of a frame.
+
+`flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow scripts (`flow/config.mk`): ihp-sg13g2 on a 100 um die, repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 5% derate (early 0.95, late 1.05) in `flow/sequencer.sdc`. The seq_flow testbench then times the routed design with OpenROAD, one corner at a time, on the flow's own parasitics (6_final.spef). That extraction is at nominal RC, not at each corner's RC.
+
+## Model
+
+`model/pixel.sv` is a real-number model of the pixel in SystemVerilog. It is stepped every 0.1 ns and follows the charge on the IN node:
+
+- high gain: OUT = V_IN + q/C_H, where q holds the detector's and the test pulse's charge and C_H p from the reset switch (the pedestal p);
+- the comparator sets LG when OUT passes V_THR = V_PRE + 0.7 V, or on FORCE, and holds it until RST; the close of the decision window raises V_THR by 1.0 V;
+- low gain: OUT = V_IN + (q + q_pc)/(C_H + C_L), with the pre-charge term q_pc = C_L (OUT_b - V_PRE) + C_P (V_IN - V_PRE), where OUT_b is OUT when BLINE fell ("Design of ePixM", section 5, equations 5.1 and 5.2). With pre-charging, OUT_b is the baseline and the switch leaves no step; with BLINE ending at RST, OUT_b is V_IN and the step is -p C_L/(C_H + C_L);
+- OUT settles with the CSA's pole, A = V_REF + g_div (OUT - OUT at the clamp's release), B follows V_B + g_SF1 (A - V_REF) through the S/H pole and takes the hold step when SH opens, and COL = V_COL + g_SF2 (B - V_B) while SEL is asserted.
+
+| Parameter | Meaning | From |
+|---|---|---|
+| c_h, c_l | feedback capacitors, from the OUT slopes in high gain and with LG driven | csa run |
+| v_in, pedestal | OUT in reset, and its step when RST opens | csa run |
+| v_pre, v_thr_set, v_thr_block | V_PRE, V_THR - V_PRE, and the raise at 500 ns | csa run (fixture) |
+| tau_out | CSA settling, the mean delay of OUT after 1.0 fC | csa run |
+| g_div, v_ref | C_CDS divider onto A, and the clamp level | cds run |
+| g_sf1, b_rest, hold_step | SF1 and S/H from A to B where the column is read, B at the baseline, and the S/H step | cds run |
+| tau_b | S/H pole, the mean delay of B less that of OUT | cds run |
+| g_sf2, col_rest | SF2 and select switch from B to COL, and COL at the baseline | readout run |
+| c_p, c_inj | CLF's parasitic (4 fF) and the injection capacitor (3 fF) | typed in |
+
+Each block run is an ngspice deck in `benches/` (`model_csa.sp`, `model_cds.sp`, `model_readout.sp`) that includes the same wire loads as the pixel and the extracted layout of csa and cds. Each block is loaded by its next stage and driven by its real source or a stand-in: the csa sees the pre-charge switch on CLF and the cds stage on OUT, the cds stage is driven through the poly resistor of its settling testbench and loaded by the readout, and the readout's B is set at the levels that the cds run held. The cds run reads B where the column is read, so g_sf1 holds the S/H step and the kick of SEL through SF2 onto C_B. `make model` builds the model and its frame testbench (`model/frames_tb.sv`, which drives it through the sequencer) in Verilator into `build/model/frames`, and runs the model testbench at one corner.
+
+The model has no comparator offset or delay, and no output ceiling. Its switching point is therefore that of the threshold alone, and its transfer curve runs linearly to 30 fC, so neither is a figure of the pixel.
+
 ## Results
 
 Rows of the specification, from the run `signoff run signoff/pixel.toml` (CI's run) at the corners of the configuration: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 60 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with wcs passives at slow and bcs at fast. csa and cds are simulated from their extracted layouts (capacitance only), and comparator, precharge and readout from their schematics with the estimated wire loads. Every figure below therefore comes from this mixed netlist ("extracted core"). Noise is an estimate from .noise weighted by the CDS function 4 sin^2(pi f T_CDS), plus the sampled kT/C terms, because ngspice has no periodic noise analysis.
@@ -65,6 +115,11 @@ Rows of the specification, from the run `signoff run signoff/pixel.toml` (CI's r
 | csa_stability (degrees) | at least 45 | 85.2 | 84.9 (fast) | extracted core |
 | hg_enc_stretch (electrons) | at most 20 | 33.2 | 34.9 (slow), not met (stretch) | extracted core |
 | lg_enc_stretch (electrons) | at most 150 | 97.8 | 103.1 (slow) | extracted core |
+| model_agreement (% of the pixel's high-gain gain) | at most 3 | 0.43 | 0.75 (slow) | model against extracted core |
+| seq_bench (failures) | 0 | 0 | no corners | sequencer RTL with the model, Icarus |
+| seq_reset (unknown outputs) | 0 | 0 | no corners | sequencer RTL, Icarus |
+| seq_routed (violations) | 0 | 0 | no corners | routed sequencer, stock flow |
+| seq_slack (ns) | at least 0 | 0.133 | hold at fast; setup 4.72 (slow) | routed sequencer, stock flow |
 
 The cycle testbench also prints the figures behind its error count, in the same run:
 
@@ -77,22 +132,33 @@ The cycle testbench also prints the figures behind its error count, in the same 
 
 A frame of the search counts as an error beyond 0.438 fC (2% of 21.9 fC), and frame memory beyond 20 electrons. signoff labels these rows "met on the schematic", because comparator, precharge and readout are still schematics in the same netlist.
 
-The drawn blocks are also judged alone: `signoff run signoff/csa.toml` gives csa_loop_drawn (87.3 to 87.6 degrees over the four corners, worst at slow_cold) and `signoff run signoff/cds.toml` gives cds_settling_drawn (182.8 ns at slow and 180.5 ns at slow_cold), each with zero DRC errors and an LVS match. The model and the sequencer are not built yet, and their rows are on `signoff/pending`.
+The drawn blocks are also judged alone: `signoff run signoff/csa.toml` gives csa_loop_drawn (87.3 to 87.6 degrees over the four corners, worst at slow_cold) and `signoff run signoff/cds.toml` gives cds_settling_drawn (182.8 ns at slow and 180.5 ns at slow_cold), each with zero DRC errors and an LVS match.
+
+The model testbench of the same run gives the model's gain against the pixel's at each corner: 201.5 against 202.4 mV/fC at typ, 183.2 against 184.5 at slow, 186.4 against 187.6 at slow_cold and 224.2 against 223.6 at fast. The sequencer's testbench measured a synchroniser latency of two clocks in every frame, and the stock flow gave 135 cells with hold slack of 0.384 ns at slow and 0.133 ns at fast and setup slack of 4.72 and 4.89 ns, with zero violations after detailed routing.
+
+All four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L fails pedestal_step, OUT routed along IN in the csa layout fails hg_gain (126.4 mV/fC at slow), SF1's current source biased from VBN in `cells/pixel.sp` fails model_agreement (3.6% at slow_cold to 15.1% at fast), and BLINE falling at clock 45 fails seq_bench (58 failures).
+
+`make datasheet` collects these results, the model records and plots into `doc/datasheet.md`.
 
 ## Use
 
-The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, xschem, Magic, netgen, KLayout, tclsh and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. Today `signoff run signoff/pixel.toml` ends `SIGNOFF OPEN`, because the rows on `signoff/pending` are not met yet.
+The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, gnuplot and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs tcllib and gnuplot from Debian's packages where they are missing. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff run` ends `SIGNOFF PASS` on every configuration today. The pending list still holds the layouts of comparator, precharge and readout, the whole pixel's area, and the pedestal step over mismatch, which signoff does not judge.
 
 | Command | What it does |
 |---|---|
 | `make typ` | the cycle testbench at typical: errors, gain, pedestal, switching point, supply current, frame memory and the race frames |
-| `make check` | netlists, layouts, tcltest cases and `signoff run` on every configuration in `signoff/`, then the pending list (what CI runs) |
+| `make check` | netlists, layouts, the model, tcltest cases and `signoff run` on every configuration in `signoff/`, then the model records, the datasheet and the pending list (what CI runs) |
 | `make corners CORNER=slow VDD=3.0 TEMP=60` | every testbench at one corner, with optional supply and temperature |
 | `make crossings` | every testbench at the crossings of the ranges, from `signoff/crossings/pixel.toml` |
 | `make mc` | the switching-point, pedestal and cycle testbenches over 30 mismatch samples at slow |
 | `make layout` | csa and cds drawn by Magic into `build/layout/` |
 | `make lvs` | DRC and LVS of the drawn blocks through `signoff` |
 | `make pex` | the extracted netlists of the drawn blocks through `signoff`, in `build/extracted/` |
+| `make model CORNER=slow` | the model built in Verilator, its block runs at the corner, and its high-gain gain against the whole pixel's |
+| `make model-transfer`, `make model-sequence` | the model's transfer curve from 0 to 30 fC and a sequence of 10,000 frames from a fixed seed, into `build/model/`, with the parameters of the last whole run at typ (or `MODEL_RUN=build/signoff/pixel.sim.model` after `make model`) |
+| `make sequencer` | the sequencer's testbench and reset test in Icarus |
+| `make flow` | the sequencer through the stock flow, and its slack at the slow and fast corners |
+| `make datasheet` | `doc/datasheet.md` and its plots from the results that `make check` and the model records left in `build/` |
 | `make test` | the tcltest cases of the measurement code |
 
 ## Testbenches
@@ -111,9 +177,12 @@ Each frame testbench is an ngspice deck in `benches/` with a Tcl script in `scri
 | loop | pm_deg | closed-loop AC in both gains with the CDS clamped and released; a capacitive feedback network fitted to V(IN) and V(OUT) gives the loop gain |
 | csa_loop | pm_deg | the loop testbench on csa alone, with the next stages' inputs as kit devices at OUT |
 | cds_settle | time_ns | cds alone driven through a poly resistor standing for the CSA's output resistance, B loaded by the readout's input |
+| model | gain_error_pct, model_mv_fc, pixel_mv_fc | the csa, cds and readout runs give the model's parameters (printed), the model runs the frames of the gain testbench through the sequencer, and the whole pixel runs the same frames; the error is in percent of the pixel's gain. A failed simulation fails the testbench |
+| seq_sim | failures, unknown_outputs | the sequencer's testbench and reset test, compiled and run by Icarus; no corner bears on them |
+| seq_flow | route_violations, worst_slack_ns | the stock flow, the detailed router's last violation count, and the worst of setup and hold slack at both corners |
 
 The switching point of the cycle and linearity testbenches is that of a 2 ns charge and includes the comparator's delay, so it reads up to 0.35 fC above the swpt figure (0.02 fC at fast, 0.34 fC at slow).
 
 ## Folders
 
-`cells/` schematics, the SPICE top and the wire loads, `layout/` Magic scripts of the drawn blocks, `benches/` decks and the fixture, `scripts/` Tcl measurements, `tests/` tcltest cases (`cases/` inputs written here, `faults/` planted faults), `signoff/` configurations, limits, crossings and pending list, `doc/` design review and notes.
+`cells/` schematics, the SPICE top and the wire loads, `layout/` Magic scripts of the drawn blocks and the layout render for the datasheet, `benches/` decks and the fixture, `scripts/` Tcl measurements and the datasheet generator, `model/` the real-number model and its frame testbench, `rtl/` the sequencer and its testbenches, `flow/` the stock-flow script, `tests/` tcltest cases (`cases/` inputs written here, `faults/` planted faults), `signoff/` configurations, limits, crossings and pending list, `doc/` the datasheet (generated by `scripts/datasheet.tcl` from `doc/datasheet.in`, with its plots in `doc/plots/`), design review and notes.

@@ -27,7 +27,8 @@ module pixel (
     real c_inj = 3.0;
     real v_in = 0.9;
     real pedestal = 0.15;
-    real tau_out = 12.0;
+    real tau_out = 28.0;
+    real tau_base = 110.0;
 
     // column bias and threshold
     real v_dd = 3.3;
@@ -48,6 +49,7 @@ module pixel (
     real g_sf2 = 0.85;
     real col_rest = 0.5;
     real tau_col = 5.0;
+    real col_fall = 0.005;
 
     localparam real STEP = 0.1;
 
@@ -88,6 +90,7 @@ module pixel (
         v_in = setting("v_in", v_in);
         pedestal = setting("pedestal", pedestal);
         tau_out = setting("tau_out", tau_out);
+        tau_base = setting("tau_base", tau_base);
         v_dd = setting("v_dd", v_dd);
         v_pre = setting("v_pre", v_pre);
         v_thr_set = setting("v_thr_set", v_thr_set);
@@ -102,6 +105,7 @@ module pixel (
         g_sf2 = setting("g_sf2", g_sf2);
         col_rest = setting("col_rest", col_rest);
         tau_col = setting("tau_col", tau_col);
+        col_fall = setting("col_fall", col_fall);
 
         hg_v_per_fc = g_div * g_sf1 * g_sf2 / c_h;
         lg_v_per_fc = g_div * g_sf1 * g_sf2 / (c_h + c_l);
@@ -113,7 +117,7 @@ module pixel (
         out_clamp = v_in;
         a = v_ref;
         b = b_rest;
-        col = col_rest;
+        col = 0.0;
         lg = 1'b0;
         gh = 1'b0;
         detector_last = 0.0;
@@ -149,10 +153,11 @@ module pixel (
             q_pc = c_l * (out_baseline - v_pre) + c_p * (v_in - v_pre);
         end
 
-        // csa: Q / C_H in high gain, redistributed onto C_H + C_L in low gain; the loop is
-        // faster in low gain by the feedback factor
-        if (rst) out = settle(out, v_in, tau_out);
-        else if (!lg) out = settle(out, v_in + q_in / c_h, tau_out);
+        // csa: Q / C_H in high gain, redistributed onto C_H + C_L in low gain; C_CDS loads OUT
+        // while the clamp holds A, and the loop is faster in low gain by the feedback factor.
+        // The reset switch closes the loop at unity gain, so OUT takes V_IN at once
+        if (rst) out = v_in;
+        else if (!lg) out = settle(out, v_in + q_in / c_h, cdsg ? tau_base : tau_out);
         else out = settle(out, v_in + (q_in + q_pc) / (c_h + c_l), tau_out * c_h / (c_h + c_l));
 
         // cds: clamp to VREF, then the C_CDS divider carries the OUT step to A
@@ -173,8 +178,9 @@ module pixel (
         if (sh_last && !sh) b = b + hold_step;
         sh_last = sh;
 
-        // SF2 onto the column while selected
+        // SF2 onto the column while selected; otherwise the column's sink discharges it
         if (sel) col = settle(col, col_rest + g_sf2 * (b - b_rest), tau_col);
+        else col = (col > col_fall * STEP) ? col - col_fall * STEP : 0.0;
     end
 
 endmodule

@@ -8,6 +8,8 @@ namespace eval model {
     variable read_at 940e-9
     variable reset_at 95e-9
     variable baseline_at 380e-9
+    # three equally spaced points of the baseline's settling after RST opens
+    variable baseline_points {150e-9 250e-9 350e-9}
     variable arrival 411e-9
     variable gain_charges {0 0 0.2 0.4 0.6 0.8 1.0}
     variable pixel_probes {{col v(col)} {gcol v(gcol)} {charge i(vcharge)}}
@@ -42,6 +44,45 @@ proc model::delay {times values t0 t1} {
     return $area
 }
 
+# time constant and final value of a single-pole approach from three equally spaced points
+proc model::approach {times values} {
+    lassign $times t0 t1 t2
+    lassign $values v0 v1 v2
+    if {abs(($t2 - $t1) - ($t1 - $t0)) > 1e-6 * ($t2 - $t0)} {
+        error "approach: the points are not equally spaced"
+    }
+    set first [expr {$v1 - $v0}]
+    set second [expr {$v2 - $v1}]
+    if {$first == 0 || $second / $first <= 0 || $second / $first > 0.999} {
+        error "approach: $v0, $v1 and $v2 do not settle towards a final value"
+    }
+    set ratio [expr {$second / $first}]
+    list [expr {($t1 - $t0) / log(1.0 / $ratio)}] [expr {$v2 + $second * $ratio / (1.0 - $ratio)}]
+}
+
+# a frame's wave less the reference frame's at the same time in the frame, from t0 to t1
+proc model::difference {waves name frame reference t0 t1} {
+    set all [dict get $waves time]
+    set wave [dict get $waves $name]
+    set shift [expr {[frames::start $reference] - [frames::start $frame]}]
+    foreach t [list $t0 $t1 [expr {$t0 + $shift}] [expr {$t1 + $shift}]] {
+        if {$t < [lindex $all 0] || $t > [lindex $all end]} {
+            error "difference: $t lies outside the run"
+        }
+    }
+    set times [list $t0]
+    foreach t $all {
+        if {$t > $t0 && $t < $t1} {
+            lappend times $t
+        }
+    }
+    lappend times $t1
+    set values [lmap t $times {
+        expr {[measure::Interpolate $all $wave $t] - [measure::Interpolate $all $wave [expr {$t + $shift}]]}
+    }]
+    list $times $values
+}
+
 proc model::level {waves name frame at} {
     frames::at $waves $name [expr {[frames::start $frame] + $at}]
 }
@@ -57,6 +98,7 @@ proc model::csa_parameters {waves} {
     variable track_at
     variable reset_at
     variable baseline_at
+    variable baseline_points
     variable arrival
     set empty [level $waves out 1 $track_at]
     foreach frame {1 2 3 4} {
@@ -74,16 +116,19 @@ proc model::csa_parameters {waves} {
     set c_h [expr {1.0 / [dict get $high slope]}]
     set c_l [expr {$low_charge / $low_step - $c_h}]
 
+    # the pedestal settles with C_CDS clamped on OUT, and is still settling when the clamp opens
     set v_in [level $waves out 1 $reset_at]
     set baseline [level $waves out 1 $baseline_at]
+    lassign [approach $baseline_points [lmap t $baseline_points {level $waves out 1 $t}]] tau_base settled
     set v_pre [level $waves vpre 1 $baseline_at]
     set v_thr [level $waves vthr 1 $baseline_at]
     set v_thr_raised [level $waves vthr 1 $track_at]
     set t0 [expr {[frames::start 4] + $arrival}]
     set t1 [expr {[frames::start 4] + $track_at}]
-    set tau_out [delay [dict get $waves time] [dict get $waves out] $t0 $t1]
+    set tau_out [delay {*}[difference $waves out 4 1 $t0 $t1] $t0 $t1]
 
-    dict create c_h $c_h c_l $c_l v_in $v_in pedestal [expr {$baseline - $v_in}] \
+    dict create c_h $c_h c_l $c_l v_in $v_in pedestal [expr {$settled - $v_in}] \
+        tau_base [expr {1e9 * $tau_base}] \
         v_pre $v_pre v_thr_set [expr {$v_thr - $v_pre}] v_thr_block [expr {$v_thr_raised - $v_thr}] \
         tau_out [expr {1e9 * $tau_out}] \
         baseline $baseline steps [lrange $steps 1 end]
@@ -106,8 +151,8 @@ proc model::cds_parameters {waves} {
     }
     set t0 [expr {[frames::start 4] + $arrival}]
     set t1 [expr {[frames::start 4] + $track_at}]
-    set times [dict get $waves time]
-    set tau_b [expr {[delay $times [dict get $waves b] $t0 $t1] - [delay $times [dict get $waves out] $t0 $t1]}]
+    set tau_b [expr {[delay {*}[difference $waves b 4 1 $t0 $t1] $t0 $t1] - \
+        [delay {*}[difference $waves out 4 1 $t0 $t1] $t0 $t1]}]
     if {$tau_b <= 0} {
         error "cds run: B leads OUT by [expr {-1e9 * $tau_b}] ns"
     }
@@ -135,7 +180,7 @@ proc model::readout_parameters {waves} {
 # with the column, so b_rest is the level at the read less the S/H step
 proc model::parameters {csa cds readout vdd} {
     set result [dict create v_dd $vdd]
-    foreach name {c_h c_l v_in pedestal v_pre v_thr_set v_thr_block tau_out} {
+    foreach name {c_h c_l v_in pedestal v_pre v_thr_set v_thr_block tau_out tau_base} {
         dict set result $name [dict get $csa $name]
     }
     foreach name {g_div g_sf1 v_ref b_rest hold_step tau_b} {

@@ -17,13 +17,14 @@ proc poles {taus t t0} {
     expr {1.0 - ($first * exp(-$x / $first) - $second * exp(-$x / $second)) / ($first - $second)}
 }
 
-# csa run: 0.9 V in reset, 0.15 V pedestal, C_H 4 fF and C_L 16 fF, a 12 ns pole
+# csa run: 0.9 V in reset, 0.15 V pedestal settling with 110 ns, C_H 4 fF and C_L 16 fF,
+# a 12 ns pole for the signal
 proc csa_level {t} {
     set charges {0 0 0.2 0.6 1.0 0 10}
     set frame [expr {min(int($t / 1e-6), 6)}]
     set local [expr {$t - $frame * 1e-6}]
     set feedback [expr {$frame >= 5 ? 20.0 : 4.0}]
-    set out [expr {$local < 100e-9 ? 0.9 : 1.05}]
+    set out [expr {0.9 + 0.15 * [poles {110e-9} $local 100e-9]}]
     set out [expr {$out + [lindex $charges $frame] / $feedback * [poles {12e-9} $local 411e-9]}]
     dict create out $out vpre 0.88 vthr [expr {$local < 500e-9 ? 1.58 : 2.58}] \
         charge [pulse $charges $t]
@@ -73,10 +74,37 @@ test delay-1.4 {an empty window fails} -body {
     model::delay {0 1e-9 2e-9} {1.0 1.5 2.0} 2e-9 1e-9
 } -returnCodes error -match glob -result {*empty*}
 
-test csa-1.1 {csa run gives C_H, C_L, levels, threshold and pole} -body {
+test csa-1.1 {csa run gives C_H, C_L, levels, threshold and poles} -body {
     set csa [model::csa_parameters [synthetic 7 csa_level]]
-    pick $csa {c_h c_l v_in pedestal v_pre v_thr_set v_thr_block tau_out baseline}
-} -match percent -result {4.0 16.0 0.9 0.15 0.88 0.7 1.0 12.0 1.05}
+    pick $csa {c_h c_l v_in pedestal v_pre v_thr_set v_thr_block tau_out tau_base baseline}
+} -match percent -result [list 4.0 16.0 0.9 0.15 0.88 0.7 1.0 12.0 110.0 [expr {0.9 + 0.15 * (1 - exp(-280.0 / 110))}]]
+
+test approach-1.1 {a single pole's time constant and final value, rising and falling} -body {
+    set times {100e-9 200e-9 300e-9}
+    concat [model::approach $times [lmap t $times {expr {0.8 - 0.2 * exp(-$t / 70e-9)}}]] \
+        [model::approach $times [lmap t $times {expr {0.5 + 0.3 * exp(-$t / 150e-9)}}]]
+} -match percent -result {70e-9 0.8 150e-9 0.5}
+
+test approach-1.2 {a ramp does not settle and fails} -body {
+    model::approach {0 1e-7 2e-7} {0.1 0.2 0.3}
+} -returnCodes error -match glob -result {*do not settle*}
+
+test difference-1.1 {a frame less the reference frame at the same time in the frame} -body {
+    set waves [synthetic 3 {apply {t {
+        set frame [expr {min(int($t / 1e-6), 2)}]
+        dict create v [expr {0.1 * $frame + 1e6 * ($t - $frame * 1e-6)}]
+    }}}]
+    lindex [model::difference $waves v 2 0 2.1e-6 2.5e-6] 1
+} -match glob -result {0.2* * 0.2*}
+
+test difference-1.2 {a reference frame outside the run fails} -body {
+    set waves [synthetic 2 {apply {t {dict create v 0.0}}}]
+    model::difference $waves v 1 2 1.1e-6 1.5e-6
+} -returnCodes error -match glob -result {*outside the run}
+
+test approach-1.3 {unequal spacing fails} -body {
+    model::approach {0 1e-7 3e-7} {0.1 0.2 0.25}
+} -returnCodes error -match glob -result {*not equally spaced}
 
 test csa-1.2 {csa run hands its OUT steps to the cds run} -body {
     dict get [model::csa_parameters [synthetic 7 csa_level]] steps
@@ -106,8 +134,8 @@ test parameters-1.1 {column level is carried back to B before the S/H step} -bod
     set csa [model::csa_parameters [synthetic 7 csa_level]]
     set cds [model::cds_parameters [synthetic 5 cds_level]]
     set readout [model::readout_parameters [synthetic 5 readout_level]]
-    pick [model::parameters $csa $cds $readout 3.3] {v_dd c_h g_sf2 b_rest col_rest}
-} -match percent -result [list 3.3 4.0 0.85 1.3 [expr {0.5 - 0.85 * 0.01}]]
+    pick [model::parameters $csa $cds $readout 3.3] {v_dd c_h tau_base g_sf2 b_rest col_rest}
+} -match percent -result [list 3.3 4.0 110.0 0.85 1.3 [expr {0.5 - 0.85 * 0.01}]]
 
 test settings-1.1 {settings are written and read back} -setup {
     set path [makeFile {} model_settings.txt]

@@ -79,19 +79,21 @@ The sequencer's testbench (`rtl/sequencer_tb.sv`, Icarus) drives the model below
 - high gain: OUT = V_IN + q/C_H, where q holds the detector's and the test pulse's charge and C_H p from the reset switch (the pedestal p);
 - the comparator sets LG when OUT passes V_THR = V_PRE + 0.7 V, or on FORCE, and holds it until RST; the close of the decision window raises V_THR by 1.0 V;
 - low gain: OUT = V_IN + (q + q_pc)/(C_H + C_L), with the pre-charge term q_pc = C_L (OUT_b - V_PRE) + C_P (V_IN - V_PRE), where OUT_b is OUT when BLINE fell ("Design of ePixM", section 5, equations 5.1 and 5.2). With pre-charging, OUT_b is the baseline and the switch leaves no step; with BLINE ending at RST, OUT_b is V_IN and the step is -p C_L/(C_H + C_L);
-- OUT settles with the CSA's pole, A = V_REF + g_div (OUT - OUT at the clamp's release), B follows V_B + g_SF1 (A - V_REF) through the S/H pole and takes the hold step when SH opens, and COL = V_COL + g_SF2 (B - V_B) while SEL is asserted.
+- OUT settles with the CSA's pole, which is slower while the clamp holds A because C_CDS then loads OUT, and takes V_IN at once in reset; A = V_REF + g_div (OUT - OUT at the clamp's release), B follows V_B + g_SF1 (A - V_REF) through the S/H pole and takes the hold step when SH opens, and COL = V_COL + g_SF2 (B - V_B) while SEL is asserted, falling with the column's sink otherwise.
 
 | Parameter | Meaning | From |
 |---|---|---|
 | c_h, c_l | feedback capacitors, from the OUT slopes in high gain and with LG driven | csa run |
-| v_in, pedestal | OUT in reset, and its step when RST opens | csa run |
+| v_in, pedestal | OUT in reset, and the final value of its step when RST opens | csa run |
 | v_pre, v_thr_set, v_thr_block | V_PRE, V_THR - V_PRE, and the raise at 500 ns | csa run (fixture) |
-| tau_out | CSA settling, the mean delay of OUT after 1.0 fC | csa run |
+| tau_out | CSA settling, the mean delay of OUT after 1.0 fC less an empty frame | csa run |
+| tau_base | CSA settling with the clamp closed, from OUT at 150, 250 and 350 ns into the frame, which also gives the pedestal's final value | csa run |
 | g_div, v_ref | C_CDS divider onto A, and the clamp level | cds run |
 | g_sf1, b_rest, hold_step | SF1 and S/H from A to B where the column is read, B at the baseline, and the S/H step | cds run |
 | tau_b | S/H pole, the mean delay of B less that of OUT | cds run |
 | g_sf2, col_rest | SF2 and select switch from B to COL, and COL at the baseline | readout run |
 | c_p, c_inj | CLF's parasitic (4 fF) and the injection capacitor (3 fF) | typed in |
+| tau_col, col_fall | COL's settling while selected (5 ns), and its fall through the column's 5 uA sink into 1 pF between selects (5 mV/ns) | typed in |
 
 Each block run is an ngspice deck in `benches/` (`model_csa.sp`, `model_cds.sp`, `model_readout.sp`) that includes the same wire loads as the pixel and the extracted layout of csa and cds. Each block is loaded by its next stage and driven by its real source or a stand-in: the csa sees the pre-charge switch on CLF and the cds stage on OUT, the cds stage is driven through the poly resistor of its settling testbench and loaded by the readout, and the readout's B is set at the levels that the cds run held. The cds run reads B where the column is read, so g_sf1 holds the S/H step and the kick of SEL through SF2 onto C_B. `make model` builds the model and its frame testbench (`model/frames_tb.sv`, which drives it through the sequencer) in Verilator into `build/model/frames`, and runs the model testbench at one corner.
 

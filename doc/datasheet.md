@@ -101,7 +101,7 @@ Typical is the figure at typ, and n/a marks a row that is not judged there. Wors
 | switching_spread | switching point 3-sigma spread within 15% of nominal (sigma/mean 0.05) | at most 0.05 sigma/mean | n/a | slow, sigma/mean of 30 samples | 0.01118 | met | extracted core | `signoff run signoff/pixel.toml` |
 | cds_settling | CDS output within 0.5% of final after S/H | at most 200 ns | n/a | slow_cold | 176.4 | met | extracted core | `signoff run signoff/pixel.toml` |
 | csa_stability | CSA loop phase margin, worst of both gains and both CDS phases | at least 45 deg | 85.2 | fast | 84.88 | met | extracted core | `signoff run signoff/pixel.toml` |
-| model_agreement | real-number model against transistors on high-gain conversion gain | at most 3 % | 0.4332 | slow | 0.7452 | met | model against extracted core | `signoff run signoff/pixel.toml` |
+| model_agreement | real-number model against transistors on high-gain conversion gain | at most 3 % | 0.4332 | slow | 0.7445 | met | model against extracted core | `signoff run signoff/pixel.toml` |
 | seq_bench | sequencer self-checking bench around the pixel model | at most 0 failures | 0 | typ | 0 | met | RTL with the model, Icarus | `signoff run signoff/pixel.toml` |
 | seq_reset | sequencer outputs unknown after reset, in Icarus | at most 0 outputs | 0 | typ | 0 | met | RTL with the model, Icarus | `signoff run signoff/pixel.toml` |
 | seq_routed | sequencer routed by the kit's stock flow | at most 0 violations | 0 | typ | 0 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
@@ -192,10 +192,12 @@ The transfer curve from 0 to 30 fC, every 0.05 fC and every 0.001 fC through 0.0
 | frames | 703 |
 | signal_frames | 701 |
 | errors | 0 |
-| q_sw_fc | 2.3245 |
-| inl_pct | 0.0031089 |
-| worst_error_fc | 0.000680848 |
-| worst_charge_fc | 2.326 |
+| q_sw_fc | 2.2715 |
+| inl_pct | 0.718093 |
+| worst_error_fc | 0.157262 |
+| worst_charge_fc | 2.272 |
+
+The worst error lies just above the switching point. The pedestal is still settling with C_CDS on OUT when BLINE falls, so the pre-charge holds C_L slightly short of the level that the charge on C_H will give, and low-gain frames near the switch read slightly low. The transistors show the same offset in Figure 3.
 
 The long frame sequence, 10,000 frames with charges drawn from a fixed seed (empty, 0 to 3 fC and 0 to 21.9 fC), is the record of `make model-sequence`, line by line as written, failures included. memory_e is the largest departure, in electrons, of an empty frame after a frame of 20 fC or more from the mean of empty frames after empty ones.
 
@@ -204,10 +206,10 @@ The long frame sequence, 10,000 frames with charges drawn from a fixed seed (emp
 | frames | 10000 |
 | signal_frames | 7028 |
 | errors | 0 |
-| inl_pct | 0.0030988 |
-| worst_error_fc | 0.000678637 |
-| worst_charge_fc | 2.3276 |
-| memory_e | 2.01199e-10 |
+| inl_pct | 0.716773 |
+| worst_error_fc | 0.156973 |
+| worst_charge_fc | 2.2721 |
+| memory_e | 1.11777e-10 |
 | memory_frames | 95 |
 | seed | 20261221 |
 

@@ -36,7 +36,7 @@ The pixel is built in IHP SG13G2 from sg13_hv devices. It runs from 3.0 to 3.6 V
 | SH | phase | samples A onto B and LG onto GH |
 | SEL | phase | selects the pixel onto COL and GCOL |
 | FORCE | phase | forces the gain switch with no input |
-| TP | input | test pulse into C_inj (3 fF) |
+| TP | phase | test pulse into C_inj (3 fF); its falling edge injects signal charge |
 | VTHR | bias | comparator threshold, V_PRE + 0.7 V, raised by 1.0 V from 500 ns to the next reset |
 | VPRE | bias | pre-charge level, from a replica CSA held in reset |
 | VREF | bias | clamp level of A (0.4 V) |
@@ -59,7 +59,9 @@ A frame is 96 clocks of the 10 ns sequencer clock. The testbenches start a frame
 | signal | 39 to 80 | 390 to 800 | SH until 800; the charge arrives at 410 to 412; VTHR raised by 1.0 V from 500 until the next RST |
 | hold and readout | 80 to 96 | 800 to 960 | B and GH held; SEL from 870 to 950 |
 
-T_CDS, from CDSG falling to SH opening, is 410 ns. SH closes at 150 ns while the clamp still holds A, so B gives up the last frame's value before the baseline is taken. VTHR is raised at 500 ns so that no decision comes too late for B to settle. A decision that has started by then completes and stays latched until RST. With pre-charging disabled, BLINE ends with RST, so C_L is reset with C_H but not held while the CDS stores the baseline. This is the conventional scheme, and the pedestal row measures against it.
+FORCE, when the gain is forced, is asserted from 500 to 900 ns. TP, when a test pulse is wanted, rises with the frame while RST holds the CSA and falls at 410 ns, which injects C_inj VDD of signal charge (9.9 fC at 3.3 V). T_CDS, from CDSG falling to SH opening, is 410 ns. SH closes at 150 ns while the clamp still holds A, so B gives up the last frame's value before the baseline is taken. VTHR is raised at 500 ns so that no decision comes too late for B to settle. A decision that has started by then completes and stays latched until RST. With pre-charging disabled, BLINE ends with RST, so C_L is reset with C_H but not held while the CDS stores the baseline. This is the conventional scheme, and the pedestal row measures against it.
+
+The frame is made by the sequencer (`rtl/sequencer.sv`) from a 100 MHz clock and an asynchronous trigger, which passes a two-stage synchroniser, so a frame starts two clocks after the trigger's edge is sampled. A trigger during a frame is ignored and counted. The pre-charging, forced-gain and test-pulse settings are taken at the start of each frame, and after reset every output is low except the close of the decision window, as between frames.
 
 ![Waveforms of frames 2 and 4](plots/cycle.png)
 

@@ -42,8 +42,8 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
    * - 6
      - An asynchronous trigger moves the charge by up to 10 ns, so a charge at 400 ns meets CDSG falling.
      - serious
-     - The charge arrives at 410 ns, one sequencer clock after CDSG. The sequencer and its trigger cases are not built yet.
-     - Every frame testbench puts the charge at 410 ns. The sequencer testbench is on the pending list.
+     - The charge arrives at 410 ns, one sequencer clock after CDSG, and the sequencer starts a frame a fixed two clocks after the synchronised trigger.
+     - Every frame testbench puts the charge at 410 ns. seq_bench sends triggers off the clock grid at spacings of 99 and 101 clocks and checks that the synchroniser latency is the same in every frame.
    * - 7
      - The gain bit followed the live comparator while B was held, so a value and its gain bit could disagree.
      - moderate
@@ -63,7 +63,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
      - With the clamp and the charge both at 400 ns, part of the step is clamped away.
      - moderate
      - CDSG falls at 390 ns and the charge arrives at 410 ns.
-     - model_agreement, once the model is built (pending).
+     - model_agreement at every corner, whose model and transistor frames both take the charge at 410 ns, and hg_gain.
    * - B1
      - A decision late in the signal phase (after about 690 ns) latches LG while B has no time to settle, so the value and its valid gain bit disagree.
      - serious
@@ -92,7 +92,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
    * - R4
      - The pending list left out parts that the specification names and that are not built.
      - moderate
-     - Every part not built stands on the pending list under a key without a colon: the model and its make target, the sequencer, the datasheet, the three blocks not drawn, the whole pixel's area and the two faults not planted.
+     - Every part not built stands on the pending list under a key without a colon. The model, the sequencer, the datasheet and their faults have since been built and have left the list. The three blocks not drawn and the whole pixel's area remain.
      - Reading ``signoff/pending``.
    * - R5
      - The gain switch's comment called it the size of the pre-charge switch.

@@ -226,7 +226,7 @@ proc model::read_parameters {path} {
 
 # frames of the given charges through the model; one list of charge, column value and
 # gain bit a frame
-proc model::simulate {folder name parameters charges {options {}}} {
+proc model::simulate {folder name parameters charges} {
     variable binary
     if {![file executable $binary]} {
         error "the model is not built ($binary is missing): run make model first"
@@ -241,9 +241,6 @@ proc model::simulate {folder name parameters charges {options {}}} {
     file delete $values_path
     set arguments [list +charges=$charges_path +values=$values_path]
     dict for {setting value} $parameters {
-        lappend arguments +$setting=$value
-    }
-    dict for {setting value} $options {
         lappend arguments +$setting=$value
     }
     if {[catch {exec $binary {*}$arguments >& [file join $folder $name.log]} message]} {
@@ -344,19 +341,14 @@ proc model::main {} {
         model_mv_fc $model_gain pixel_mv_fc $pixel_gain]
 }
 
-# one block deck in the run folder, with its settings and the named vectors written out
+# one block deck in the run folder, with its settings
 proc model::block {name settings vectors stop} {
-    set data [file join [frames::run_folder] $name.txt]
-    set names [lmap vector $vectors {lindex $vector 0}]
-    set probes [join [lmap vector $vectors {lindex $vector 1}] { }]
     set lines {}
     dict for {setting value} $settings {
         lappend lines [format ".param %s=%.9g" $setting $value]
     }
-    lappend lines ".include @ROOT@/benches/$name.sp" ".control" "optran 1 1 1 10n 50u 0" \
-        "save $probes" "tran 0.5n $stop 0 1n" "wrdata $data $probes" ".endc"
-    spice::run $name [join $lines \n]
-    frames::load $data $names
+    lappend lines ".include @ROOT@/benches/$name.sp"
+    spice::transient $name $lines $vectors $stop
 }
 
 if {[info script] eq $::argv0} {

@@ -2,8 +2,6 @@ source [file join [file dirname [info script]] model.tcl]
 source [file join [file dirname [info script]] linearity.tcl]
 
 namespace eval records {
-    variable range_fc 21.9
-    variable band_pct 2
     variable transfer_step 0.05
     variable transfer_end 30.0
     variable fine_step 0.001
@@ -25,16 +23,14 @@ proc records::steps {from to step} {
 
 # every frame decoded with its own gain bit against the first empty frame's pedestal
 proc records::decode {results} {
-    variable range_fc
-    variable band_pct
+    set range_fc $linearity::range_fc
+    set band_pct $linearity::band_pct
     set empty [lsearch -inline -exact -index 0 -real $results 0]
     if {$empty eq ""} {
         error "no empty frame to take the pedestal from"
     }
     set signal [linearity::signal $results]
-    set figures [measure::decoded_linearity [lmap frame $signal {lindex $frame 0}] \
-        [lmap frame $signal {lindex $frame 1}] [lmap frame $signal {lindex $frame 2}] \
-        [lindex $empty 1] $range_fc $band_pct]
+    set figures [linearity::figures $results [lindex $empty 1]]
     set band [expr {$band_pct / 100.0 * $range_fc}]
     set errors 0
     foreach frame $signal decoded [dict get $figures decoded] {
@@ -44,7 +40,6 @@ proc records::decode {results} {
         }
     }
     dict set figures errors $errors
-    dict set figures frames [llength $signal]
     dict set figures worst_error_fc [expr {[dict get $figures inl_pct] / 100.0 * $range_fc}]
     dict set figures worst_charge_fc [dict get $figures worst_fc]
     return $figures

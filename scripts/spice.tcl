@@ -63,22 +63,24 @@ proc spice::run {name body} {
     }
 }
 
-# frames of the given charges through the whole pixel, with the named vectors written out; a
-# failed operating point falls back to 50 us of transient, long enough for the bias lines
-proc spice::frames {name charges vectors} {
-    set stop [format %.0fn [expr {1e3 * [llength $charges]}]]
+# a transient of the given deck lines in the run folder, with the named vectors written out;
+# a failed operating point falls back to 50 us of transient, long enough for the bias lines
+proc spice::transient {name lines vectors stop} {
     set data [file join [setting SIGNOFF_DIR] $name.txt]
     set names [lmap vector $vectors {lindex $vector 0}]
     set probes [join [lmap vector $vectors {lindex $vector 1}] { }]
-    run $name [join [list \
-        ".include @ROOT@/benches/frame.sp" \
-        "vforce force 0 0" \
-        [detector $charges] \
+    run $name [join [concat $lines [list \
         ".control" \
         "optran 1 1 1 10n 50u 0" \
         "save $probes" \
         "tran 0.5n $stop 0 1n" \
         "wrdata $data $probes" \
-        ".endc"] \n]
+        ".endc"]] \n]
     frames::load $data $names
+}
+
+# frames of the given charges through the whole pixel
+proc spice::frames {name charges vectors} {
+    set stop [format %.0fn [expr {1e3 * [llength $charges]}]]
+    transient $name [list ".include @ROOT@/benches/frame.sp" "vforce force 0 0" [detector $charges]] $vectors $stop
 }

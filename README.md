@@ -136,7 +136,7 @@ A frame of the search counts as an error beyond 0.438 fC (2% of 21.9 fC), and fr
 
 The drawn blocks are also judged alone: `signoff run signoff/csa.toml` gives csa_loop_drawn (87.3 to 87.6 degrees over the four corners, worst at slow_cold) and `signoff run signoff/cds.toml` gives cds_settling_drawn (182.8 ns at slow and 180.5 ns at slow_cold), each with zero DRC errors and an LVS match.
 
-The model testbench of the same run gives the model's gain against the pixel's at each corner: 201.5 against 202.4 mV/fC at typ, 183.2 against 184.5 at slow, 186.4 against 187.6 at slow_cold and 224.2 against 223.6 at fast. The sequencer's testbench measured a synchroniser latency of two clocks in every frame, and the stock flow gave 135 cells with hold slack of 0.384 ns at slow and 0.133 ns at fast and setup slack of 4.72 and 4.89 ns, with zero violations after detailed routing.
+The model testbench of the same run gives the model's gain against the pixel's at each corner: 201.5 against 202.4 mV/fC at typ, 183.2 against 184.5 at slow, 186.4 against 187.6 at slow_cold and 224.2 against 223.6 at fast. The sequencer's testbench measured a synchroniser latency of two clocks in every frame, and the stock flow synthesised 134 cells (2,410 um^2) and gave hold slack of 0.385 ns at slow and 0.133 ns at fast and setup slack of 4.72 and 4.89 ns, with zero violations after detailed routing.
 
 All four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L fails pedestal_step, OUT routed along IN in the csa layout fails hg_gain (126.4 mV/fC at slow), SF1's current source biased from VBN in `cells/pixel.sp` fails model_agreement (3.6% at slow_cold to 15.1% at fast), and BLINE falling at clock 45 fails seq_bench (58 failures).
 

@@ -226,3 +226,4 @@ The rows and parts below are on the pending list and are not met or not built ye
 | `layout-readout` | not drawn yet |
 | `area-pixel` | the whole pixel's area waits for the comparator, precharge and readout layouts |
 | `pedestal-mismatch` | 4 of 30 mismatch samples at slow fall below 20 dB (worst 18.6 dB), because the column replica's V_PRE differs from the pixel's own input level by up to 6 mV |
+| `stretch-hg-enc` | the high-gain ENC stretch row is missed at 34.9 e- (slow) against 20 e-; a stretch row, printed and gating nothing, which needs more input current or less input capacitance |

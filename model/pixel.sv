@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 // charges in fC, capacitances in fF (so fC/fF is V), voltages in V, times in ns
-module pixel (
+module pixel #(
+    parameter bit FROM_PLUSARGS = 1'b1
+) (
     input  logic rst,
     input  logic bline,
     input  logic cdsg,
@@ -20,36 +22,25 @@ module pixel (
     output logic gh
 );
 
-    // csa
-    real c_h = 4.1;
-    real c_l = 16.0;
-    real c_p = 4.0;
-    real c_inj = 3.0;
-    real v_in = 0.9;
-    real pedestal = 0.15;
-    real tau_out = 28.0;
-    real tau_base = 110.0;
+    // run-derived parameters, each required as +name=value or from the instantiating testbench
+    real c_h, c_l, v_in, pedestal, tau_out, tau_base;
+    real v_dd, v_pre, v_thr_set, v_thr_block;
+    real v_ref, g_div, g_sf1, b_rest, tau_b, hold_step;
+    real g_sf2, col_rest;
 
-    // column bias and threshold
-    real v_dd = 3.3;
-    real v_pre = 0.9;
-    real v_thr_set = 0.7;
-    real v_thr_block = 1.0;
-    real v_offset = 0.0;
+    // design values that no block run measures: CLF's parasitic, the injection capacitor, and
+    // the column's settling and its fall through the 5 uA sink into 1 pF (V/ns)
+    localparam real C_P = 4.0;
+    localparam real C_INJ = 3.0;
+    localparam real TAU_COL = 5.0;
+    localparam real COL_FALL = 0.005;
 
-    // cds
-    real v_ref = 0.4;
-    real g_div = 0.9;
-    real g_sf1 = 0.9;
-    real b_rest = 1.3;
-    real tau_b = 20.0;
-    real hold_step = 0.0;
-
-    // readout
-    real g_sf2 = 0.85;
-    real col_rest = 0.5;
-    real tau_col = 5.0;
-    real col_fall = 0.005;
+    // the sequencer's testbench runs without plusargs: it clears FROM_PLUSARGS, pushes its
+    // nominal set onto given_names and given_values, then sets given
+    string given_names[$];
+    real given_values[$];
+    bit given = 1'b0;
+    bit ready = 1'b0;
 
     localparam real STEP = 0.1;
 
@@ -67,10 +58,23 @@ module pixel (
     logic rst_last;
     logic sh_last;
 
-    function automatic real setting(input string name, input real fallback);
+    function automatic real required(input string name);
         real value;
-        if ($value$plusargs({name, "=%f"}, value)) return value;
-        return fallback;
+        if (FROM_PLUSARGS) begin
+            if (!$value$plusargs({name, "=%f"}, value))
+                $fatal(1, "model parameter %s is missing: give +%s=VALUE from a block run", name, name);
+            return value;
+        end
+        foreach (given_names[index]) begin
+            if (given_names[index] == name) begin
+                value = given_values[index];
+                given_names.delete(index);
+                given_values.delete(index);
+                return value;
+            end
+        end
+        $fatal(1, "model parameter %s is missing from the testbench's set", name);
+        return 0.0;
     endfunction
 
     // one step of a pole towards its target
@@ -79,33 +83,31 @@ module pixel (
     endfunction
 
     function automatic real threshold();
-        return v_pre + v_thr_set + v_offset + (close ? v_thr_block : 0.0);
+        return v_pre + v_thr_set + (close ? v_thr_block : 0.0);
     endfunction
 
     initial begin
-        c_h = setting("c_h", c_h);
-        c_l = setting("c_l", c_l);
-        c_p = setting("c_p", c_p);
-        c_inj = setting("c_inj", c_inj);
-        v_in = setting("v_in", v_in);
-        pedestal = setting("pedestal", pedestal);
-        tau_out = setting("tau_out", tau_out);
-        tau_base = setting("tau_base", tau_base);
-        v_dd = setting("v_dd", v_dd);
-        v_pre = setting("v_pre", v_pre);
-        v_thr_set = setting("v_thr_set", v_thr_set);
-        v_thr_block = setting("v_thr_block", v_thr_block);
-        v_offset = setting("v_offset", v_offset);
-        v_ref = setting("v_ref", v_ref);
-        g_div = setting("g_div", g_div);
-        g_sf1 = setting("g_sf1", g_sf1);
-        b_rest = setting("b_rest", b_rest);
-        tau_b = setting("tau_b", tau_b);
-        hold_step = setting("hold_step", hold_step);
-        g_sf2 = setting("g_sf2", g_sf2);
-        col_rest = setting("col_rest", col_rest);
-        tau_col = setting("tau_col", tau_col);
-        col_fall = setting("col_fall", col_fall);
+        if (!FROM_PLUSARGS) wait (given);
+        c_h = required("c_h");
+        c_l = required("c_l");
+        v_in = required("v_in");
+        pedestal = required("pedestal");
+        tau_out = required("tau_out");
+        tau_base = required("tau_base");
+        v_dd = required("v_dd");
+        v_pre = required("v_pre");
+        v_thr_set = required("v_thr_set");
+        v_thr_block = required("v_thr_block");
+        v_ref = required("v_ref");
+        g_div = required("g_div");
+        g_sf1 = required("g_sf1");
+        b_rest = required("b_rest");
+        tau_b = required("tau_b");
+        hold_step = required("hold_step");
+        g_sf2 = required("g_sf2");
+        col_rest = required("col_rest");
+        if (given_names.size() > 0)
+            $fatal(1, "model parameter %s is unknown or given twice", given_names[0]);
 
         hg_v_per_fc = g_div * g_sf1 * g_sf2 / c_h;
         lg_v_per_fc = g_div * g_sf1 * g_sf2 / (c_h + c_l);
@@ -124,17 +126,19 @@ module pixel (
         tp_last = 1'b0;
         rst_last = 1'b0;
         sh_last = 1'b0;
+        ready = 1'b1;
     end
 
     assign gcol = !(sel && gh);
 
     always begin
+        wait (ready);
         #(STEP);
 
         // detector and test pulse into IN; a falling TP gives signal charge
         q_in = q_in + (detector - detector_last);
         detector_last = detector;
-        if (tp != tp_last) q_in = q_in - c_inj * v_dd * (tp ? 1.0 : -1.0);
+        if (tp != tp_last) q_in = q_in - C_INJ * v_dd * (tp ? 1.0 : -1.0);
         tp_last = tp;
 
         // reset release leaves the switch's charge on IN, the pedestal p on OUT
@@ -150,7 +154,7 @@ module pixel (
         // switch joins CLF to IN is the pre-charge term q_pc = C_L (OUT_b - V_PRE) + C_P (V_IN - V_PRE)
         if (bline && !lg) begin
             out_baseline = out;
-            q_pc = c_l * (out_baseline - v_pre) + c_p * (v_in - v_pre);
+            q_pc = c_l * (out_baseline - v_pre) + C_P * (v_in - v_pre);
         end
 
         // csa: Q / C_H in high gain, redistributed onto C_H + C_L in low gain; C_CDS loads OUT
@@ -179,8 +183,8 @@ module pixel (
         sh_last = sh;
 
         // SF2 onto the column while selected; otherwise the column's sink discharges it
-        if (sel) col = settle(col, col_rest + g_sf2 * (b - b_rest), tau_col);
-        else col = (col > col_fall * STEP) ? col - col_fall * STEP : 0.0;
+        if (sel) col = settle(col, col_rest + g_sf2 * (b - b_rest), TAU_COL);
+        else col = (col > COL_FALL * STEP) ? col - COL_FALL * STEP : 0.0;
     end
 
 endmodule

@@ -74,11 +74,40 @@ module sequencer_tb;
         .force_gain(force_gain), .tp(tp), .close(close), .busy(busy), .ignored(ignored)
     );
 
-    pixel pixel_model (
+    pixel #(.FROM_PLUSARGS(1'b0)) pixel_model (
         .rst(rst), .bline(bline), .cdsg(cdsg), .sh(sh), .sel(sel),
         .force_gain(force_gain), .close(close), .tp(tp), .detector(detector),
         .col(col), .gcol(gcol), .out(out), .a(a), .b(b), .lg(lg), .gh(gh)
     );
+
+    // nominal model parameters, round design values rather than the result of a block run
+    task automatic nominal(input string name, input real value);
+        pixel_model.given_names.push_back(name);
+        pixel_model.given_values.push_back(value);
+    endtask
+
+    initial begin
+        nominal("c_h", 4.1);
+        nominal("c_l", 16.0);
+        nominal("v_in", 0.9);
+        nominal("pedestal", 0.15);
+        nominal("tau_out", 28.0);
+        nominal("tau_base", 110.0);
+        nominal("v_dd", 3.3);
+        nominal("v_pre", 0.9);
+        nominal("v_thr_set", 0.7);
+        nominal("v_thr_block", 1.0);
+        nominal("v_ref", 0.4);
+        nominal("g_div", 0.9);
+        nominal("g_sf1", 0.9);
+        nominal("b_rest", 1.3);
+        nominal("tau_b", 20.0);
+        nominal("hold_step", 0.0);
+        nominal("g_sf2", 0.85);
+        nominal("col_rest", 0.5);
+        pixel_model.given = 1'b1;
+        $display("the pixel model runs on nominal parameters, not on those of a block run");
+    end
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -193,7 +222,7 @@ module sequencer_tb;
             have_empty = 1'b1;
         end
         gain = bit_read ? pixel_model.lg_v_per_fc : pixel_model.hg_v_per_fc;
-        injected = charge[entry] + (pulsed[entry] ? pixel_model.c_inj * pixel_model.v_dd : 0.0);
+        injected = charge[entry] + (pulsed[entry] ? pixel_model.C_INJ * pixel_model.v_dd : 0.0);
         decoded = (col - col_empty) / gain;
         error_fc = decoded - injected;
         $display("frame %0d: %.2f fC read as %.4f fC, gain bit %0d", entry, injected, decoded, bit_read);

@@ -13,6 +13,11 @@ namespace eval model {
     variable arrival 411e-9
     variable gain_charges {0 0 0.2 0.4 0.6 0.8 1.0}
     variable pixel_probes {{col v(col)} {gcol v(gcol)} {charge i(vcharge)}}
+    # exactly the parameters that model/pixel.sv requires, all of them from the block runs
+    variable parameter_names {
+        v_dd c_h c_l v_in pedestal v_pre v_thr_set v_thr_block tau_out tau_base
+        g_div g_sf1 v_ref b_rest hold_step tau_b g_sf2 col_rest
+    }
 }
 
 # mean delay of a settling edge: the area between its final value and the normalised
@@ -192,6 +197,36 @@ proc model::parameters {csa cds readout vdd} {
     return $result
 }
 
+# a set that lacks a parameter or holds one the model does not know fails, naming them
+proc model::check_names {where parameters} {
+    variable parameter_names
+    set problems {}
+    set unknown [lmap name [dict keys $parameters] {
+        if {$name in $parameter_names} continue
+        set name
+    }]
+    if {[llength $unknown]} {
+        lappend problems "[listed $unknown] unknown to the model"
+    }
+    set missing [lmap name $parameter_names {
+        if {[dict exists $parameters $name]} continue
+        set name
+    }]
+    if {[llength $missing]} {
+        lappend problems "[listed $missing] missing"
+    }
+    if {[llength $problems]} {
+        error "$where: [join $problems {, and }]"
+    }
+}
+
+proc model::listed {names} {
+    if {[llength $names] == 1} {
+        return "model parameter [lindex $names 0] is"
+    }
+    return "model parameters [join [lrange $names 0 end-1] {, }] and [lindex $names end] are"
+}
+
 proc model::write_parameters {path parameters} {
     set channel [open $path w]
     dict for {name value} $parameters {
@@ -221,6 +256,7 @@ proc model::read_parameters {path} {
     if {[dict size $result] == 0} {
         error "$path holds no setting"
     }
+    check_names $path $result
     return $result
 }
 
@@ -228,6 +264,7 @@ proc model::read_parameters {path} {
 # gain bit a frame
 proc model::simulate {folder name parameters charges} {
     variable binary
+    check_names "parameters of $name" $parameters
     if {![file executable $binary]} {
         error "the model is not built ($binary is missing): run make model first"
     }
@@ -352,5 +389,5 @@ proc model::block {name settings vectors stop} {
 }
 
 if {[info script] eq $::argv0} {
-    model::main
+    frames::bench model::main
 }

@@ -51,8 +51,39 @@ proc records::switching_point {results} {
     expr {($high + $low) / 2.0}
 }
 
-proc records::write_summary {path figures names} {
+# a model run leaves its parameters in RUN/spec/model/CORNER/parameters.txt, and every
+# record names that corner and file
+proc records::provenance {path} {
+    set normal [file normalize $path]
+    if {![regexp {/spec/model/([^/]+)/parameters\.txt$} $normal -> corner]} {
+        error "$path is not the parameters of a model run (RUN/spec/model/CORNER/parameters.txt), so its corner is unknown"
+    }
+    set root [file split $model::root]
+    set parts [file split $normal]
+    if {[lrange $parts 0 [llength $root]-1] eq $root} {
+        set normal [file join {*}[lrange $parts [llength $root] end]]
+    }
+    dict create corner $corner parameters $normal
+}
+
+# the CSVs start with the same names as comments, ahead of their header
+proc records::stamp {path provenance} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
     set channel [open $path w]
+    dict for {name value} $provenance {
+        puts $channel "# $name = $value"
+    }
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc records::write_summary {path provenance figures names} {
+    set channel [open $path w]
+    dict for {name value} $provenance {
+        puts $channel "$name = $value"
+    }
     foreach name $names {
         set value [dict get $figures $name]
         puts $channel [format "%s = %s" $name [expr {[string is integer -strict $value] ? $value : [format %.6g $value]}]]
@@ -61,7 +92,7 @@ proc records::write_summary {path figures names} {
 }
 
 # transfer curve from 0 to 30 fC across the switch, finer around the switching point
-proc records::transfer {folder parameters} {
+proc records::transfer {folder parameters provenance} {
     variable transfer_step
     variable transfer_end
     variable fine_step
@@ -78,7 +109,11 @@ proc records::transfer {folder parameters} {
     dict set figures signal_frames [dict get $figures frames]
     dict set figures frames [llength $results]
     linearity::table [file join $folder transfer.csv] $results $figures
-    write_summary [file join $folder transfer.txt] $figures {frames signal_frames errors q_sw_fc inl_pct worst_error_fc worst_charge_fc}
+    foreach name {transfer_coarse transfer_fine transfer} {
+        stamp [file join $folder $name.csv] $provenance
+    }
+    write_summary [file join $folder transfer.txt] $provenance $figures \
+        {frames signal_frames errors q_sw_fc inl_pct worst_error_fc worst_charge_fc}
     return $figures
 }
 
@@ -124,11 +159,12 @@ proc records::memory {results} {
     list $worst [llength $after_large]
 }
 
-proc records::sequence {folder parameters} {
+proc records::sequence {folder parameters provenance} {
     variable sequence_frames
     variable sequence_seed
     set charges [sequence_charges $sequence_frames $sequence_seed]
     set results [model::simulate $folder sequence $parameters $charges]
+    stamp [file join $folder sequence.csv] $provenance
     set figures [decode $results]
     lassign [memory $results] worst count
     set hg [dict get $figures hg_slope]
@@ -137,7 +173,7 @@ proc records::sequence {folder parameters} {
     dict set figures seed $sequence_seed
     dict set figures signal_frames [dict get $figures frames]
     dict set figures frames [llength $results]
-    write_summary [file join $folder sequence.txt] $figures \
+    write_summary [file join $folder sequence.txt] $provenance $figures \
         {frames signal_frames errors inl_pct worst_error_fc worst_charge_fc memory_e memory_frames seed}
     return $figures
 }
@@ -147,15 +183,20 @@ proc records::main {arguments} {
         error "usage: tclsh scripts/model_records.tcl transfer|sequence PARAMETERS FOLDER"
     }
     lassign $arguments record path folder
-    file mkdir $folder
+    set provenance [provenance $path]
     set parameters [model::read_parameters $path]
-    set figures [$record $folder $parameters]
-    puts "$record: [dict get $figures frames] frames, [dict get $figures errors] outside the band"
+    file mkdir $folder
+    set figures [$record $folder $parameters $provenance]
+    puts "$record at [dict get $provenance corner] on [dict get $provenance parameters]:\
+        [dict get $figures frames] frames, [dict get $figures errors] outside the band"
     if {[dict get $figures errors] > 0} {
         exit 1
     }
 }
 
 if {[info script] eq $::argv0} {
-    records::main $argv
+    if {[catch {records::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

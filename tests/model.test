@@ -5,6 +5,12 @@ namespace import ::tcltest::*
 set tests_folder [file dirname [file normalize [info script]]]
 source [file join [file dirname $tests_folder] scripts model_records.tcl]
 source [file join $tests_folder waves.tcl]
+set cases [file join $tests_folder cases]
+
+# runs of the model binary and record folders, away from the working tree
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
 
 # response of poles in series to a unit step at t0, time constants in s
 proc poles {taus t t0} {
@@ -140,11 +146,12 @@ test parameters-1.1 {column level is carried back to B before the S/H step} -bod
 test settings-1.1 {settings are written and read back} -setup {
     set path [makeFile {} model_settings.txt]
 } -body {
-    model::write_parameters $path {c_h 4.1 g_sf2 0.85}
-    model::read_parameters $path
+    set parameters [model::read_parameters [file join $cases model_parameters.txt]]
+    model::write_parameters $path $parameters
+    expr {[model::read_parameters $path] eq $parameters}
 } -cleanup {
     removeFile model_settings.txt
-} -result {c_h 4.1 g_sf2 0.85}
+} -result 1
 
 test settings-1.2 {a garbled setting fails} -setup {
     set path [makeFile "c_h = 4.1\ng_sf2 = 0.8.5\n" model_settings.txt]
@@ -169,6 +176,49 @@ test settings-1.4 {an empty file fails} -setup {
 } -cleanup {
     removeFile model_settings.txt
 } -returnCodes error -match glob -result {*no setting}
+
+test settings-2.1 {a parameter missing from the file fails and is named} -body {
+    model::read_parameters [file join $cases model_parameters_missing.txt]
+} -returnCodes error -match glob -result {*model_parameters_missing.txt: model parameter c_h is missing}
+
+test settings-2.2 {a misspelt parameter fails, named with the one it leaves missing} -body {
+    model::read_parameters [file join $cases model_parameters_misspelt.txt]
+} -returnCodes error -match glob -result {*: model parameter taub is unknown to the model, and model parameter tau_b is missing}
+
+test settings-2.3 {parameters for a run are checked before the model starts} -body {
+    set parameters [model::read_parameters [file join $cases model_parameters.txt]]
+    model::simulate $scratch model_check [dict remove $parameters c_h g_sf1] {0}
+} -returnCodes error -result {parameters of model_check: model parameters c_h and g_sf1 are missing}
+
+# the model binary itself, as make model builds it; a missing binary fails these cases
+proc model_binary {} {
+    if {![file executable $model::binary]} {
+        error "$model::binary is missing: make build/model/frames"
+    }
+    return $model::binary
+}
+
+test binary-1.1 {the model runs frames on a whole parameter set} -body {
+    set parameters [model::read_parameters [file join $cases model_parameters.txt]]
+    model_binary
+    lmap frame [model::simulate $scratch model_whole $parameters {0 1 10}] {lindex $frame 2}
+} -result {0 0 1}
+
+test binary-2.1 {the model stops on a missing plusarg and names it} -setup {
+    set charges [file join $scratch model_stop.charges]
+    set channel [open $charges w]
+    puts $channel 0
+    close $channel
+} -body {
+    set arguments [list +charges=$charges +values=[file join $scratch model_stop.csv]]
+    dict for {name value} [model::read_parameters [file join $cases model_parameters.txt]] {
+        if {$name ne "g_sf1"} {
+            lappend arguments +$name=$value
+        }
+    }
+    set code [catch {exec [model_binary] {*}$arguments 2>@1} message]
+    list $code [regexp {model parameter g_sf1 is missing} $message]
+} -result {1 1}
 
 test values-1.1 {the model's frames are read} -setup {
     set path [makeFile "frame,charge_fc,col_v,gain_bit\n0,0.000000,0.500000,0\n1,10.000000,0.842000,1" model_values.csv]
@@ -271,4 +321,46 @@ test records-2.2 {a sequence with no empty frame after a large one fails} -body 
     records::memory {{0 0.5 0} {0 0.5 0} {21 1.28 1} {5 0.68 1}}
 } -returnCodes error -match glob -result {*no empty frame*}
 
+# a parameter file where a model run leaves it
+proc run_parameters {case corner} {
+    set folder [file join $::scratch run spec model $corner]
+    file mkdir $folder
+    file copy -force [file join $::cases $case] [file join $folder parameters.txt]
+    file join $folder parameters.txt
+}
+
+test records-3.1 {a record names the corner and the file of its parameters} -body {
+    records::provenance [run_parameters model_parameters.txt slow]
+} -match glob -result {corner slow parameters /*/run/spec/model/slow/parameters.txt}
+
+test records-3.2 {a record inside the project names its parameters from the project's root} -body {
+    dict get [records::provenance [file join $model::root build signoff pixel spec model typ parameters.txt]] parameters
+} -result build/signoff/pixel/spec/model/typ/parameters.txt
+
+test records-3.3 {parameters outside a model run have no corner and fail} -body {
+    records::provenance [file join $cases model_parameters.txt]
+} -returnCodes error -match glob -result {*model_parameters.txt is not the parameters of a model run*}
+
+test records-3.4 {the records stop on a missing parameter before any frame} -body {
+    records::main [list transfer [run_parameters model_parameters_missing.txt typ] [file join $scratch records]]
+} -returnCodes error -match glob -result {*parameters.txt: model parameter c_h is missing}
+
+test records-3.5 {the records stop on a misspelt parameter} -body {
+    records::main [list sequence [run_parameters model_parameters_misspelt.txt typ] [file join $scratch records]]
+} -returnCodes error -match glob -result {*parameters.txt: model parameter taub is unknown to the model, *}
+
+test records-3.6 {CSVs carry the provenance as comments ahead of their header} -setup {
+    set path [file join $scratch stamp.csv]
+    set channel [open $path w]
+    puts $channel "charge_fc,col_v\n1,2"
+    close $channel
+} -body {
+    records::stamp $path {corner typ parameters build/signoff/pixel/spec/model/typ/parameters.txt}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    split [string trim $text] \n
+} -result {{# corner = typ} {# parameters = build/signoff/pixel/spec/model/typ/parameters.txt} charge_fc,col_v 1,2}
+
+file delete -force $scratch
 cleanupTests

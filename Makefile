@@ -16,7 +16,38 @@ MODEL_SOURCES := model/pixel.sv model/frames_tb.sv rtl/sequencer.sv
 MODEL_RUN ?= build/signoff/pixel
 MODEL_PARAMETERS = $(MODEL_RUN)/spec/model/$(CORNER)/parameters.txt
 
-.PHONY: all netlists layout lvs pex typ corners crossings mc model model-transfer model-sequence sequencer flow datasheet test check clean
+# settings refused before anything is built: the corner must be one of the configuration's,
+# and supply and temperature must lie within the specified ranges
+VDD_LIMITS := 3.0 3.6
+TEMP_LIMITS := -20 60
+CORNER_GOALS := corners model model-transfer model-sequence
+SUPPLY_GOALS := corners
+
+# yes for a decimal number from the first limit to the second
+within = $(shell awk -v low=$(word 1,$(2)) -v high=$(word 2,$(2)) 'BEGIN { value = ARGV[1]; \
+	number = value ~ /^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)$$/; \
+	print (number && value + 0 >= low && value + 0 <= high) ? "yes" : "no" }' '$(1)')
+
+ifneq ($(filter $(CORNER_GOALS),$(MAKECMDGOALS)),)
+ifneq ($(words $(CORNER)) $(words $(filter $(CORNERS),$(CORNER))),1 1)
+$(error CORNER=$(CORNER) is not a corner of $(CONFIG), use one of $(CORNERS))
+endif
+endif
+
+ifneq ($(filter $(SUPPLY_GOALS),$(MAKECMDGOALS)),)
+ifneq ($(VDD),)
+ifneq ($(call within,$(VDD),$(VDD_LIMITS)),yes)
+$(error VDD=$(VDD) is not a supply from $(word 1,$(VDD_LIMITS)) to $(word 2,$(VDD_LIMITS)) V)
+endif
+endif
+ifneq ($(TEMP),)
+ifneq ($(call within,$(TEMP),$(TEMP_LIMITS)),yes)
+$(error TEMP=$(TEMP) is not a temperature from $(word 1,$(TEMP_LIMITS)) to $(word 2,$(TEMP_LIMITS)) C)
+endif
+endif
+endif
+
+.PHONY: all netlists layout lvs pex typ corners crossings mc noise-check model model-transfer model-sequence sequencer flow datasheet test check clean
 
 all: netlists
 
@@ -47,7 +78,6 @@ typ: netlists layout
 	signoff sim $(CONFIG) cycle --corner typ
 
 corners: netlists layout
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0 $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 crossings: netlists layout
@@ -55,6 +85,10 @@ crossings: netlists layout
 
 mc: netlists layout
 	signoff sim $(CONFIG) swpt pedestal cycle --corner slow --samples 30
+
+# the two-phase noise estimate against a seeded transient of the input device's channel noise
+noise-check: netlists layout
+	signoff sim signoff/noise_check/pixel.toml noise_check --corner typ
 
 $(MODEL): $(MODEL_SOURCES)
 	@mkdir -p build/model
@@ -81,7 +115,7 @@ flow:
 datasheet:
 	tclsh scripts/datasheet.tcl
 
-test:
+test: $(MODEL)
 	tclsh tests/all.tcl
 
 check: netlists layout $(MODEL) test

@@ -35,11 +35,13 @@ module sequencer (
     logic trigger_meta, trigger_sync, trigger_last;
     logic start;
 
+    // the stages reset high, so a trigger that is still high when reset is released is
+    // not taken as a rising edge and starts no frame
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            trigger_meta <= 1'b0;
-            trigger_sync <= 1'b0;
-            trigger_last <= 1'b0;
+            trigger_meta <= 1'b1;
+            trigger_sync <= 1'b1;
+            trigger_last <= 1'b1;
         end else begin
             trigger_meta <= trigger;
             trigger_sync <= trigger_meta;

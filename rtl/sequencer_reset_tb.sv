@@ -42,13 +42,30 @@ module sequencer_reset_tb;
         end
     endtask
 
+    // frames started, from the rising edges of busy
+    int started = 0;
+    int failures = 0;
+
+    always @(posedge busy) started++;
+
+    task automatic expect_frames(input real span, input int wanted, input string what);
+        int first;
+        first = started;
+        watch(span);
+        if (started - first != wanted) begin
+            failures++;
+            $display("%s: %0d frames started instead of %0d, by %.1f ns", what, started - first, wanted,
+                $realtime);
+        end
+    endtask
+
     initial begin
         // an edge from x starts the asynchronous reset at time zero
         reset_n = 1'b0;
 
         // held in reset with the trigger toggling
         fork
-            watch(200);
+            expect_frames(200, 0, "trigger toggling in reset");
             repeat (4) begin
                 #23 trigger = 1'b1;
                 #27 trigger = 1'b0;
@@ -57,17 +74,43 @@ module sequencer_reset_tb;
 
         // released between clock edges, then idle
         #3.7 reset_n = 1'b1;
-        watch(200);
+        expect_frames(200, 0, "idle after reset");
 
         // reset again in the middle of a frame
         trigger = 1'b1;
-        watch(300);
+        expect_frames(300, 1, "trigger edge");
         reset_n = 1'b0;
         watch(100);
         trigger = 1'b0;
         reset_n = 1'b1;
-        watch(200);
+        expect_frames(200, 0, "released with the trigger low");
 
+        // reset in the middle of a frame with the trigger held high, released while it is
+        // still high, and watched for longer than a frame
+        #3.1 trigger = 1'b1;
+        expect_frames(300, 1, "trigger edge");
+        reset_n = 1'b0;
+        watch(100);
+        #2.9 reset_n = 1'b1;
+        expect_frames(1500, 0, "released with the trigger held high through reset");
+
+        // trigger raised during reset
+        trigger = 1'b0;
+        watch(100);
+        reset_n = 1'b0;
+        watch(50);
+        trigger = 1'b1;
+        watch(50);
+        reset_n = 1'b1;
+        expect_frames(1500, 0, "released with the trigger raised in reset");
+
+        // the next edge still starts its frame
+        trigger = 1'b0;
+        watch(100);
+        trigger = 1'b1;
+        expect_frames(1200, 1, "first edge after reset");
+
+        $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end

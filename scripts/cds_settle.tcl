@@ -19,6 +19,8 @@ proc cds_settle::figures {waves} {
 }
 
 if {[info script] eq $::argv0} {
-    set waves [frames::load [file join [frames::run_folder] cds_settle.txt] {b}]
-    frames::report [cds_settle::figures $waves]
+    frames::bench {
+        set waves [frames::load [file join [frames::run_folder] cds_settle.txt] {b}]
+        frames::report [cds_settle::figures $waves]
+    }
 }

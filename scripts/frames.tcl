@@ -7,6 +7,15 @@ namespace eval frames {
     variable select {915e-9 945e-9}
 }
 
+# an uncaught error makes tclsh print the stack, which quotes the failing line's source text,
+# so a bench that fails prints its message alone
+proc frames::bench {script} {
+    if {[catch {uplevel #0 $script} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
+
 proc frames::run_folder {} {
     if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR does not name the run folder"

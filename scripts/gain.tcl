@@ -18,6 +18,8 @@ proc gain::figures {waves vdd} {
 }
 
 if {[info script] eq $::argv0} {
-    set waves [frames::load [file join [frames::run_folder] gain.txt] {col gcol charge}]
-    frames::report [gain::figures $waves [frames::supply]]
+    frames::bench {
+        set waves [frames::load [file join [frames::run_folder] gain.txt] {col gcol charge}]
+        frames::report [gain::figures $waves [frames::supply]]
+    }
 }

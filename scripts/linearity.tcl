@@ -150,5 +150,7 @@ proc linearity::main {} {
 }
 
 if {[info script] eq $::argv0} {
-    linearity::main
+    frames::bench {
+        linearity::main
+    }
 }

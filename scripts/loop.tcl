@@ -108,5 +108,7 @@ proc loop::figures {path} {
 }
 
 if {[info script] eq $::argv0} {
-    frames::report [loop::figures [file join [frames::run_folder] loop.txt]]
+    frames::bench {
+        frames::report [loop::figures [file join [frames::run_folder] loop.txt]]
+    }
 }

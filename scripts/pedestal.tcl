@@ -33,6 +33,8 @@ proc pedestal::figures {waves vdd} {
 }
 
 if {[info script] eq $::argv0} {
-    set waves [frames::load [file join [frames::run_folder] pedestal.txt] {col gcol col_disabled gcol_disabled}]
-    frames::report [pedestal::figures $waves [frames::supply]]
+    frames::bench {
+        set waves [frames::load [file join [frames::run_folder] pedestal.txt] {col gcol col_disabled gcol_disabled}]
+        frames::report [pedestal::figures $waves [frames::supply]]
+    }
 }

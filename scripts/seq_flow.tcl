@@ -18,15 +18,25 @@ proc seq_flow::setting {name} {
     return $::env($name)
 }
 
-# the detailed router reports its count after every iteration, so the last one before
-# it completes stands
+# the detailed router reports its count after every iteration, and the flow routes again
+# after antenna repair, so the last count of the last pass stands
 proc seq_flow::violations {text} {
-    if {![regexp {Complete detail routing} $text]} {
+    set starts [regexp -all -indices -inline {Start detail routing} $text]
+    set ends [regexp -all -indices -inline {Complete detail routing} $text]
+    if {![llength $ends]} {
         error "the detailed router did not complete"
     }
-    set text [string range $text 0 [string first "Complete detail routing" $text]]
+    if {![llength $starts]} {
+        error "the detailed router completed a pass that it never started"
+    }
+    set begin [lindex $starts end 0]
+    set end [lindex $ends end 0]
+    if {$begin > $end} {
+        error "the last detailed routing pass did not complete"
+    }
+
     set count ""
-    foreach line [split $text \n] {
+    foreach line [split [string range $text $begin $end] \n] {
         if {[regexp {Number of violations\s*=\s*(\S*?)\.?\s*$} $line -> value]} {
             if {![regexp {^[0-9]{1,9}$} $value]} {
                 error "unreadable violation count \"$value\""
@@ -126,6 +136,10 @@ proc seq_flow::main {arguments} {
     }
 }
 
+# the message alone, because the stack that tclsh prints quotes the source text
 if {[info script] eq $::argv0} {
-    seq_flow::main $::argv
+    if {[catch {seq_flow::main $::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

@@ -2,9 +2,10 @@ package require Tcl 8.6
 
 namespace eval seq_sim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+    # failures of both testbenches add up to one figure
     variable benches {
-        sequencer_tb {rtl/sequencer.sv model/pixel.sv rtl/sequencer_tb.sv} failures
-        sequencer_reset_tb {rtl/sequencer.sv rtl/sequencer_reset_tb.sv} unknown_outputs
+        sequencer_tb {rtl/sequencer.sv model/pixel.sv rtl/sequencer_tb.sv} {failures}
+        sequencer_reset_tb {rtl/sequencer.sv rtl/sequencer_reset_tb.sv} {failures unknown_outputs}
     }
 }
 
@@ -65,7 +66,7 @@ proc seq_sim::execute {label command log} {
     read_text $log
 }
 
-proc seq_sim::simulate {folder top sources name} {
+proc seq_sim::simulate {folder top sources names} {
     variable root
     set paths {}
     foreach source $sources {
@@ -78,21 +79,27 @@ proc seq_sim::simulate {folder top sources name} {
     set image [file join $folder $top.vvp]
     execute "iverilog on $top" [list iverilog -g2012 -s $top -o $image {*}$paths] [file join $folder $top.compile.log]
     set text [execute "vvp on $top" [list vvp -n $image] [file join $folder $top.log]]
-    count $text $name
+    lmap name $names {count $text $name}
 }
 
 proc seq_sim::main {arguments} {
     variable benches
     set folder [run_folder $arguments]
     set figures {}
-    foreach {top sources name} $benches {
-        dict set figures $name [simulate $folder $top $sources $name]
+    foreach {top sources names} $benches {
+        foreach name $names value [simulate $folder $top $sources $names] {
+            dict incr figures $name $value
+        }
     }
     dict for {name value} $figures {
         puts "$name = $value"
     }
 }
 
+# the message alone, because the stack that tclsh prints quotes the source text
 if {[info script] eq $::argv0} {
-    seq_sim::main $::argv
+    if {[catch {seq_sim::main $::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

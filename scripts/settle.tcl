@@ -35,6 +35,8 @@ proc settle::figures {waves} {
 }
 
 if {[info script] eq $::argv0} {
-    set waves [frames::load [file join [frames::run_folder] settle.txt] {b charge}]
-    frames::report [settle::figures $waves]
+    frames::bench {
+        set waves [frames::load [file join [frames::run_folder] settle.txt] {b charge}]
+        frames::report [settle::figures $waves]
+    }
 }

@@ -8,6 +8,8 @@ proc swpt::figures {waves vdd} {
 }
 
 if {[info script] eq $::argv0} {
-    set waves [frames::load [file join [frames::run_folder] swpt.txt] {lg charge}]
-    frames::report [swpt::figures $waves [frames::supply]]
+    frames::bench {
+        set waves [frames::load [file join [frames::run_folder] swpt.txt] {lg charge}]
+        frames::report [swpt::figures $waves [frames::supply]]
+    }
 }

@@ -112,6 +112,18 @@ test simulate-1.1 {a bench that prints its count} -setup {
     file delete -force $folder
 } -result 0
 
+test simulate-1.2 {two counts of one bench, in the order asked} -setup {
+    set folder [scratch]
+    set saved_root $seq_sim::root
+    set seq_sim::root $folder
+    write_source $folder two.sv {module two; initial begin $display("unknown_outputs = 0"); $display("failures = 4"); $finish; end endmodule}
+} -body {
+    seq_sim::simulate $folder two {two.sv} {failures unknown_outputs}
+} -cleanup {
+    set seq_sim::root $saved_root
+    file delete -force $folder
+} -result {4 0}
+
 test simulate-2.1 {missing source} -setup {
     set folder [scratch]
     set saved_root $seq_sim::root
@@ -159,6 +171,39 @@ test simulate-2.5 {bench ends without its count} -setup {
     file delete -force $folder
 } -returnCodes error -result {no line "failures = N" in the output}
 
+test simulate-2.6 {the second count of a bench missing} -setup {
+    set folder [scratch]
+    set saved_root $seq_sim::root
+    set seq_sim::root $folder
+    write_source $folder one.sv {module one; initial begin $display("unknown_outputs = 0"); $finish; end endmodule}
+} -body {
+    seq_sim::simulate $folder one {one.sv} {unknown_outputs failures}
+} -cleanup {
+    set seq_sim::root $saved_root
+    file delete -force $folder
+} -returnCodes error -result {no line "failures = N" in the output}
+
+# figures of both testbenches
+test main-1.1 {failures of the two testbenches add up} -setup {
+    set folder [scratch]
+    set saved_root $seq_sim::root
+    set saved_benches $seq_sim::benches
+    set seq_sim::root $folder
+    write_source $folder bench.sv {module bench; initial begin $display("failures = 0"); $finish; end endmodule}
+    write_source $folder reset.sv {module reset; initial begin $display("failures = 1"); $display("unknown_outputs = 0"); $finish; end endmodule}
+    set seq_sim::benches {bench {bench.sv} {failures} reset {reset.sv} {failures unknown_outputs}}
+} -body {
+    seq_sim::main [list $folder]
+} -cleanup {
+    set seq_sim::root $saved_root
+    set seq_sim::benches $saved_benches
+    file delete -force $folder
+} -output "failures = 1\nunknown_outputs = 0\n"
+
+test main-1.2 {the reset test counts its own failures} -body {
+    lmap {top sources names} $seq_sim::benches {list $top $names}
+} -result {{sequencer_tb failures} {sequencer_reset_tb {failures unknown_outputs}}}
+
 # detailed router log
 test violations-1.1 {last count before routing completes} -body {
     seq_flow::violations [read_case seq_route.log]
@@ -168,12 +213,27 @@ test violations-1.2 {violations left at the end} -body {
     seq_flow::violations [string map {{violations = 0.} {violations = 5.}} [read_case seq_route.log]]
 } -result 5
 
+test violations-1.3 {the pass after antenna repair stands, with violations left} -body {
+    seq_flow::violations [read_case seq_route_two_passes.log]
+} -result 3
+
+test violations-1.4 {the pass after antenna repair stands, clean} -body {
+    seq_flow::violations [string map {{violations = 3.} {violations = 0.}} [read_case seq_route_two_passes.log]]
+} -result 0
+
+test violations-1.5 {violations of the first pass are not counted} -body {
+    set text [read_case seq_route_two_passes.log]
+    set second [string first "Found 2 antenna" $text]
+    seq_flow::violations [string cat [string map {{violations = 0.} {violations = 9.}} [string range $text 0 $second-1]] \
+        [string map {{violations = 3.} {violations = 0.}} [string range $text $second end]]]
+} -result 0
+
 test violations-2.1 {routing that did not complete} -body {
     seq_flow::violations [string map {{Complete detail routing} {}} [read_case seq_route.log]]
 } -returnCodes error -result {the detailed router did not complete}
 
 test violations-2.2 {no count} -body {
-    seq_flow::violations "\[INFO DRT-0198\] Complete detail routing.\n"
+    seq_flow::violations "\[INFO DRT-0194\] Start detail routing.\n\[INFO DRT-0198\] Complete detail routing.\n"
 } -returnCodes error -result {the detailed router reported no violation count}
 
 test violations-2.3 {garbled count} -body {
@@ -183,6 +243,26 @@ test violations-2.3 {garbled count} -body {
 test violations-2.4 {empty log} -body {
     seq_flow::violations ""
 } -returnCodes error -result {the detailed router did not complete}
+
+test violations-2.5 {the pass after antenna repair did not complete} -body {
+    set text [read_case seq_route_two_passes.log]
+    seq_flow::violations [string range $text 0 [string last "Complete detail routing" $text]-1]
+} -returnCodes error -result {the last detailed routing pass did not complete}
+
+test violations-2.6 {no count in the pass after antenna repair} -body {
+    set text [read_case seq_route_two_passes.log]
+    set second [string last "Start detail routing" $text]
+    seq_flow::violations [string cat [string range $text 0 $second-1] \
+        [regsub -all {Number of violations = \d+\.} [string range $text $second end] {}]]
+} -returnCodes error -result {the detailed router reported no violation count}
+
+test violations-2.7 {a log without a routing pass} -body {
+    seq_flow::violations "\[INFO GRT-0012\] Found 0 antenna violations.\n\[INFO ANT-0002\] Found 0 net violations.\n"
+} -returnCodes error -result {the detailed router did not complete}
+
+test violations-2.8 {a pass completed that never started} -body {
+    seq_flow::violations [string map {{Start detail routing} {}} [read_case seq_route.log]]
+} -returnCodes error -result {the detailed router completed a pass that it never started}
 
 # timing report
 test slack-1.1 {setup and hold of a known report} -body {

@@ -9,18 +9,18 @@ laurel-frontend cds_settle: B of cds alone, driven through the CSA output resist
 
 vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
-xdut out cdsg vref sh b vbsf vdd 0 cds
+xdut out cdsg rst vref sh b vbsf vdd 0 cds
 
 xbias vddf 0 vbsf vref follower_bias
 xphases rst bline cdsg sh sel 0 phases
 xwires 0 out 0 0 b 0 wires
 
-* csa stand-in. The closed loop in high gain is a source behind 1/(gm beta), 200 to 240 kOhm
-* with its 86 fF. A p+ poly resistor matches that within 8% at typ, slow and fast and is 26%
-* higher at slow_cold, and its own capacitance slows the pole a little more. The low-gain step
-* (about 55 kOhm in the csa) goes through it too, which makes that case slower than in the csa.
+* csa stand-in. The closed loop in high gain is a source behind 1/(gm beta), 200 to 240 kOhm,
+* loaded by the 86 fF noise-band capacitor that cds switches onto OUT in the signal phase.
+* A p+ poly resistor matches that within 8% at typ, slow and fast and is 26% higher at
+* slow_cold, and its own capacitance slows the pole a little more. The low-gain step (about
+* 55 kOhm in the csa) goes through it too, which makes that case slower than in the csa.
 xcsa_resistance drive out 0 rppd w=0.4u l=370u
-xcsa_output out 0 cap_cmim w=7.5u l=7.5u m=1
 
 * steps at 410 ns with 2 ns rise, back to the reset level at the next frame:
 * empty, 21.9 fC in low gain, 0.25 fC in high gain, high-gain full scale, 0.25 fC

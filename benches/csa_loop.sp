@@ -14,20 +14,27 @@ xthr diode VTHR tail VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
 xtail tail VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1
 xload_diode diode diode VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
 xload_drive drive diode VDD VDD sg13_hv_pmos w=1u l=2u ng=1 m=1
-* CDS stage: C_CDS (300 fF, plate A on top as in cells/cds.sch), the clamp to VREF, and SF1 in its
+* CDS stage: C_CDS (150 fF, plate A on top as in cells/cds.sch), the clamp to VREF, and SF1 in its
 * own well with its current source; the S/H and C_B behind SF1 are left out
-xc_cds a OUT cap_cmim w=14.1u l=14.1u m=1
+xc_cds a OUT cap_cmim w=10u l=10u m=1
 xclamp a CDSG VREF VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 xsf1 VSS a s1 s1 sg13_hv_pmos w=8u l=1u ng=1 m=1
 xsf1_bias s1 VBSF VDD VDD sg13_hv_pmos w=6u l=2u ng=1 m=1
+* an open clamp leaves A with no DC path
+rhold a VREF 100g noisy=0
+* the 86 fF noise band of cds: on VSS with the clamp open, floating with it closed (reset low)
+xband OUT band cap_cmim w=7.5u l=7.5u m=1
+xband_reset band VSS VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xband_switch band cdsg_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+xinverter_p cdsg_b CDSG VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1 m=1
+xinverter_n cdsg_b CDSG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 .ends next_stages
 
 * one csa with its own fixture, held in the signal phase: reset and pre-charge switches open
 .subckt loop_case IN OUT VDD VSS lg=0 clamp=0
 vddf vddf VSS {vdd}
 xfixture vddf VSS vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
-xclamp_open cdsg_open vref vddf VSS clamp_open
-ecdsg cdsg VSS vol='clamp > 0 ? clamp : v(cdsg_open)'
+vcdsg cdsg VSS {clamp}
 vlg lg VSS {lg}
 vrst rst VSS 0
 xcsa IN OUT clf lg rst vbp vcasp vcasn VDD VSS csa

@@ -45,11 +45,3 @@ rreference ref_set VREF 1k
 cdec_bsf VBSF VDDF 10p
 cdec_ref VREF VSS 10p
 .ends follower_bias
-
-* an open clamp leaves A with no DC path, so testbenches that hold it static put CDSG where a
-* replica of the clamp passes 10 pA, which makes the clamp a resistor of a few GOhm
-.subckt clamp_open CDSG VREF VDDF VSS
-iclamp_replica VDDF CDSG 10p
-xclamp_replica CDSG CDSG VREF VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
-cclamp_replica CDSG VSS 10p
-.ends clamp_open

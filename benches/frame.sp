@@ -10,7 +10,6 @@ xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture vthr_block={vthr
 xphases rst bline cdsg sh sel 0 phases
 xcolumn col gcol vddf 0 column
 xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vdd 0 pixel_nodes
-vtp tp 0 0
 .param vthr_block=1.0
 
 * detector, with the charge current read through vcharge

@@ -1,6 +1,7 @@
 laurel-frontend gain: high-gain frames of 0.2 to 1.0 fC
 
 .include frame.sp
+vtp tp 0 0
 vforce force 0 0
 
 * two empty frames, then 0.2 to 1.0 fC

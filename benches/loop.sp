@@ -13,8 +13,7 @@ xfixture vddf VSS vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
 xcolumn col gcol vddf VSS column
 vrst rst VSS 0
 vbline bline VSS 0
-xclamp_open cdsg_open vref vddf VSS clamp_open
-ecdsg cdsg VSS vol='clamp > 0 ? clamp : v(cdsg_open)'
+vcdsg cdsg VSS {clamp}
 vsh sh VSS {vdd}
 vsel sel VSS 0
 vforce force VSS {force}
@@ -26,6 +25,8 @@ xpix IN OUT clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp
 cdetector IN VSS 70f
 rfeedback OUT IN 100g noisy=0
 rclf clf vpre 100g noisy=0
+* an open clamp leaves A inside cds with no DC path; a dotted name reaches the flattened node
+rhold xpix.xcds.a vref 100g noisy=0
 .ends loop_case
 
 xhigh_released in_hr out_hr vdd 0 loop_case unlatched={vdd}

@@ -11,7 +11,7 @@ xbias vddf 0 vbsf vref follower_bias
 xphases rst bline cdsg sh sel 0 phases
 xcolumn col gcol vddf 0 column
 
-xdut out cdsg vref sh b vbsf vdd 0 cds
+xdut out cdsg rst vref sh b vbsf vdd 0 cds
 xreadout b lg sh sel col gcol tp inj vdd 0 readout
 xwires 0 out 0 lg b 0 wires
 vlg lg 0 0
@@ -20,7 +20,6 @@ cinj inj 0 92f
 
 * csa stand-in, as in the settling testbench of cds alone
 xcsa_resistance drive out 0 rppd w=0.4u l=370u
-xcsa_output out 0 cap_cmim w=7.5u l=7.5u m=1
 
 * frames: two empty, then the OUT steps of 0.2, 0.6 and 1.0 fC at 410 ns, back at the next frame
 vdrive drive 0 pwl(0 {base}

@@ -12,7 +12,7 @@ xphases rst bline cdsg sh sel 0 phases
 
 xcsa in out clf lg rst vbp vcasp vcasn vdd 0 csa
 xprecharge clf vpre bline vdd 0 precharge
-xcds out cdsg vref sh b vbsf vdd 0 cds
+xcds out cdsg rst vref sh b vbsf vdd 0 cds
 xwires in out clf lg b 0 wires
 cdetector in 0 70f
 

@@ -1,6 +1,7 @@
 laurel-frontend settle: B after SH closes, for large steps both ways
 
 .include frame.sp
+vtp tp 0 0
 vforce force 0 0
 
 * empty, 21.9 fC, 0.25 fC, 1.5 fC

@@ -1,6 +1,7 @@
 laurel-frontend swpt: charge ramp to the comparator's flip
 
 .include frame.sp
+vtp tp 0 0
 vforce force 0 0
 
 * 1.3 fC, below every corner's point, then a ramp to 3.0 fC over the rest of the frame, slow enough

@@ -6,18 +6,19 @@ S {}
 E {}
 C {iopin.sym} -450 -500 0 0 {name=p1 lab=OUT}
 C {iopin.sym} -450 -470 0 0 {name=p2 lab=CDSG}
+C {iopin.sym} -450 -260 0 0 {name=p9 lab=RST}
 C {iopin.sym} -450 -440 0 0 {name=p3 lab=VREF}
 C {iopin.sym} -450 -410 0 0 {name=p4 lab=SH}
 C {iopin.sym} -450 -380 0 0 {name=p5 lab=B}
 C {iopin.sym} -450 -350 0 0 {name=p6 lab=VBSF}
 C {iopin.sym} -450 -320 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -450 -290 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 -450 0 0 {name=C1 model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -450 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 N 0 -480 0 -510 {lab=A}
 C {lab_pin.sym} 0 -510 0 1 {name=l1 lab=A}
 N 0 -420 0 -390 {lab=OUT}
 C {lab_pin.sym} 0 -390 0 1 {name=l2 lab=OUT}
-T {C_CDS, 300 fF, top plate on A} -40 -380 0 0 0.2 0.2 {}
+T {C_CDS, 150 fF, top plate on A; it loads OUT through the baseline, so it sets the baseline pole} -40 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -225 0 0 {name=M1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 -255 20 -285 {lab=A}
 C {lab_pin.sym} 20 -285 0 1 {name=l3 lab=A}
@@ -95,3 +96,30 @@ C {lab_pin.sym} 1620 -225 0 1 {name=l32 lab=VSS}
 T {clamp} -40 -600 0 0 0.3 0.3 {}
 T {follower} 460 -600 0 0 0.3 0.3 {}
 T {sample and hold} 960 -600 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 -450 0 0 {name=C3 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -480 0 1 {name=l33 lab=OUT}
+C {lab_pin.sym} 2000 -420 0 1 {name=l34 lab=BAND}
+T {86 fF on OUT sets the high-gain noise bandwidth near 5 MHz in the signal phase} 2040 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -225 0 0 {name=M8 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -225 0 0 {name=l35 lab=RST}
+C {lab_pin.sym} 2020 -255 0 1 {name=l36 lab=BAND}
+C {lab_pin.sym} 2020 -225 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 2020 -195 0 1 {name=l38 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 -225 0 0 {name=M9 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -225 0 0 {name=l39 lab=CDSGB}
+C {lab_pin.sym} 2320 -255 0 1 {name=l40 lab=BAND}
+C {lab_pin.sym} 2320 -225 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 2320 -195 0 1 {name=l42 lab=VSS}
+T {BAND floats from the end of reset until the clamp opens, so the baseline settles without the 86 fF} 2040 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -450 0 0 {name=M10 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 -450 0 0 {name=l43 lab=CDSG}
+C {lab_pin.sym} 2620 -480 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 2620 -450 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 2620 -420 0 1 {name=l46 lab=CDSGB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -225 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 -225 0 0 {name=l47 lab=CDSG}
+C {lab_pin.sym} 2620 -255 0 1 {name=l48 lab=CDSGB}
+C {lab_pin.sym} 2620 -225 0 1 {name=l49 lab=VSS}
+C {lab_pin.sym} 2620 -195 0 1 {name=l50 lab=VSS}
+T {CDSG-bar with its threshold near the NMOS threshold, so BAND returns to VSS only after the clamp is off} 2560 -140 0 0 0.2 0.2 {}
+T {noise band} 1960 -600 0 0 0.3 0.3 {}

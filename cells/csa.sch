@@ -46,10 +46,6 @@ C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=
 C {lab_pin.sym} 300 -330 0 0 {name=l19 lab=OUT}
 C {lab_pin.sym} 300 -270 0 0 {name=l20 lab=CLF}
 T {C_L, 16 fF, 21.9 fC in 1.1 V} 330 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=C3 model=cap_cmim w=7.5u l=7.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 -130 0 0 {name=l45 lab=OUT}
-C {lab_pin.sym} 300 -70 0 0 {name=l46 lab=VSS}
-T {86 fF on OUT sets the high-gain noise bandwidth near 5 MHz, within the settling time} 330 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -200 0 0 {name=M5 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -200 0 0 {name=l21 lab=RST}
 C {lab_pin.sym} 320 -230 0 1 {name=l22 lab=OUT}

@@ -11,7 +11,7 @@ xpixel IN OUT CLF COL GCOL RST BLINE CDSG SH SEL FORCE TP VTHR VPRE VREF VBP VCA
 xcsa IN OUT CLF LG RST VBP VCASP VCASN VDD VSS csa
 xcomparator OUT VTHR RST FORCE LG VBN VDD VSS comparator
 xprecharge CLF VPRE BLINE VDD VSS precharge
-xcds OUT CDSG VREF SH B VBSF VDD VSS cds
+xcds OUT CDSG RST VREF SH B VBSF VDD VSS cds
 xreadout B LG SH SEL COL GCOL TP IN VDD VSS readout
 
 xwires IN OUT CLF LG B VSS wires

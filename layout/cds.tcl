@@ -63,109 +63,161 @@ proc pin {name index layer x1 y1 x2 y2} {
 # so their gates carry no via and leave in Metal1 through a ring side drawn without contacts.
 set switch {guard 1 viagate 0 full_metal 0}
 
-# capacitors: C_CDS with A on top, C_B with its Metal5 plate on VSS
-device C1 cap_cmim 7.65 9.45 w 14.1 l 14.1
-device C2 cap_cmim 22.66 6.46 w 8.12 l 8.12
+# capacitors: C_CDS with A on top, C_B with its Metal5 plate on VSS, and below C_B the noise
+# band's 86 fF with BAND on its Metal5 plate
+device C1 cap_cmim 5.7 12.8 w 10 l 10
+device C2 cap_cmim 16.56 13.74 w 8.12 l 8.12
+device C3 cap_cmim 16.95 4.45 w 7.5 l 7.5
 
-# follower in its own well, clamp below its gate
-device M2 sg13_hv_pmos 5.0 9.5 w 8 l 1 guard 1
-device M1 sg13_hv_nmos 4.585 2.2 w 0.3 l 0.45 {*}$switch gtc 0 gbc 0
+# follower in its own well and current source under C_CDS, clamp below the follower's gate
+device M2 sg13_hv_pmos 2.2 13.04 w 8 l 1 guard 1
+device M3 sg13_hv_pmos 8.57 14.04 w 6 l 2 guard 1
+device M1 sg13_hv_nmos 1.785 5.0 w 0.3 l 0.45 {*}$switch gtc 0 gbc 0
 
-# current source, sharing the VDD well with the S/H PMOS and the inverter
-device M3 sg13_hv_pmos 11.37 9.5 w 6 l 2 guard 1
-device M5 sg13_hv_pmos 15.5 7.0 w 0.3 l 1 {*}$switch gbc 0
-device M7 sg13_hv_pmos 19.1 7.0 w 0.3 l 0.45 {*}$switch gtc 0 gbc 0
+# S/H and its inverter under C_B
+device M5 sg13_hv_pmos 13.9 15.8 w 0.3 l 1 {*}$switch gbc 0
+device M7 sg13_hv_pmos 17.5 15.8 w 0.3 l 0.45 {*}$switch gtc 0 gbc 0
+device M4 sg13_hv_nmos 13.9 11.0 w 0.3 l 1 {*}$switch gbc 0
+device M6 sg13_hv_nmos 17.5 11.0 w 0.3 l 0.45 {*}$switch gtc 0 gbc 0
 
-# S/H NMOS and inverter NMOS
-device M4 sg13_hv_nmos 15.5 2.2 w 0.3 l 1 {*}$switch gbc 0
-device M6 sg13_hv_nmos 19.1 2.2 w 0.3 l 0.45 {*}$switch gtc 0 gbc 0
+# noise band switches and the CDSG inverter under the 86 fF
+device M10 sg13_hv_pmos 15.805 5.6 w 0.3 l 4 {*}$switch gbc 0
+device M11 sg13_hv_nmos 13.2 2.0 w 1 l 0.45 {*}$switch gtc 0 gbc 0
+device M9 sg13_hv_nmos 17.5 2.0 w 0.3 l 0.45 {*}$switch gtc 0 gbc 0
+device M8 sg13_hv_nmos 20.19 2.0 w 0.3 l 0.45 {*}$switch gtc 0 gbc 0
 
 # small device terminals
 foreach {x y side} {
-    4.17 2.2 -1  5.0 2.2 1
-    14.81 2.2 -1  16.19 2.2 1  14.81 7.0 -1  16.19 7.0 1
-    18.685 2.2 -1  19.515 2.2 1  18.685 7.0 -1  19.515 7.0 1
+    1.37 5.0 -1  2.2 5.0 1
+    13.21 11.0 -1  14.59 11.0 1  13.21 15.8 -1  14.59 15.8 1
+    17.085 11.0 -1  17.915 11.0 1  17.085 15.8 -1  17.915 15.8 1
+    13.615 5.6 -1  17.995 5.6 1
+    17.085 2.0 -1  17.915 2.0 1  19.775 2.0 -1  20.605 2.0 1
 } {
     terminal $x $y $side
 }
 
 # minimum area on the unused gate contacts
-rect m1 4.38 2.49 4.79 2.74
-rect m1 18.895 7.29 19.305 7.54
+rect m1 1.58 5.29 1.99 5.54
+rect m1 17.295 16.09 17.705 16.34
+rect m1 17.295 1.46 17.705 1.71
+rect m1 19.985 1.46 20.395 1.71
 
-# A: C_CDS top plate, clamp drain and follower gate. TopVia1 cannot land on the OUT plate,
-# so A comes down just outside C_CDS, next to the clamp and away from SH.
-rect m6 5.68 -0.12 7.32 3.2
-topvia 6.5 0.7
-via 6.5 0.7 2 5
-vwire m2 6.5 0.7 3.7
-hwire m2 5.0 6.5 3.7
-vwire m2 5.0 2.2 5.28
+# A: C_CDS top plate, clamp drain and follower gate. TopVia1 cannot land on the OUT plate, so A
+# comes down at the plate's lower left corner, onto the clamp with VSS on both sides.
+rect m6 1.38 5.58 3.02 8.1
+topvia 2.2 6.4
+via 2.2 6.4 2 5
+vwire m2 2.2 5.0 8.82
+
+# OUT: a TopMetal1 tab from the 86 fF's top plate to a finger of C_CDS's bottom plate. It must
+# stay 1.64 um from A's TopMetal1, so it lands below C_CDS and not between the plates.
+rect m5 10.29 4.95 10.91 7.3
+topvia 10.6 5.3
+rect m6 9.87 4.48 13.5 6.12
 
 # S1: follower source and well, current source drain, S/H
-hwire m1 5.69 6.2 9.5 0.3
-via 6.2 9.5 1 2
-hwire m2 6.2 10.18 9.5
-via 6.2 5.6 1 2
-hwire m2 6.2 14.81 5.6
-vwire m2 14.81 2.2 7.0
+hwire m1 2.89 3.4 13.04 0.3
+via 3.4 13.04 1 2
+hwire m2 3.4 7.38 13.04
+via 7.38 12.5 2 3
+hwire m3 7.38 13.21 12.5
+via 13.21 12.5 2 3
+vwire m2 13.21 11.0 15.8
 
-# B: S/H output up to C_B
-vwire m2 16.19 2.2 8.6
-hwire m2 16.19 16.9 8.6
-via 16.9 8.6 2 5
-topvia 16.9 8.6
-rect m6 16.27 7.78 19.6 9.42
+# B: S/H output to a TopVia1 right of C_B, and out at the edge
+vwire m2 14.59 11.0 16.9
+hwire m2 14.59 22.55 16.9
+via 21.92 16.9 2 5
+topvia 21.92 16.9
+rect m6 20.3 15.96 22.65 17.6
 
 # SH to the S/H NMOS and the inverter, SHB back to the S/H PMOS
-vwire m1 15.5 1.83 0.8
-vwire m1 19.1 1.83 0.8
-hwire m1 15.5 27.32 0.8
-vwire m1 19.1 2.57 6.63
-vwire m2 19.515 2.2 7.0
-via 19.515 4.5 2 3
-hwire m3 15.5 19.515 4.5
-via 15.5 4.5 1 3
-vwire m1 15.5 4.5 6.63
+vwire m1 13.9 10.63 9.6
+vwire m1 17.5 10.63 9.6
+hwire m1 13.9 22.55 9.6
+vwire m1 17.5 11.37 15.43
+vwire m2 17.915 11.0 15.8
+via 17.915 13.3 2 3
+hwire m3 13.9 17.915 13.3
+via 13.9 13.3 1 3
+vwire m1 13.9 13.3 15.43
 
-# clamp gate and reference
-vwire m1 4.585 1.83 -0.12
-vwire m2 4.17 2.2 -0.12
+# clamp gate and reference. CDSG runs on Metal2 below the clamp's VSS line to the inverter.
+vwire m1 1.785 4.63 0.1
+hwire m1 1.785 2.6 0.75
+via 2.6 0.75 1 2
+hwire m2 2.6 13.2 0.75
+via 13.2 0.75 1 2
+vwire m1 13.2 0.75 1.28
+vwire m2 1.37 5.0 0.1
 
-# VSS: clamp, S/H and inverter rings, follower drain, C_B bottom plate
-hwire m2 2.0 4.31 12.0
-vwire m2 2.0 -0.12 12.0
-via 2.0 2.2 1 2
-hwire m1 2.0 3.66 2.2
-hwire m1 5.51 14.3 2.2
-hwire m1 16.7 18.175 2.2
-hwire m1 18.175 18.685 2.2
-hwire m1 20.025 21.0 2.2
-vwire m1 21.0 1.3 2.2
+# CDSG through the inverter, CDSGB to M9's gate
+vwire m1 13.2 2.72 3.3
+hwire m1 13.2 14.3 3.3
+vwire m1 14.3 3.3 5.23
+vwire m2 13.615 2.0 5.6
+hwire m2 13.615 17.5 3.7
+via 17.5 3.7 1 2
+vwire m1 17.5 2.37 3.7
 
-# Via4 must keep 0.81 um from the MIM, so the C_B bottom plate is reached through a Metal5 tab
-rect m5 20.7 1.0 21.3 1.9
-via 21.0 1.3 1 5
+# RST to M8's gate, out at the right edge
+vwire m1 20.19 2.37 3.0
+hwire m1 20.19 22.55 3.0
 
-# VDD: current source source and ring, S/H PMOS and inverter rings
-hwire m1 12.56 13.07 9.5 0.3
-hwire m1 13.07 14.3 7.0
-hwire m1 16.7 18.175 7.0
-hwire m1 18.175 18.685 7.0
-hwire m1 20.025 27.32 7.0
+# BAND: drains of M8 and M9 to a Metal5 tab on the 86 fF's bottom plate. Via4 must keep
+# 0.81 um from the MIM, so the plate is reached outside it.
+hwire m2 17.915 19.775 2.0
+via 18.845 2.0 2 3
+hwire m3 18.845 21.8 2.0
+rect m5 21.2 1.69 22.1 2.31
+via 21.8 2.0 3 5
+
+# VSS: follower drain, clamp ring, inverter, M8 and M9, S/H rings, C_B bottom plate
+hwire m2 0.4 1.51 15.5
+vwire m2 0.4 0.1 15.5
+via 0.4 5.0 1 2
+hwire m1 0.4 0.86 5.0
+hwire m1 2.71 11.9 5.0
+vwire m1 11.9 0.25 5.0
+hwire m1 11.9 12.785 2.0
+hwire m1 11.9 21.6 0.25 0.3
+vwire m1 16.575 0.25 2.0
+hwire m1 16.575 17.085 2.0
+vwire m1 21.115 0.25 2.0
+hwire m1 20.605 21.115 2.0
+via 21.6 0.25 1 2
+vwire m2 21.6 0.25 12.0
+hwire m1 15.1 17.085 11.0
+hwire m1 18.425 21.6 11.0
+vwire m1 21.6 11.0 12.0
+rect m5 21.1 11.7 21.9 12.3
+via 21.6 12.0 1 5
+
+# VDD: current source, S/H PMOS and SH inverter rings, CDSG inverter
+hwire m1 9.76 10.27 14.04 0.3
+hwire m1 10.27 12.7 15.8
+hwire m1 15.1 17.085 15.8
+hwire m1 18.425 22.55 15.8
+hwire m1 17.995 19.0 5.6
+via 19.0 5.6 1 3
+hwire m3 19.0 22.25 5.6
+vwire m3 22.25 5.6 15.8
+via 22.25 15.8 1 3
 
 # VBSF
-vwire m2 11.37 12.72 17.1
+vwire m2 8.57 17.26 18.3
 
 # ports on metal
-pin OUT 1 m5 0.2 16.3 1.2 17.1
-pin CDSG 2 m1 4.485 -0.12 4.685 0.2
-pin VREF 3 m2 4.07 -0.12 4.27 0.2
-pin SH 4 m1 26.9 0.7 27.32 0.9
-pin B 5 m2 16.09 4.0 16.29 4.4
-pin VBSF 6 m2 11.27 16.7 11.47 17.1
-pin VDD 7 m1 26.9 6.9 27.32 7.1
-pin VSS 8 m2 1.9 -0.12 2.1 0.2
+pin OUT 1 m5 0.2 17.5 1.2 18.3
+pin CDSG 2 m1 1.685 0.0 1.885 0.3
+pin RST 3 m1 22.25 2.9 22.65 3.1
+pin VREF 4 m2 1.27 0.0 1.47 0.3
+pin SH 5 m1 22.25 9.5 22.65 9.7
+pin B 6 m2 22.25 16.8 22.65 17.0
+pin VBSF 7 m2 8.47 18.1 8.67 18.4
+pin VDD 8 m1 22.25 15.7 22.65 15.9
+pin VSS 9 m2 0.3 0.0 0.5 0.3
 
 # magic's own rules, for the log
 select top cell

@@ -65,7 +65,6 @@ device m9_drive sg13_hv_pmos {w 0.6 l 0.45 topc 1 botc 0}
 device m10_drive sg13_hv_nmos {w 0.3 l 0.45 topc 1 botc 0}
 device c1_high cap_cmim {w 1.5 l 1.5 cap_surround 0}
 device c2_low cap_cmim {w 3.2 l 3.2}
-device c3_band cap_cmim {w 7.5 l 7.5}
 
 # placement
 # A transistor is placed by the centre x of its gate and the bottom y of its diffusion; the kit's
@@ -120,10 +119,11 @@ proc gate_via {name {off 0.05} {dx 0}} {
 load csa -silent
 
 # wells and ties
-# substrate tie and VSS rail along the bottom
+# substrate tie and VSS rail along the bottom, with its stack up to the Metal4 shield
 box values 0.3um 0.58um 18.4um 0.74um
 sg13g2::hvsubconn_draw
 rect m1 0.2 0.45 18.5 0.85
+stack 8.75 0.65 1 4
 # NWell over the PMOS row, with its VDD tie rail
 rect nwell 0.2 6.35 16.2 10.6
 rect hvnsc 0.9 7.07 15.5 7.23
@@ -230,18 +230,18 @@ rect m1 [expr {[gate M4] - 0.1}] 10.04 [expr {[gate M4] + 0.1}] 10.7
 
 # capacitors over the transistors
 # C_L over the switches and C_H beside it over the IN bar, with a VSS Metal5 strip between their
-# bottom plates (CLF and IN); the 86 fF over M1, M5, M2 and the PMOS row
+# bottom plates (CLF and IN)
 set xl 2.4
 set xh 6.7
 set yc 6.15
 put c2_low $xl $yc
 put c1_high $xh $yc
-put c3_band 13.0 6.1
 load csa -silent
 # VSS Metal4 shield under C_L and C_H and over the phase lines, and a VSS Metal2 cover over the
-# IN bar, with holes where the CLF and IN stacks rise to the bottom plates; all tied to the 86 fF's
-# bottom plate (VSS)
-rect m4 0.1 1.0 9.2 9.3
+# IN bar, with holes where the CLF and IN stacks rise to the bottom plates; the shield reaches
+# down to the rail's stack and right under the OUT plate, over M1's gates and the reset switch
+rect m4 0.1 0.45 9.2 9.3
+rect m4 9.2 5.0 16.6 7.3
 rect m2 [expr {[column M6 1] - 0.1}] 5.9 [expr {[column M5 0] + 0.1}] 6.4
 foreach x [list 3.75 $xh] {
     box values [expr {$x - 0.5}]um [expr {$yc - 0.5}]um [expr {$x + 0.5}]um [expr {$yc + 0.5}]um
@@ -249,15 +249,14 @@ foreach x [list 3.75 $xh] {
     erase m2
     stack $x $yc 1 5
 }
+# VSS Metal5 strips on both sides of C_H's bottom plate, down to the shield
 rect m5 4.85 3.95 5.1 8.35
 rect via4 4.875 4.2 5.075 4.4
-via 4 8.95 4.5
+rect m5 8.35 3.95 8.6 8.35
+rect via4 8.375 4.2 8.575 4.4
 stack 5.45 $yc 2 4
 stack 8.5 $yc 2 4
-# VSS down to the tie rail
-rect m5 11.7 0.45 12.3 2.0
-stack 12.0 0.65 1 5
-# one TopMetal1 plate on OUT over the three top plates and the OUT stack
+# one TopMetal1 plate on OUT over both top plates and the OUT stack
 rect m6 $xl [expr {$yc - 0.82}] 18.72 [expr {$yc + 0.82}]
 
 # ports

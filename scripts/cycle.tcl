@@ -11,8 +11,14 @@ namespace eval cycle {
         21.9 1
         0    0
         0    0
+        0    1
     }
     variable reference 7
+    variable tp_frame 8
+    # OUT in the reference frame: the reset level, and three points of the baseline's approach
+    variable reset_at 90e-9
+    variable baseline_points {189e-9 289e-9 389e-9}
+    variable residual_limit_pct 1
     variable after_frames {2 4 6}
     variable hg_window {90 270}
     variable lg_window {18 56}
@@ -35,6 +41,25 @@ namespace eval cycle {
     variable frame_probes {{a v(xpix.xcds.a)} {b v(xpix.b)} {gh v(xpix.xreadout.gh)}}
 }
 
+# the reset step's final value and what is left of it at the last point, from three equally
+# spaced points of a single-pole approach; the residual is in percent of the step from the reset level
+proc cycle::residual {reset points} {
+    lassign $points first second third
+    set early [expr {$second - $first}]
+    set late [expr {$third - $second}]
+    # a ratio near 1 is a ramp, which no single pole within the frame explains
+    if {$early == 0 || $late / $early <= 0 || $late / $early > 0.9} {
+        error "the baseline does not approach a final value (OUT at [join $points {, }] V)"
+    }
+    set ratio [expr {$late / $early}]
+    set remaining [expr {$late * $ratio / (1 - $ratio)}]
+    set step [expr {$third + $remaining - $reset}]
+    if {$step == 0} {
+        error "OUT does not step when reset opens"
+    }
+    expr {100.0 * $remaining / $step}
+}
+
 proc cycle::charges {} {
     variable frames
     lmap {charge bit} $frames {set charge}
@@ -52,6 +77,10 @@ proc cycle::figures {waves vdd} {
     variable lg_window
     variable col_floor
     variable memory_limit_e
+    variable tp_frame
+    variable reset_at
+    variable baseline_points
+    variable residual_limit_pct
 
     set errors 0
     set idd 0.0
@@ -87,9 +116,21 @@ proc cycle::figures {waves vdd} {
     set memory [measure::worst $memory]
     if {$memory > $memory_limit_e} { incr errors }
 
+    # reset step left when the clamp opens
+    set t [frames::start $reference]
+    set residual [residual [frames::at $waves out [expr {$t + $reset_at}]] \
+        [lmap point $baseline_points {frames::at $waves out [expr {$t + $point}]}]]
+    if {$residual > $residual_limit_pct} { incr errors }
+
+    # test pulse decoded with its own gain bit
+    set tp [decode [lindex $col $tp_frame] [frames::bit $waves gcol $tp_frame $vdd] $empty $hg $lg]
+
+    # highest level of the held gain bit above the supply
+    set gh_over [expr {1e3 * ([measure::worst [dict get $waves gh]] - $vdd)}]
+
     dict create errors $errors idd_ua $idd hg_mv_fc $hg lg_mv_fc $lg \
         pedestal_mv [expr {1e3 * $empty}] p_mv [expr {1e3 * [lindex $pedestal $reference]}] \
-        memory_e $memory
+        memory_e $memory residual_pct $residual tp_fc $tp gh_over_mv $gh_over
 }
 
 # time at which the latch node first leaves its rest, or an empty string
@@ -192,7 +233,8 @@ proc cycle::main {} {
     variable race_rounds
     set vdd [frames::supply]
 
-    set figures [figures [spice::frames cycle [charges] [concat $probes $frame_probes]] $vdd]
+    variable tp_frame
+    set figures [figures [spice::frames cycle [charges] [concat $probes $frame_probes] $tp_frame] $vdd]
 
     variable round 0
     set simulate [list apply {{vdd probes charges} {
@@ -210,5 +252,5 @@ proc cycle::main {} {
 }
 
 if {[info script] eq $::argv0} {
-    cycle::main
+    frames::bench cycle::main
 }

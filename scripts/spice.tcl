@@ -5,6 +5,7 @@ namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable pulse_ns 2.0
     variable arrival_ns 410.0
+    variable tp_fall_ns 410.0
 }
 
 proc spice::setting {name} {
@@ -36,15 +37,19 @@ proc spice::detector {charges} {
     return "idetector in charge pwl([join $points { }])"
 }
 
-# one ngspice run in the run folder; any error in its log fails the bench
-proc spice::run {name body} {
+# one ngspice run in the run folder, on signoff's netlist or another; any error in its log fails
+# the bench
+proc spice::run {name body {netlist ""}} {
     variable root
     set folder [setting SIGNOFF_DIR]
+    if {$netlist eq ""} {
+        set netlist [setting SIGNOFF_NETLIST]
+    }
     set deck [file join $folder $name.sp]
     set channel [open $deck w]
     puts $channel "laurel-frontend $name"
     puts $channel ".include [setting SIGNOFF_HEADER]"
-    puts $channel ".include [setting SIGNOFF_NETLIST]"
+    puts $channel ".include $netlist"
     puts $channel [string map [list @ROOT@ $root] $body]
     puts $channel ".end"
     close $channel
@@ -79,8 +84,31 @@ proc spice::transient {name lines vectors stop} {
     frames::load $data $names
 }
 
-# frames of the given charges through the whole pixel
-proc spice::frames {name charges vectors} {
+# test pulse as the sequencer drives it in the given frames: TP rises with the frame, while RST
+# holds the csa, and falls at clock 41, through the sequencer's 1 kOhm with 1 ns edges
+proc spice::test_pulse {frames vdd} {
+    variable tp_fall_ns
+    set points {0 0}
+    foreach frame [lsort -integer -unique $frames] {
+        if {![string is integer -strict $frame] || $frame < 0} {
+            error "test-pulse frame \"$frame\" is not a frame number"
+        }
+        set start [expr {1e3 * $frame}]
+        set end [expr {$start + $tp_fall_ns}]
+        lappend points [format %.4fn [expr {$start + 0.1}]] 0 [format %.4fn [expr {$start + 1.1}]] $vdd \
+            [format %.4fn $end] $vdd [format %.4fn [expr {$end + 1}]] 0
+    }
+    list "vtp tp_drive 0 pwl([join $points { }])" "rtp tp_drive tp 1k"
+}
+
+# frames of the given charges through the whole pixel, with the test pulse in tp_frames
+proc spice::frames {name charges vectors {tp_frames {}}} {
     set stop [format %.0fn [expr {1e3 * [llength $charges]}]]
-    transient $name [list ".include @ROOT@/benches/frame.sp" "vforce force 0 0" [detector $charges]] $vectors $stop
+    set lines [list ".include @ROOT@/benches/frame.sp" "vforce force 0 0" [detector $charges]]
+    if {[llength $tp_frames]} {
+        lappend lines {*}[test_pulse $tp_frames [frames::supply]]
+    } else {
+        lappend lines "vtp tp 0 0"
+    }
+    transient $name $lines $vectors $stop
 }

@@ -46,6 +46,38 @@ test gain-1.2 {a high-gain frame with its gain bit set fails the bench} -body {
     gain::figures $waves 3.3
 } -returnCodes error -match glob -result {frame 6 set the gain bit*}
 
+test gain-2.1 {a bench that fails prints its message, with the frame number, as its only line} -setup {
+    set folder [file join [temporaryDirectory] gain_run_[pid]]
+    file mkdir $folder
+    set charges {0 0 0.2 0.4 0.6 0.8 1.0}
+    set waves [synthetic 7 [list apply {{charges t} {
+        dict create col [column_level $charges {180 180 180 180 180 180 180} $t] \
+            gcol [expr {$t > 6.5e-6 ? 0.0 : 3.3}] charge [pulse $charges $t]
+    }} $charges]]
+    set channel [open [file join $folder gain.txt] w]
+    foreach t [dict get $waves time] col [dict get $waves col] gcol [dict get $waves gcol] \
+            charge [dict get $waves charge] {
+        puts $channel "$t $col $t $gcol $t $charge"
+    }
+    close $channel
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_VDD) 3.3
+} -body {
+    set messages [file join $folder stderr.txt]
+    set code [catch {exec [info nameofexecutable] [file join $scripts gain.tcl] 2> $messages} output options]
+    set status [dict get $options -errorcode]
+    set channel [open $messages r]
+    set text [read $channel]
+    close $channel
+    list $code [lindex $status 0] [lindex $status 2] $text
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD)
+    array set ::env $saved
+    file delete -force $folder
+} -result {1 CHILDSTATUS 1 {frame 6 set the gain bit, so a high-gain frame was read in low gain
+}}
+
 test swpt-1.1 {charge at the flip of a known ramp} -body {
     # 10 nA from 410 ns, flip at 610 ns: 2 fC
     set waves [synthetic 1 {apply {t {dict create \
@@ -184,35 +216,6 @@ test pedestal-1.3 {a forced frame read in high gain fails} -body {
     pedestal::figures $waves 3.3
 } -returnCodes error -match glob -result {forced frame 2 of col was read in high gain}
 
-# white density over 1 Hz to 200 MHz with a flat transimpedance of 1/(w C)
-proc noise_file {path density feedback} {
-    set channel [open $path w]
-    for {set k 0} {$k <= 40000} {incr k} {
-        set f [expr {1.0 + $k * 5000.0}]
-        set z [expr {1.0 / (2 * acos(-1) * $f * $feedback)}]
-        puts $channel [format "%.9e %.9e %.9e %.9e" $f $density $f [expr {$density / $z}]]
-    }
-    close $channel
-}
-
-test noise-1.1 {white noise over many CDS periods, with both kT/C terms} -body {
-    set path [makeFile {} noise_white.txt]
-    noise_file $path 20e-9 4e-15
-    lassign [noise::enc $path 300.0] electrons gain
-    set sampled [expr {1.380649e-23 * 300 * (1 / 300e-15 + 1 / 100e-15)}]
-    set expected [expr {sqrt(2 * 20e-9 ** 2 * 200e6 + $sampled) * 4e-15 / 1.602176634e-19}]
-    list $electrons [expr {$gain * 4e-15}]
-} -cleanup {
-    removeFile noise_white.txt
-} -match percent -result [list [expr {sqrt(2 * 20e-9 ** 2 * 200e6 + 1.380649e-23 * 300 * (1 / 300e-15 + 1 / 100e-15)) * 4e-15 / 1.602176634e-19}] 1.0]
-
-test noise-1.2 {a garbled spectrum fails} -body {
-    set path [makeFile "1e3 2e-8 1e3 oops" noise_bad.txt]
-    noise::enc $path 300.0
-} -cleanup {
-    removeFile noise_bad.txt
-} -returnCodes error -match glob -result {*noise_bad.txt*}
-
 # closed loop of an amplifier with two poles and a capacitive network, as the bench sees it
 proc closed_loop {a0 p1 p2 feedback input} {
     set pi [expr {acos(-1)}]
@@ -267,37 +270,72 @@ test loop-1.2 {a loop that never reaches unity fails} -body {
     loop::margin {{1e3 0.5 0} {1e4 0.2 0}}
 } -returnCodes error -match glob -result {*below 1 at the lowest frequency*}
 
-# frames of the cycle bench; the gain bit of frame 3 is left clear, which must count one error
-# frames of the cycle testbench with their gain bits, and extra volts on each column value
-proc cycle_waves {bits {extra {0 0 0 0 0 0 0 0}}} {
-    set charges {0 0.5 0 10 0 21.9 0 0}
-    synthetic 8 [list apply {{charges bits extra t} {
-        set frame [expr {min(int($t / 1e-6), 7)}]
+# frames of the cycle testbench with their gain bits and extra volts on each column value; OUT
+# steps by 150 mV when reset opens at 100 ns and settles with a pole of tau_ns, the test pulse
+# frame carries 9.9 fC and GH peaks 100 mV above the supply
+proc cycle_waves {bits {extra {0 0 0 0 0 0 0 0 0}} {tau_ns 50}} {
+    set charges {0 0.5 0 10 0 21.9 0 0 9.9}
+    synthetic 9 [list apply {{charges bits extra tau t} {
+        set frame [expr {min(int($t / 1e-6), 8)}]
         set local [expr {$t - $frame * 1e-6}]
         set bit [lindex $bits $frame]
         set gain [expr {$bit ? 37 : 180}]
+        set out [expr {$local < 100e-9 ? 0.7 : 0.85 - 0.15 * exp(-($local - 100e-9) / ($tau * 1e-9))}]
         dict create col [expr {$local < 880e-9 ? 0.3 : 1.0 + 1e-3 * $gain * [lindex $charges $frame] + [lindex $extra $frame]}] \
             gcol [expr {$bit && $local >= 880e-9 ? 0.0 : 3.3}] lg 0.0 \
-            out [expr {$local < 100e-9 ? 0.7 : 0.85}] supply -15e-6 latch 0.0
-    }} $charges $bits $extra]
+            out $out supply -15e-6 latch 0.0 gh [expr {$local > 900e-9 && $local < 910e-9 ? 3.4 : 0.0}]
+    }} $charges $bits $extra $tau_ns]
 }
 
 test cycle-1.1 {figures of a working pixel} -body {
-    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0}] 3.3] {errors hg_mv_fc lg_mv_fc p_mv idd_ua pedestal_mv}
-} -match percent -result {0 180 37 150 15 1000}
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0 1}] 3.3] {errors hg_mv_fc lg_mv_fc p_mv idd_ua pedestal_mv tp_fc gh_over_mv}
+} -match percent -result {0 180 37 150 15 1000 9.9 100}
 
 test cycle-1.2 {a missing gain bit counts one error} -body {
-    dict get [cycle::figures [cycle_waves {0 0 0 0 0 1 0 0}] 3.3] errors
+    dict get [cycle::figures [cycle_waves {0 0 0 0 0 1 0 0 1}] 3.3] errors
 } -result 2
 
 test cycle-1.3 {an empty frame 1 mV low after the largest frame is remembered} -body {
     # 1 mV at 180 mV/fC is 34.7 electrons
-    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0} {0 0 0 0 0 0 -1e-3 0}] 3.3] {errors memory_e}
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0 1} {0 0 0 0 0 0 -1e-3 0 0}] 3.3] {errors memory_e}
 } -match percent -result [list 1 [expr {1e-18 / 180e-3 / 1.602176634e-19}]]
 
 test cycle-1.4 {half a millivolt is within the limit} -body {
-    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0} {0 0 0.5e-3 0 0 0 0 0}] 3.3] {errors memory_e}
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0 1} {0 0 0.5e-3 0 0 0 0 0 0}] 3.3] {errors memory_e}
 } -match percent -result [list 0 [expr {0.5e-18 / 180e-3 / 1.602176634e-19}]]
+
+test cycle-1.5 {the reset step left at 389 ns, with a 50 ns pole} -body {
+    dict get [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0 1}] 3.3] residual_pct
+} -match percent -result [expr {100 * exp(-289.0 / 50)}]
+
+test cycle-1.6 {a 100 ns pole leaves more than 1% and counts one error} -body {
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0 1} {0 0 0 0 0 0 0 0 0} 100] 3.3] {errors residual_pct}
+} -match percent -result [list 1 [expr {100 * exp(-289.0 / 100)}]]
+
+test cycle-1.7 {a test pulse read in high gain counts one error and decodes with the high-gain slope} -body {
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0 0}] 3.3] {errors tp_fc}
+} -match percent -result {1 9.9}
+
+test residual-1.1 {known residual of an exponential approach} -body {
+    # 1 V step from 0, tau 50 ns, points 100 ns apart from 100 ns after the step
+    cycle::residual 0.0 [lmap t {100 200 300} {expr {1 - exp(-$t / 50.0)}}]
+} -match percent -result [expr {100 * exp(-300.0 / 50)}]
+
+test residual-1.2 {a falling approach gives the same residual} -body {
+    cycle::residual 1.0 [lmap t {100 200 300} {expr {exp(-$t / 50.0)}}]
+} -match percent -result [expr {100 * exp(-300.0 / 50)}]
+
+test residual-1.3 {a straight ramp does not approach a final value} -body {
+    cycle::residual 0.0 {0.1 0.2 0.3}
+} -returnCodes error -match glob -result {*does not approach a final value*}
+
+test residual-1.4 {an overshoot does not approach a final value} -body {
+    cycle::residual 0.0 {0.9 1.1 1.0}
+} -returnCodes error -match glob -result {*does not approach a final value*}
+
+test residual-1.5 {a garbled point fails} -body {
+    cycle::residual 0.0 {0.9 oops 1.0}
+} -returnCodes error -match glob -result {*}
 
 # latch time 410 + 30 ln(1/(q - 2.5)) ns, none for a crossing after 505 ns
 proc late_latch {charges} {

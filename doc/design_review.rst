@@ -37,7 +37,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
    * - 5
      - Settling at slow with 3 uA in SF1 and 165 fF on B takes 283 ns.
      - serious
-     - C_B is 100 fF and SF1 carries 4 uA. The high-gain bandwidth limit (86 fF on OUT) slows the high-gain case.
+     - C_B is 100 fF and SF1 carries 4 uA. The high-gain bandwidth limit (the 86 fF noise band on OUT in the signal phase) slows the high-gain case.
      - cds_settling at slow and slow_cold on the extracted core, and cds_settling_drawn on the extracted cds alone (``signoff run signoff/cds.toml``).
    * - 6
      - An asynchronous trigger moves the charge by up to 10 ns, so a charge at 400 ns meets CDSG falling.
@@ -57,7 +57,7 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
    * - 9
      - The noise budget did not add up and the low-gain estimate missed the kT/C sampled on CLF.
      - moderate
-     - C_CDS is 300 fF and C_B 100 fF. Both kT/C terms are added to the high-gain estimate, and kT(C_L + C_P) to the low-gain one.
+     - C_B is 100 fF, and C_CDS went from 300 to 150 fF when the baseline was settled (R25). The clamp's kT/C comes from .noise of the clamp in the baseline configuration, the hold switch's is in the .noise at B, and kT(C_L + C_P) is added to the low-gain estimate with C_L and C_P fitted to the AC response.
      - hg_enc at every corner. lg_enc_stretch is printed.
    * - 10
      - With the clamp and the charge both at 400 ns, part of the step is clamped away.
@@ -119,3 +119,98 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
      - moderate
      - The phase table is kept in clocks of 10 ns in ``benches/phases.sp``: RST 0 to 10, BLINE and CDSG 0 to 39, SH 15 to 80, SEL 87 to 95, V_THR raised from 50 until the next RST.
      - Every frame testbench. seq_bench compares every output of ``rtl/sequencer.sv`` at every clock with its own copy of the table, and the model's gain frames run through the sequencer. The planted fault with BLINE falling at clock 45 fails seq_bench.
+   * - R10
+     - The extracted rows stand on a mixed netlist, and the whole pixel's area is unknown.
+     - serious
+     - Not mended here. The comparator, precharge and readout layouts, the tile and its configuration are the next piece of work.
+     - On the pending list (the three layouts, the tile and its area).
+   * - R11
+     - The model fell back to typed-in defaults for parameters that a block run should give.
+     - serious
+     - Every run-derived parameter is required, and a missing or unknown name stops the model, its Tcl runner and its records with one message naming it. c_p, c_inj, tau_col and col_fall are fixed constants of the model, listed as such. Each record begins with its corner and its parameter file, and the datasheet refuses a transfer record at another corner than the transistors' curve. The sequencer's testbench gives its own nominal set and says so.
+     - tcltest cases in ``tests/model.test`` (a parameter file with a name missing and one misspelt, the model binary with a plusarg missing) and ``tests/datasheet.test`` (a record at the wrong corner).
+   * - R12
+     - The test pulse had never been simulated on transistors.
+     - serious
+     - The cycle testbench drives TP in its last frame as the sequencer's table does, decodes it with its gain bit and prints ``tp_fc``. A wrong gain bit counts as an error.
+     - ``cycle`` at every corner: 10.02 fC at typ, 9.91 to 9.95 fC elsewhere. The datasheet gives these figures.
+   * - R13
+     - A reset released with the trigger held high started a frame.
+     - serious
+     - The synchroniser and the last trigger value reset to 1, so a trigger already high is no edge.
+     - ``rtl/sequencer_reset_tb.sv`` releases reset with the trigger high, in mid-frame and from reset, and counts frames started. Its failures add to seq_bench's figure.
+   * - R14
+     - seq_routed counted the first detailed-routing pass.
+     - moderate
+     - The count is taken from the last pass, and a log with no pass, an unfinished last pass or a missing count fails.
+     - tcltest cases in ``tests/sequencer.test`` with a two-pass log whose last pass has violations.
+   * - R15
+     - make accepted VDD=5 and TEMP=200, and failing benches printed their source text.
+     - serious
+     - The Makefile refuses CORNER, VDD and TEMP outside the configuration's corners and the specified ranges with one line, before anything is built. Bench entry points print only their substituted message.
+     - ``tests/make.test`` (VDD=5, TEMP=200, VDD=abc, CORNER=nokit) and a failing-bench case in ``tests/benches.test``.
+   * - R16
+     - Rows without corners were labelled typ, records did not name their corner or run, and C_H was the plan's figure.
+     - moderate
+     - The datasheet names the flow's corner for seq_slack and no corner for the other sequencer rows, every record carries its corner and parameters, and C_H comes from the model's csa run.
+     - tcltest cases in ``tests/datasheet.test``.
+   * - R17
+     - The datasheet lacked a pin table, levels, loads, edges and bias ranges.
+     - moderate
+     - Not mended here. The loads come from the extraction of the whole tile, which is the next piece of work.
+     - On the pending list with the tile.
+   * - R18
+     - GH was kicked above VDD when SEL rose.
+     - moderate
+     - Not mended. The junction it forward-biases passes under 100 pA at the largest excursion (see the notes on the held gain bit).
+     - ``cycle`` prints ``gh_over_mv`` at every corner: 124 to 196 mV.
+   * - R19
+     - The static estimate took both CDS samples through the signal-phase transfer.
+     - moderate
+     - The noise testbench adds a two-phase estimate for the input device and the load and prints both at every corner. A seeded transient of the input device's channel noise checks it (see the notes on the noise check).
+     - ``noise`` at every corner; ``make noise-check``.
+   * - R20
+     - The lock's lg_inl text said "percent of the low-gain range".
+     - minor
+     - The locked text, the README and the datasheet say percent of the 21.9 fC range.
+     - Reading the lock, README and datasheet.
+   * - R21
+     - The results did not say that mismatch samples miss the pedestal row, nor which benches each make target runs.
+     - moderate
+     - The README says both, and that ``make corners`` leaves out the spread row.
+     - Reading the README.
+   * - R22
+     - A bump pad cannot fit a 50 um tile, and a large landing adds up to 11 fF to IN.
+     - serious
+     - Not mended here; it belongs to the tile's layout.
+     - On the pending list with the tile.
+   * - R23
+     - One V_PRE replica serves a column whose pixels' VSS rises with the column's current.
+     - serious
+     - Not mended here; the supply mesh belongs to the tile.
+     - On the pending list with the tile.
+   * - R24
+     - GCOL recovering into the next baseline couples into IN through any crossing.
+     - serious
+     - Not mended here; the isolation and GCOL's restore belong to the tile.
+     - On the pending list with the tile.
+   * - R25
+     - The estimate left out the reset switch's frozen charge that the baseline does not finish settling (7.6% at typ).
+     - serious
+     - The 86 fF noise band moved into cds and floats through the baseline, and C_CDS is 150 fF, so the baseline pole is about 50 ns. The residual is 0.13 to 0.63% over the corners. The estimate adds the frozen charge, from .noise of IN in the reset configuration on the capacitance to ground, times the residual, which the noise testbench measures as the cycle testbench does.
+     - ``cycle`` prints ``residual_pct`` at every corner and counts more than 1% as an error. ``noise`` prints ``reset_e`` (0.16 to 0.87 electrons). The transient check runs 441 frames.
+   * - R26
+     - The first cmp_latch bench repeated the crossing-time sweep of R7.
+     - serious
+     - Not mended here; the comparator's own bench comes with its layout.
+     - On the pending list with the comparator's layout.
+   * - R27
+     - The stretch levers cannot reach 20 electrons at 20 uA.
+     - moderate
+     - Three attempts are recorded (the settled baseline, the input device's area and the load, current and the noise bandwidth). The best figure is 32.3 electrons (two-phase) at slow.
+     - hg_enc_stretch printed; the attempts in ``doc/attempts``.
+   * - R28
+     - Dropping the wire estimates once the tile is drawn would take the wires between blocks from the model's block runs.
+     - moderate
+     - Not mended here; the wire include is taken from the tile's extraction when it is drawn.
+     - On the pending list with the tile.

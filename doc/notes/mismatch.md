@@ -9,3 +9,5 @@ The specification holds the switching-point spread over 30 fixed-seed mismatch s
 | cycle | 0 errors in every sample; 37 to 40 race frames a sample, worst decoded error 0.22 fC; frame memory at most 1.2 electrons; switching point of a 2 ns charge 2.97 to 3.13 fC |
 
 The pedestal misses are listed on the pending list. In the worst sample (15) the pixel's input level sits 6.2 mV below the replica's V_PRE, and the forced step carries (C_L + C_P)/(C_H + C_L) of that difference, about 5 mV at OUT, on top of the 3.7 mV residual of the switches. The offset comes from the input devices of the pixel and of the column replica, so it is a property of the replica scheme that the architecture chose to follow V_IN over the corners. A lower residual of the switches, a larger input device in both, or a per-pixel trim of V_PRE would each reduce it. None was tried here.
+
+These runs were made on the core before the noise band moved into cds and C_CDS fell to 150 fF. They have not been run again since, so their figures stand for the earlier core only.

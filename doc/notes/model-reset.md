@@ -4,4 +4,4 @@ The first model let OUT return to V_IN during RST with the CSA's high-gain pole 
 
 The reset switch closes the loop at unity gain, far faster than the frame's other poles, so the model now takes V_IN at once while RST is asserted. Between selects the model's column falls through the column's 5 uA sink into 1 pF, as COL does in the cycle testbench's waveforms. Both frames now read the same, and the empty frame after 20 fC reads 0.0000 fC.
 
-Figures are from the model with the parameters of `signoff sim signoff/pixel.toml model --corner typ`, run by its frame testbench, and from `tclsh scripts/seq_sim.tcl` with the model's own defaults.
+Figures are from the model with the parameters of `signoff sim signoff/pixel.toml model --corner typ`, run by its frame testbench, and from `tclsh scripts/seq_sim.tcl` with the model on the nominal parameters of the sequencer's testbench.

@@ -7,7 +7,8 @@ namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable configurations {pixel csa cds}
     variable t_cds 410e-9
-    variable plot_bytes 200000
+    variable plot_bytes 110000
+    variable render_bytes 200000
     variable values_header {row where value unit netlist}
     variable transfer_header {charge_fc col_v gain_bit decoded_fc error_fc}
     variable sequence_keys {frames errors worst_error_fc memory_e}
@@ -15,6 +16,29 @@ namespace eval datasheet {
     variable cycle_vectors {col gcol lg out supply latch a b gh}
     # zero-based frames of the cycle testbench: 0.5 fC in high gain and 10 fC across the switch
     variable cycle_frames {1 3}
+    variable detectors {30 50 70 90 110 130 150}
+
+    # budget terms as figure, source and mechanism
+    variable budget {
+        input_channel {input device} channel
+        input_gate {input device} {induced gate}
+        input_flicker {input device} 1/f
+        load_channel load channel
+        load_flicker load 1/f
+        cds {cds devices} {SF1, its current source, the S/H and the rest of cds}
+        other {other devices} {every other source}
+        clamp clamp {kT/C on C_CDS}
+        reset {reset switch} {frozen charge times the residual}
+    }
+    variable two_phase_terms {input_channel input_gate input_flicker load_channel load_flicker}
+    variable noise_figures {
+        enc_e enc_static_e enc_two_phase_e residual_pct reset_charge_e c_h_ff c_in_ff gain_b_mv_fc
+        enc_lg_e enc_lg_no_precharge_e gain_b_lg_mv_fc c_l_ff c_p_ff clf_e
+    }
+    variable cycle_figures {p_mv residual_pct gh_over_mv}
+
+    # the drain junction of the S/H device is recorded up to this forward bias, in mV
+    variable junction_recorded 300
 }
 
 proc datasheet::fail {message} {
@@ -120,6 +144,35 @@ proc datasheet::limits {path} {
     return $result
 }
 
+# benches of a configuration that no corner bears on, with the reason that each gives; only
+# the name and no_corners keys of [[bench]] blocks are read
+proc datasheet::no_corner_benches {path} {
+    set result [dict create]
+    set table ""
+    set block {}
+    set line_number 0
+    # an empty table at the end closes the last block
+    foreach line [concat [split [read_text $path] \n] {{[]}}] {
+        incr line_number
+        set line [string trim $line]
+        if {[regexp {^\[\[?\s*([A-Za-z0-9_.]*)\s*\]\]?$} $line -> name]} {
+            if {$table eq "bench" && [dict exists $block no_corners]} {
+                if {![dict exists $block name]} {
+                    fail "$path: a \[\[bench\]\] block has no name"
+                }
+                dict set result [dict get $block name] [dict get $block no_corners]
+            }
+            set table $name
+            set block {}
+            continue
+        }
+        if {$table eq "bench" && [regexp {^(name|no_corners)\s*=\s*(.+)$} $line -> key text]} {
+            dict set block $key [toml_value $path $line_number $text]
+        }
+    }
+    return $result
+}
+
 # values.csv as written by signoff, entries of each row in file order
 proc datasheet::values {path} {
     variable values_header
@@ -204,7 +257,8 @@ proc datasheet::source {kind figure netlist} {
     }
     switch -glob -- $figure {
         model.* {return "model against extracted core"}
-        seq_sim.* {return "RTL with the model, Icarus"}
+        seq_sim.unknown_outputs {return "RTL, Icarus"}
+        seq_sim.* {return "RTL with the model on nominal parameters, Icarus"}
         seq_flow.* {return "routed sequencer, stock OpenROAD flow"}
         default {return "extracted core"}
     }
@@ -305,14 +359,124 @@ proc datasheet::results {name limits_path values_path report_path} {
         report $report run [run_of $report_path]
 }
 
+# "name = number" lines that a bench printed, as signoff keeps them in its run folder
+proc datasheet::bench_output {path} {
+    set figures [dict create]
+    set line_number 0
+    foreach line [split [read_text $path] \n] {
+        incr line_number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[dict exists $figures $name]} {
+            fail "$path line $line_number: $name printed twice"
+        }
+        dict set figures $name [number $path $line_number $value]
+    }
+    return $figures
+}
+
+proc datasheet::printed {path figures name} {
+    if {![dict exists $figures $name]} {
+        fail "$path: the bench printed no $name"
+    }
+    dict get $figures $name
+}
+
+# the Liberty corner and kind of the slack that a flow reports as its worst
+proc datasheet::flow_corner {path figures worst} {
+    dict for {name value} $figures {
+        if {[regexp {^(setup|hold)_slack_(.+)_ns$} $name -> kind corner] &&
+            abs($value - $worst) <= 1e-9 * max(1.0, abs($worst))} {
+            return "$kind at $corner"
+        }
+    }
+    fail "$path: no setup or hold slack of a corner is the worst slack [figure $worst] ns"
+}
+
+# signoff files the rows of a bench that no corner bears on under its first corner, so such a
+# row has no typical figure, and its corner column gives the flow's corner of a worst slack
+proc datasheet::no_corner_rows {rows benches spec_folder} {
+    lmap row $rows {
+        set bench [lindex [split [dict get $row figure] .] 0]
+        if {[dict exists $benches $bench] && [dict get $row corner] ne ""} {
+            dict set row typical ""
+            if {[string match *.worst_slack_ns [dict get $row figure]]} {
+                set path [file join $spec_folder $bench [dict get $row corner] command.log]
+                dict set row corner [flow_corner $path [bench_output $path] [dict get $row worst]]
+            } else {
+                dict set row corner "no corner"
+            }
+        }
+        set row
+    }
+}
+
+# one printed figure of a bench at each corner, as "9.85 fC at typ, 9.01 fC at slow and ..."
+proc datasheet::at_corners {spec_folder bench name unit corners} {
+    set parts {}
+    foreach corner $corners {
+        set path [file join $spec_folder $bench $corner command.log]
+        lappend parts "[figure [printed $path [bench_output $path] $name]] $unit at $corner"
+    }
+    if {[llength $parts] < 2} {
+        return [join $parts]
+    }
+    return "[join [lrange $parts 0 end-1] {, }] and [lindex $parts end]"
+}
+
+# the corner of a bench's file in signoff's run folder, RUN/spec/BENCH/CORNER/FILE
+proc datasheet::corner_of {path} {
+    if {![regexp {/spec/[^/]+/([^/]+)/[^/]+$} [file normalize $path] -> corner]} {
+        fail "$path is not in a bench's run folder, so its corner is unknown"
+    }
+    return $corner
+}
+
+# a model record names the corner and file of its parameters; set against figures at
+# another corner it is refused
+proc datasheet::provenance {path record corner} {
+    foreach key {corner parameters} {
+        if {![dict exists $record $key]} {
+            fail "$path: no $key, so the record does not say which run made it"
+        }
+    }
+    if {$corner ne "" && [dict get $record corner] ne $corner} {
+        fail "$path: the record is at [dict get $record corner], the figures it is set against at $corner"
+    }
+    dict create corner [dict get $record corner] parameters [dict get $record parameters]
+}
+
+# "# name = value" lines ahead of a CSV's header
+proc datasheet::csv_notes {path} {
+    set notes {}
+    set line_number 0
+    foreach line [split [read_text $path] \n] {
+        incr line_number
+        if {[string index $line 0] ne "#"} {
+            break
+        }
+        if {![regexp {^#\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*?)\s*$} $line -> name value]} {
+            fail "$path line $line_number: not a # name = value line: \"$line\""
+        }
+        if {[dict exists $notes $name]} {
+            fail "$path line $line_number: $name given twice"
+        }
+        dict set notes $name $value
+    }
+    return $notes
+}
+
 proc datasheet::transfer {path} {
     variable transfer_header
     set lines [split [read_text $path] \n]
+    set line_number [dict size [csv_notes $path]]
+    set lines [lrange $lines $line_number end]
     if {[split [string trim [lindex $lines 0]] ,] ne $transfer_header} {
         fail "$path: header is not [join $transfer_header ,]"
     }
     set rows {}
-    set line_number 1
+    incr line_number
     foreach line [lrange $lines 1 end] {
         incr line_number
         if {[string trim $line] eq ""} {
@@ -392,9 +556,16 @@ proc datasheet::cds_weight {frequency t_cds} {
     expr {4.0 * sin(acos(-1.0) * $frequency * $t_cds) ** 2}
 }
 
-# frequency, output density and the same density weighted by the CDS function
+# frequency, density at B and the same weighted by the CDS function; the spectra file holds
+# pairs of frequency and value, and the first value is the total density squared
 proc datasheet::noise {path t_cds} {
-    set rows [measure::read_columns $path 4]
+    if {[catch {measure::read_columns $path} rows]} {
+        fail $rows
+    }
+    set columns [llength [lindex $rows 0]]
+    if {$columns % 2} {
+        fail "$path: $columns columns, not pairs of frequency and value"
+    }
     set previous 0
     set result {}
     foreach row $rows {
@@ -406,9 +577,214 @@ proc datasheet::noise {path t_cds} {
             fail "$path: negative density at $frequency Hz"
         }
         set previous $frequency
+        set density [expr {sqrt($density)}]
         lappend result [list $frequency $density [expr {$density * sqrt([cds_weight $frequency $t_cds])}]]
     }
+    if {[llength $result] < 2} {
+        fail "$path: fewer than two frequencies"
+    }
     return $result
+}
+
+proc datasheet::noise_names {} {
+    variable noise_figures
+    variable budget
+    variable two_phase_terms
+    variable detectors
+    set names $noise_figures
+    foreach {name - -} $budget {
+        lappend names ${name}_e
+    }
+    foreach name $two_phase_terms {
+        lappend names ${name}_static_e
+    }
+    foreach cdet $detectors {
+        lappend names enc_static_c${cdet}_e enc_two_phase_c${cdet}_e residual_c${cdet}_pct
+    }
+    return $names
+}
+
+# every figure is needed and positive, and the budget must add up to both estimates
+proc datasheet::noise_log {path} {
+    variable budget
+    variable two_phase_terms
+    set figures [bench_output $path]
+    foreach name [noise_names] {
+        set value [printed $path $figures $name]
+        if {$value <= 0} {
+            fail "$path: $name is [figure $value], not a positive figure"
+        }
+    }
+    foreach {estimate suffix} {static _static_e two_phase _e} {
+        set sum 0.0
+        foreach {name - -} $budget {
+            set term [expr {$name in $two_phase_terms ? "$name$suffix" : "${name}_e"}]
+            set sum [expr {$sum + [dict get $figures $term] ** 2}]
+        }
+        set total [dict get $figures enc_${estimate}_e]
+        if {abs(sqrt($sum) - $total) > 0.01 * $total} {
+            fail "$path: the budget adds up to [figure [expr {sqrt($sum)}]] e-, enc_${estimate}_e is [figure $total] e-"
+        }
+    }
+    return $figures
+}
+
+# the estimate that the hg_enc row took
+proc datasheet::row_estimate {path figures} {
+    set row [dict get $figures enc_e]
+    foreach estimate {static two_phase} {
+        if {abs($row - [dict get $figures enc_${estimate}_e]) <= 1e-6 * $row} {
+            return $estimate
+        }
+    }
+    fail "$path: enc_e of [figure $row] e- is neither the static nor the two-phase estimate"
+}
+
+# figures of one bench by corner
+proc datasheet::corner_logs {spec_folder bench corners reader} {
+    set result [dict create]
+    foreach corner $corners {
+        dict set result $corner [$reader [file join $spec_folder $bench $corner command.log]]
+    }
+    return $result
+}
+
+proc datasheet::cycle_log {path} {
+    variable cycle_figures
+    set figures [bench_output $path]
+    foreach name $cycle_figures {
+        printed $path $figures $name
+    }
+    return $figures
+}
+
+proc datasheet::electrons {value} {
+    format %.1f $value
+}
+
+proc datasheet::percent {value} {
+    format %#.3g $value
+}
+
+proc datasheet::capacitance {value} {
+    format %.3g $value
+}
+
+# a bench figure in the text, formatted by the unit that its name ends with
+proc datasheet::printed_text {name value} {
+    switch -glob -- $name {
+        *_e {electrons $value}
+        *_pct {percent $value}
+        *_ff {capacitance $value}
+        *_mv {format %.1f $value}
+        default {figure $value}
+    }
+}
+
+proc datasheet::require_corners {corners wanted what} {
+    foreach corner $wanted {
+        if {$corner ni $corners} {
+            fail "$what needs the corner $corner, which the run does not hold"
+        }
+    }
+}
+
+proc datasheet::budget_table {logs corners} {
+    variable budget
+    variable two_phase_terms
+    set header {Source Mechanism}
+    foreach corner $corners {
+        lappend header "Static at $corner (e-)" "Two-phase at $corner (e-)"
+    }
+    set rows {}
+    foreach {name source mechanism} $budget {
+        set row [list $source $mechanism]
+        foreach corner $corners {
+            set figures [dict get $logs $corner]
+            set static [expr {$name in $two_phase_terms ? "${name}_static_e" : "${name}_e"}]
+            lappend row [electrons [dict get $figures $static]] [electrons [dict get $figures ${name}_e]]
+        }
+        lappend rows $row
+    }
+    set row {total {in quadrature}}
+    foreach corner $corners {
+        set figures [dict get $logs $corner]
+        lappend row [electrons [dict get $figures enc_static_e]] [electrons [dict get $figures enc_two_phase_e]]
+    }
+    lappend rows $row
+    table $header $rows
+}
+
+proc datasheet::detector_rows {logs corners} {
+    variable detectors
+    lmap cdet $detectors {
+        set row [list $cdet]
+        foreach corner $corners {
+            set figures [dict get $logs $corner]
+            lappend row [dict get $figures enc_static_c${cdet}_e] [dict get $figures enc_two_phase_c${cdet}_e]
+        }
+        set row
+    }
+}
+
+proc datasheet::detector_table {logs corners} {
+    variable detectors
+    set header {{Detector (fF)}}
+    foreach corner $corners {
+        lappend header "Static at $corner (e-)" "Two-phase at $corner (e-)" "Residual at $corner (%)"
+    }
+    table $header [lmap cdet $detectors {
+        set row [list $cdet]
+        foreach corner $corners {
+            set figures [dict get $logs $corner]
+            lappend row [electrons [dict get $figures enc_static_c${cdet}_e]] \
+                [electrons [dict get $figures enc_two_phase_c${cdet}_e]] \
+                [percent [dict get $figures residual_c${cdet}_pct]]
+        }
+        set row
+    }]
+}
+
+proc datasheet::low_gain_table {logs corners} {
+    table {Corner {Pre-charging enabled (e-)} {Pre-charging disabled (e-)} {Frozen reset charge (e-)} \
+            {kT/C on C_L and CLF (e-)} {C_L (fF)} {C_H (fF)}} [lmap corner $corners {
+        set figures [dict get $logs $corner]
+        list $corner [electrons [dict get $figures enc_lg_e]] [electrons [dict get $figures enc_lg_no_precharge_e]] \
+            [electrons [dict get $figures reset_charge_e]] [electrons [dict get $figures clf_e]] \
+            [capacitance [dict get $figures c_l_ff]] [capacitance [dict get $figures c_h_ff]]
+    }]
+}
+
+proc datasheet::baseline_table {logs corners} {
+    table {Corner {p (mV)} {Residual at 390 ns (% of p)} {GH above VDD (mV)}} [lmap corner $corners {
+        set figures [dict get $logs $corner]
+        list $corner [format %.1f [dict get $figures p_mv]] [percent [dict get $figures residual_pct]] \
+            [format %.1f [dict get $figures gh_over_mv]]
+    }]
+}
+
+# the highest figure over the corners and its corner
+proc datasheet::highest {logs corners name} {
+    set highest ""
+    foreach corner $corners {
+        set value [dict get $logs $corner $name]
+        if {$highest eq "" || $value > $highest} {
+            set highest $value
+            set at $corner
+        }
+    }
+    list $highest $at
+}
+
+# beyond the recorded forward bias of the S/H device's junction the datasheet cannot say that
+# it stays off
+proc datasheet::gain_bit_excursion {logs corners} {
+    variable junction_recorded
+    lassign [highest $logs $corners gh_over_mv] highest at
+    if {$highest > $junction_recorded} {
+        fail "GH rises [figure $highest] mV above VDD at $at, beyond the $junction_recorded mV of forward bias to which the S/H device's junction is recorded"
+    }
+    list $highest $at
 }
 
 proc datasheet::cycle {path} {
@@ -560,18 +936,18 @@ proc datasheet::write_rows {path rows} {
     return $path
 }
 
-proc datasheet::check_image {path} {
-    variable plot_bytes
+proc datasheet::check_image {path limit} {
     if {![file isfile $path] || [file size $path] == 0} {
         fail "no image written at $path"
     }
-    if {[file size $path] > $plot_bytes} {
-        fail "$path is [file size $path] bytes, more than $plot_bytes"
+    if {[file size $path] > $limit} {
+        fail "$path is [file size $path] bytes, more than $limit"
     }
 }
 
 proc datasheet::gnuplot {script output settings} {
     variable root
+    variable plot_bytes
     if {[auto_execok gnuplot] eq ""} {
         fail "gnuplot is not installed"
     }
@@ -583,11 +959,12 @@ proc datasheet::gnuplot {script output settings} {
     if {[catch {exec gnuplot -e [join $expressions {; }] [file join $root doc plots $script] 2>@1} message]} {
         fail "gnuplot failed on $script: $message"
     }
-    check_image $output
+    check_image $output $plot_bytes
 }
 
 proc datasheet::render {gds output} {
     variable root
+    variable render_bytes
     if {[auto_execok klayout] eq ""} {
         fail "klayout is not installed"
     }
@@ -605,7 +982,7 @@ proc datasheet::render {gds output} {
     if {[catch {exec klayout -zz -r [file join $root layout render.py] {*}$options 2>@1} message]} {
         fail "klayout failed on $gds: $message"
     }
-    check_image $output
+    check_image $output $render_bytes
     if {![regexp {size_um = (\S+) (\S+)} $message -> width height]} {
         fail "klayout gave no size for $gds"
     }
@@ -655,8 +1032,11 @@ proc datasheet::main {arguments} {
     # rows of the specification
     set rows {}
     foreach name $configurations {
+        set spec_folder [file join $build signoff $name spec]
         set results [results $name [file join $root signoff $name.limits.toml] \
-            [file join $build signoff $name spec values.csv] [file join $build signoff $name report.json]]
+            [file join $spec_folder values.csv] [file join $build signoff $name report.json]]
+        dict set results rows [no_corner_rows [dict get $results rows] \
+            [no_corner_benches [file join $root signoff $name.toml]] $spec_folder]
         set report($name) [dict get $results report]
         dict set fields run.$name [dict get $results run]
         dict set fields verdict.$name [dict get $results verdict]
@@ -676,6 +1056,56 @@ proc datasheet::main {arguments} {
     }
     dict set fields results [results_table $rows]
 
+    # test pulse decoded on transistors, and C_H from the model's csa run
+    set pixel_spec [file join $build signoff pixel spec]
+    dict set fields tp_fc [at_corners $pixel_spec cycle tp_fc fC [lmap corner $corners {dict get $corner name}]]
+    set parameters_path [file join $pixel_spec model typ parameters.txt]
+    set parameters [record $parameters_path {c_h c_l}]
+    set c_h [dict get $parameters c_h]
+    set c_l [dict get $parameters c_l]
+    if {$c_h <= 0 || $c_l <= 0} {
+        fail "$parameters_path: C_H of $c_h fF and C_L of $c_l fF are not capacitances"
+    }
+    dict set fields model.c_h [format %.2f $c_h]
+    dict set fields model.c_l [format %.1f $c_l]
+    dict set fields model.out_gain [format %.0f [expr {1e3 / $c_h}]]
+    dict set fields model.lg_swing [format %.2f [expr {21.9 / ($c_h + $c_l)}]]
+    dict set fields run.parameters [run_of $parameters_path]
+
+    # noise budget, detector capacitance and low gain at every corner
+    set corner_names [lmap corner $corners {dict get $corner name}]
+    set noise_logs [corner_logs $pixel_spec noise $corner_names noise_log]
+    set estimates [lsort -unique [dict values [dict map {corner figures} $noise_logs {
+        row_estimate [file join $pixel_spec noise $corner command.log] $figures
+    }]]]
+    if {[llength $estimates] != 1} {
+        fail "the hg_enc row takes the static estimate at some corners and the two-phase one at others"
+    }
+    dict for {corner figures} $noise_logs {
+        dict for {name value} $figures {
+            dict set fields noise.$corner.$name [printed_text $name $value]
+        }
+    }
+    dict set fields noise.row_estimate [expr {$estimates eq "static" ?
+        "The hg_enc row takes the static estimate. It takes the two-phase one only once a seeded transient of the input device's channel noise on the same netlist has checked it and that check is recorded." :
+        "The hg_enc row takes the two-phase estimate, which a seeded transient of the input device's channel noise on the same netlist has checked."}]
+    set budget_corners {typ slow}
+    require_corners $corner_names $budget_corners "the noise budget"
+    dict set fields noise_budget [budget_table $noise_logs $budget_corners]
+    dict set fields noise_detector [detector_table $noise_logs $budget_corners]
+    dict set fields noise_low_gain [low_gain_table $noise_logs $corner_names]
+    dict set fields run.noise_log [run_of [file join $pixel_spec noise typ command.log]]
+
+    # baseline residual and the held gain bit, from the cycle testbench
+    set cycle_logs [corner_logs $pixel_spec cycle $corner_names cycle_log]
+    dict set fields baseline [baseline_table $cycle_logs $corner_names]
+    lassign [gain_bit_excursion $cycle_logs $corner_names] highest at
+    dict set fields gh.highest [format %.1f $highest]
+    dict set fields gh.corner $at
+    lassign [highest $cycle_logs $corner_names residual_pct] highest at
+    dict set fields residual.highest [percent $highest]
+    dict set fields residual.corner $at
+
     # area
     set total 0.0
     foreach name {csa cds} {
@@ -692,24 +1122,13 @@ proc datasheet::main {arguments} {
         dict set fields $note [first_table $path [read_text $path]]
     }
 
-    # model records
-    set model [dict get $options model]
-    set transfer_path [file join $model transfer.csv]
-    set sequence_path [file join $model sequence.txt]
-    set model_transfer [transfer $transfer_path]
-    set record [sequence $sequence_path]
-    set transfer_summary_path [file join $model transfer.txt]
-    set transfer_summary [transfer_record $transfer_summary_path]
-    dict set fields run.transfer [run_of $transfer_path]
-    dict set fields run.sequence [run_of $sequence_path]
-    dict set fields sequence [table {Name Value} [lmap {name value} $record {list $name $value}]]
-    dict set fields transfer_record [table {Name Value} [lmap {name value} $transfer_summary {list $name $value}]]
-
     # waveforms and spectra
     set linearity_path [file join $build signoff pixel spec linearity typ linearity.csv]
     set core_transfer [transfer $linearity_path]
+    set core_corner [corner_of $linearity_path]
     dict set fields run.linearity [run_of $linearity_path]
-    set noise_path [file join $build signoff pixel spec noise typ noise_high.txt]
+    dict set fields corner.linearity $core_corner
+    set noise_path [file join $pixel_spec noise typ hg_spectra.txt]
     set spectrum [noise $noise_path $t_cds]
     dict set fields run.noise [run_of $noise_path]
     set cycle_path [dict get $options cycle]
@@ -718,6 +1137,28 @@ proc datasheet::main {arguments} {
         set frame_data($label) [frame_rows $waves $frame {out a b col lg gh}]
     }
     dict set fields run.cycle [run_of $cycle_path]
+
+    # model records, each at the corner and on the parameters that it names; the transfer
+    # curve is set against the transistors' at their corner
+    set model [dict get $options model]
+    set transfer_path [file join $model transfer.csv]
+    set model_transfer [transfer $transfer_path]
+    set transfer_from [provenance $transfer_path [csv_notes $transfer_path] $core_corner]
+    set transfer_summary_path [file join $model transfer.txt]
+    set transfer_summary [transfer_record $transfer_summary_path]
+    if {[provenance $transfer_summary_path $transfer_summary $core_corner] ne $transfer_from} {
+        fail "$transfer_path and $transfer_summary_path name different parameters"
+    }
+    set sequence_path [file join $model sequence.txt]
+    set record [sequence $sequence_path]
+    set sequence_from [provenance $sequence_path $record ""]
+    foreach {name path from} [list transfer $transfer_path $transfer_from sequence $sequence_path $sequence_from] {
+        dict set fields run.$name [run_of $path]
+        dict set fields corner.$name [dict get $from corner]
+        dict set fields parameters.$name [run_of [file join $root [dict get $from parameters]]]
+    }
+    dict set fields sequence [table {Name Value} [lmap {name value} $record {list $name $value}]]
+    dict set fields transfer_record [table {Name Value} [lmap {name value} $transfer_summary {list $name $value}]]
 
     # open items
     set pending_path [file join $root signoff pending]
@@ -746,11 +1187,15 @@ proc datasheet::main {arguments} {
     gnuplot transfer.gp [file join $plots transfer.png] [dict create \
         core [write_rows [file join $work transfer_core.dat] $core_transfer] \
         model [write_rows [file join $work transfer_model.dat] $model_transfer] \
-        core_title "extracted core at typ, [run_of $linearity_path]" \
-        model_title "model, [run_of $transfer_path]"]
+        core_title "extracted core at $core_corner, [run_of $linearity_path]" \
+        model_title "model at [dict get $transfer_from corner], [run_of $transfer_path] on\
+            [dict get $fields parameters.transfer]"]
     gnuplot noise.gp [file join $plots noise.png] [dict create \
         data [write_rows [file join $work noise.dat] $spectrum] \
-        heading "High-gain noise at B, typ, extracted core, [run_of $noise_path] (.noise estimate)"]
+        heading "High-gain noise at B in the signal phase, typ, extracted core, noise testbench of [run_of $noise_path] (.noise)"]
+    gnuplot enc.gp [file join $plots enc.png] [dict create \
+        data [write_rows [file join $work enc.dat] [detector_rows $noise_logs $budget_corners]] \
+        heading "High-gain ENC against the detector, extracted core, noise testbench of [dict get $fields run.noise_log] (.noise estimates)"]
     set settings [dict create heading "One frame in each gain, typ, extracted core, [run_of $cycle_path]"]
     foreach label {high low} {
         dict set settings $label [write_rows [file join $work cycle_$label.dat] $frame_data($label)]

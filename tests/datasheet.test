@@ -23,6 +23,19 @@ proc near {expected actual} {
 }
 customMatch near near
 
+# run folders that the tests lay out, away from the working tree
+close [file tempfile scratch]
+file delete $scratch
+file mkdir $scratch
+
+# a bench's output where signoff keeps it, RUN/spec/BENCH/CORNER/command.log
+proc bench_run {bench corner case} {
+    set folder [file join $::scratch spec $bench $corner]
+    file mkdir $folder
+    file copy -force [case $case] [file join $folder command.log]
+    file join $::scratch spec
+}
+
 set temporaries {}
 proc temporary {text} {
     set channel [file tempfile path]
@@ -198,10 +211,11 @@ test results-2.5 {a report without figures fails} -body {
 
 test source-1.1 {labels of the sources} -body {
     list [datasheet::source models cycle.errors schematic] [datasheet::source models model.gain_error_pct ""] \
-        [datasheet::source models seq_sim.failures ""] [datasheet::source models seq_flow.worst_slack_ns ""] \
+        [datasheet::source models seq_sim.failures ""] [datasheet::source models seq_sim.unknown_outputs ""] \
+        [datasheet::source models seq_flow.worst_slack_ns ""] \
         [datasheet::source analog csa_loop.pm_deg layout] [datasheet::source analog csa_loop.pm_deg ""] \
         [datasheet::source analog csa_loop.pm_deg schematic]
-} -result {{extracted core} {model against extracted core} {RTL with the model, Icarus} {routed sequencer, stock OpenROAD flow} {extracted layout} {extracted layout} schematic}
+} -result {{extracted core} {model against extracted core} {RTL with the model on nominal parameters, Icarus} {RTL, Icarus} {routed sequencer, stock OpenROAD flow} {extracted layout} {extracted layout} schematic}
 
 test report-1.1 {a figure from the report} -body {
     datasheet::report_figure x [datasheet::report [case datasheet_report.json]] csa.area_um2
@@ -225,6 +239,151 @@ test run_of-1.1 {commands that leave each file} -body {
     } {datasheet::run_of $path}
 } -result {{signoff run signoff/pixel.toml} {signoff sim signoff/pixel.toml cycle --corner typ} {signoff sim signoff/pixel.toml swpt pedestal --corner slow} {make model-transfer} {make model-sequence} {make layout} {file /tmp/other/transfer.csv}}
 
+test run_of-1.2 {the run behind a model record's parameters} -body {
+    lmap path {
+        /p/build/signoff/pixel/spec/model/typ/parameters.txt
+        /p/build/signoff/pixel.sim.model/spec/model/typ/parameters.txt
+    } {datasheet::run_of $path}
+} -result {{signoff run signoff/pixel.toml} {signoff sim signoff/pixel.toml model --corner typ}}
+
+# benches without corners
+
+test benches-1.1 {benches that no corner bears on, with their reasons} -body {
+    datasheet::no_corner_benches [case datasheet_config.toml]
+} -result {seq_sim {logic with ideal delays} seq_flow {the flow times its own corners}}
+
+test no_corner-1.1 {rows of benches without corners have no typical figure and name the flow's corner} -setup {
+    set spec [bench_run seq_flow typ datasheet_flow_output.txt]
+} -body {
+    set rows [list \
+        [dict create name band figure gain.hg_mv_fc typical 200.0 corner fast worst 225.0] \
+        [dict create name bench figure seq_sim.failures typical 0.0 corner typ worst 0.0] \
+        [dict create name slack figure seq_flow.worst_slack_ns typical 0.133 corner typ worst 0.133] \
+        [dict create name routed figure seq_flow.route_violations typical "" corner "" worst ""]]
+    lmap row [datasheet::no_corner_rows $rows [datasheet::no_corner_benches [case datasheet_config.toml]] $spec] {
+        list [dict get $row typical] [dict get $row corner]
+    }
+} -cleanup {
+    file delete -force $spec
+} -result {{200.0 fast} {{} {no corner}} {{} {hold at fast}} {{} {}}}
+
+test flow_corner-1.1 {the worst slack found among the corners, setup or hold} -body {
+    list [datasheet::flow_corner x [datasheet::bench_output [case datasheet_flow_output.txt]] 0.133] \
+        [datasheet::flow_corner x {setup_slack_slow_ns -0.21 hold_slack_slow_ns 0.4 setup_slack_fast_ns 1.2} -0.21]
+} -result {{hold at fast} {setup at slow}}
+
+test flow_corner-2.1 {a worst slack that no corner printed fails} -body {
+    datasheet::flow_corner x [datasheet::bench_output [case datasheet_flow_output.txt]] 0.2
+} -returnCodes error -result {datasheet: x: no setup or hold slack of a corner is the worst slack 0.2 ns}
+
+test no_corner-2.1 {a flow run without its output fails} -body {
+    datasheet::no_corner_rows [list [dict create name slack figure seq_flow.worst_slack_ns typical 0.1 corner typ worst 0.1]] \
+        [datasheet::no_corner_benches [case datasheet_config.toml]] [file join $scratch no_such_spec]
+} -returnCodes error -match glob -result {datasheet: missing input *no_such_spec/seq_flow/typ/command.log}
+
+test benches-2.1 {a bench without corners and without a name fails} -body {
+    datasheet::no_corner_benches [temporary "\[\[bench\]\]\ncommand = \"x\"\nno_corners = \"a reason\"\n"]
+} -returnCodes error -match glob -result {*a \[\[bench\]\] block has no name}
+
+# figures that a bench printed
+
+test bench_output-1.1 {figures among the bench's other lines} -body {
+    set figures [datasheet::bench_output [case datasheet_cycle_typ.log]]
+    list [dict get $figures tp_fc] [dict get $figures errors] [dict exists $figures frame]
+} -result {9.8512 0.0 0}
+
+test bench_output-2.1 {a figure printed twice fails} -body {
+    datasheet::bench_output [temporary "tp_fc = 9.8\ntp_fc = 9.9\n"]
+} -returnCodes error -match glob -result {*line 2: tp_fc printed twice}
+
+test bench_output-2.2 {a garbled figure fails} -body {
+    datasheet::bench_output [temporary "tp_fc = 9.8x\n"]
+} -returnCodes error -match glob -result {*line 1: "9.8x" is not a finite number}
+
+test bench_output-2.3 {a figure with trailing text fails} -body {
+    datasheet::bench_output [temporary "errors = 0\ntp_fc = 9.8 fC\n"]
+} -returnCodes error -match glob -result {*line 2: "9.8 fC" is not a finite number}
+
+test at_corners-1.1 {the test-pulse charge at each corner, in the corners' order} -setup {
+    bench_run cycle typ datasheet_cycle_typ.log
+    set spec [bench_run cycle slow datasheet_cycle_slow.log]
+} -body {
+    list [datasheet::at_corners $spec cycle tp_fc fC {typ slow}] [datasheet::at_corners $spec cycle tp_fc fC {slow}]
+} -cleanup {
+    file delete -force $spec
+} -result {{9.851 fC at typ and 9.013 fC at slow} {9.013 fC at slow}}
+
+test at_corners-2.1 {a corner whose cycle run printed no test-pulse charge fails} -setup {
+    bench_run cycle typ datasheet_cycle_typ.log
+    set spec [bench_run cycle slow datasheet_cycle_no_tp.log]
+} -body {
+    datasheet::at_corners $spec cycle tp_fc fC {typ slow}
+} -cleanup {
+    file delete -force $spec
+} -returnCodes error -match glob -result {datasheet: *cycle/slow/command.log: the bench printed no tp_fc}
+
+test at_corners-2.2 {a corner without a cycle run fails} -setup {
+    set spec [bench_run cycle typ datasheet_cycle_typ.log]
+} -body {
+    datasheet::at_corners $spec cycle tp_fc fC {typ fast}
+} -cleanup {
+    file delete -force $spec
+} -returnCodes error -match glob -result {datasheet: missing input *cycle/fast/command.log}
+
+# provenance of the model records
+
+test corner_of-1.1 {the corner of a bench's file} -body {
+    datasheet::corner_of /p/build/signoff/pixel/spec/linearity/slow_cold/linearity.csv
+} -result slow_cold
+
+test corner_of-2.1 {a file outside a run folder has no corner} -body {
+    datasheet::corner_of /tmp/linearity.csv
+} -returnCodes error -result {datasheet: /tmp/linearity.csv is not in a bench's run folder, so its corner is unknown}
+
+test provenance-1.1 {a record at the corner of the figures it is set against} -body {
+    set path [case datasheet_transfer_record.txt]
+    datasheet::provenance $path [datasheet::transfer_record $path] typ
+} -result {corner typ parameters build/signoff/pixel/spec/model/typ/parameters.txt}
+
+test provenance-2.1 {a record at another corner is refused} -body {
+    set path [case datasheet_transfer_record_slow.txt]
+    datasheet::provenance $path [datasheet::transfer_record $path] typ
+} -returnCodes error -match glob -result {datasheet: *datasheet_transfer_record_slow.txt: the record is at slow, the figures it is set against at typ}
+
+test provenance-2.2 {a record that names no corner is refused} -body {
+    set path [case datasheet_sequence.txt]
+    datasheet::provenance $path [datasheet::sequence $path] ""
+} -returnCodes error -match glob -result {*datasheet_sequence.txt: no corner, so the record does not say which run made it}
+
+test provenance-1.2 {a record set against nothing may be at any corner} -body {
+    set path [case datasheet_transfer_record_slow.txt]
+    dict get [datasheet::provenance $path [datasheet::transfer_record $path] ""] corner
+} -result slow
+
+test csv_notes-1.1 {a model transfer curve with its provenance ahead of the header} -body {
+    set path [case datasheet_transfer_model.csv]
+    set rows [datasheet::transfer $path]
+    list [datasheet::provenance $path [datasheet::csv_notes $path] typ] [llength $rows] [lindex $rows 2]
+} -result {{corner typ parameters build/signoff/pixel/spec/model/typ/parameters.txt} 3 {10.0 0.865 1.0 10.1 0.1}}
+
+test csv_notes-1.2 {a curve without notes has none} -body {
+    datasheet::csv_notes [case datasheet_transfer.csv]
+} -result {}
+
+test csv_notes-2.1 {a garbled note fails} -body {
+    datasheet::csv_notes [temporary "# corner typ\ncharge_fc,col_v,gain_bit,decoded_fc,error_fc\n"]
+} -returnCodes error -match glob -result {*line 1: not a # name = value line: "# corner typ"}
+
+test csv_notes-2.2 {a note given twice fails, so the header is not lost} -body {
+    datasheet::csv_notes [temporary "# corner = typ\n# corner = slow\ncharge_fc,col_v,gain_bit,decoded_fc,error_fc\n"]
+} -returnCodes error -match glob -result {*line 2: corner given twice}
+
+test csv_notes-2.3 {a model curve at another corner is refused} -body {
+    set path [temporary "# corner = fast\n# parameters = p.txt\ncharge_fc,col_v,gain_bit,decoded_fc,error_fc\n1,0.5,0,1,0\n2,0.6,0,2,0\n"]
+    datasheet::transfer $path
+    datasheet::provenance $path [datasheet::csv_notes $path] typ
+} -returnCodes error -match glob -result {*: the record is at fast, the figures it is set against at typ}
+
 # CDS weighting
 
 test cds_weight-1.1 {zero at DC, 4 at half the CDS rate, 1 at a sixth} -body {
@@ -238,21 +397,154 @@ test cds_weight-1.2 {zero again at the CDS rate} -body {
     expr {[datasheet::cds_weight [expr {1 / $t}] $t] < 1e-20}
 } -result 1
 
-test noise-1.1 {weighted density is the density times 2 sin} -body {
-    lmap row [datasheet::noise [case datasheet_noise.txt] 410e-9] {lindex $row 2}
-} -match near -result {2e-7 6e-7 0}
+test noise-1.1 {density from the squared total, weighted by 2 sin} -body {
+    set rows [datasheet::noise [case datasheet_noise.txt] 410e-9]
+    concat [lmap row $rows {lindex $row 1}] [lmap row $rows {lindex $row 2}]
+} -match near -result {2e-7 3e-7 1e-7 2e-7 6e-7 0}
 
-test noise-2.1 {wrong column count fails} -body {
+test noise-2.1 {rows of different lengths fail} -body {
     datasheet::noise [case wrong_columns.txt] 410e-9
-} -returnCodes error -match glob -result {*expected 4 columns*}
+} -returnCodes error -match glob -result {*line 2: expected 2 columns, found 3}
 
 test noise-2.2 {frequencies out of order fail} -body {
-    datasheet::noise [temporary "2e6 1e-7 2e6 1e-16\n1e6 1e-7 1e6 1e-16\n"] 410e-9
+    datasheet::noise [temporary "2e6 1e-14 2e6 1e-16\n1e6 1e-14 1e6 1e-16\n"] 410e-9
 } -returnCodes error -match glob -result {*frequency 1000000.0 Hz is not above the one before}
 
 test noise-2.3 {a negative density fails} -body {
-    datasheet::noise [temporary "1e6 1e-7 1e6 1e-16\n2e6 -1e-7 2e6 1e-16\n"] 410e-9
+    datasheet::noise [temporary "1e6 1e-14 1e6 1e-16\n2e6 -1e-14 2e6 1e-16\n"] 410e-9
 } -returnCodes error -match glob -result {*negative density at 2000000.0 Hz}
+
+test noise-2.4 {a column without its frequency fails} -body {
+    datasheet::noise [temporary "1e6 1e-14 1e-16\n2e6 1e-14 1e-16\n"] 410e-9
+} -returnCodes error -match glob -result {*3 columns, not pairs of frequency and value}
+
+test noise-2.5 {a single frequency fails} -body {
+    datasheet::noise [temporary "1e6 1e-14\n"] 410e-9
+} -returnCodes error -match glob -result {*fewer than two frequencies}
+
+# noise testbench figures
+
+proc noise_text {args} {
+    set text [datasheet::read_text [case datasheet_noise.log]]
+    foreach {name value} $args {
+        regsub -line "^$name = .*$" $text "$name = $value" text
+    }
+    temporary $text
+}
+
+test noise_log-1.1 {every figure of a corner} -body {
+    set figures [datasheet::noise_log [case datasheet_noise.log]]
+    list [llength [datasheet::noise_names]] [dict size $figures] [dict get $figures enc_two_phase_e] \
+        [dict get $figures enc_two_phase_c150_e] [dict get $figures clf_e]
+} -result {49 49 30.5667 41.722 64.2505}
+
+test noise_log-2.1 {a log without one figure fails} -body {
+    datasheet::noise_log [case datasheet_noise_no_reset.log]
+} -returnCodes error -match glob -result {datasheet: *datasheet_noise_no_reset.log: the bench printed no reset_e}
+
+test noise_log-2.2 {a garbled figure fails} -body {
+    datasheet::noise_log [case datasheet_noise_garbled.log]
+} -returnCodes error -match glob -result {datasheet: *datasheet_noise_garbled.log line 8: "11.86 e-" is not a finite number}
+
+test noise_log-2.3 {a zero figure fails} -body {
+    datasheet::noise_log [noise_text clamp_e 0]
+} -returnCodes error -match glob -result {*: clamp_e is 0, not a positive figure}
+
+test noise_log-2.4 {a budget that does not add up to its estimate fails} -body {
+    datasheet::noise_log [noise_text enc_two_phase_e 28.1]
+} -returnCodes error -match glob -result {*: the budget adds up to 30.57 e-, enc_two_phase_e is 28.1 e-}
+
+test noise_log-2.5 {a missing log fails} -body {
+    datasheet::noise_log [case datasheet_no_such_noise.log]
+} -returnCodes error -match glob -result {datasheet: missing input *datasheet_no_such_noise.log}
+
+test row_estimate-1.1 {the estimate that the row took} -body {
+    list [datasheet::row_estimate x [datasheet::noise_log [case datasheet_noise.log]]] \
+        [datasheet::row_estimate x [datasheet::noise_log [noise_text enc_e 30.5667]]]
+} -result {static two_phase}
+
+test row_estimate-2.1 {a row figure that is neither estimate fails} -body {
+    datasheet::row_estimate x [datasheet::noise_log [noise_text enc_e 31]]
+} -returnCodes error -result {datasheet: x: enc_e of 31 e- is neither the static nor the two-phase estimate}
+
+test corner_logs-1.1 {logs by corner} -setup {
+    bench_run noise typ datasheet_noise.log
+    set spec [bench_run noise slow datasheet_noise.log]
+} -body {
+    dict keys [datasheet::corner_logs $spec noise {typ slow} datasheet::noise_log]
+} -cleanup {
+    file delete -force $spec
+} -result {typ slow}
+
+test corner_logs-2.1 {a corner without a noise log fails} -setup {
+    set spec [bench_run noise typ datasheet_noise.log]
+} -body {
+    datasheet::corner_logs $spec noise {typ slow} datasheet::noise_log
+} -cleanup {
+    file delete -force $spec
+} -returnCodes error -match glob -result {datasheet: missing input *noise/slow/command.log}
+
+test require_corners-2.1 {a table at a corner that the run does not hold fails} -body {
+    datasheet::require_corners {typ fast} {typ slow} "the noise budget"
+} -returnCodes error -result {datasheet: the noise budget needs the corner slow, which the run does not hold}
+
+set noise_logs [dict create typ [datasheet::noise_log [case datasheet_noise.log]] \
+    slow [datasheet::noise_log [noise_text enc_static_e 34.0015 enc_two_phase_e 32.2514 input_channel_static_e 24.7607 \
+        input_channel_e 23.1808 input_gate_static_e 13.4028 input_gate_e 12.542 input_flicker_static_e 12.8641 \
+        input_flicker_e 12.5452 load_channel_static_e 8.84658 load_channel_e 8.27969 load_flicker_static_e 1.31909 \
+        load_flicker_e 1.29611 cds_e 9.62114 other_e 4.58479 clamp_e 1.88251 reset_e 0.870664 enc_e 34.0015 \
+        enc_lg_e 103.148 enc_lg_no_precharge_e 562.094 reset_charge_e 138.737 enc_static_c70_e 34.0015 \
+        enc_two_phase_c70_e 32.2514]]]
+
+test budget_table-1.1 {terms and totals in both estimates at two corners} -body {
+    lrange [split [datasheet::budget_table $noise_logs {typ slow}] \n] 0 2
+} -result {{| Source | Mechanism | Static at typ (e-) | Two-phase at typ (e-) | Static at slow (e-) | Two-phase at slow (e-) |} |---|---|---|---|---|---| {| input device | channel | 23.8 | 22.2 | 24.8 | 23.2 |}}
+
+test budget_table-1.2 {static terms take the same figure in both estimates, and the totals close the table} -body {
+    lrange [split [datasheet::budget_table $noise_logs {typ slow}] \n] end-2 end
+} -result {{| clamp | kT/C on C_CDS | 1.7 | 1.7 | 1.9 | 1.9 |} {| reset switch | frozen charge times the residual | 0.4 | 0.4 | 0.9 | 0.9 |} {| total | in quadrature | 32.4 | 30.6 | 34.0 | 32.3 |}}
+
+test detector_table-1.1 {estimates and residual against the detector} -body {
+    set lines [split [datasheet::detector_table $noise_logs {typ}] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines end]
+} -result {9 {| Detector (fF) | Static at typ (e-) | Two-phase at typ (e-) | Residual at typ (%) |} {| 30 | 25.2 | 24.1 | 0.0200 |} {| 150 | 44.7 | 41.7 | 2.97 |}}
+
+test detector_rows-1.1 {plot rows, static and two-phase at each corner} -body {
+    lindex [datasheet::detector_rows $noise_logs {typ slow}] 2
+} -result {70 32.4112 30.5667 34.0015 32.2514}
+
+test low_gain_table-1.1 {pre-charging enabled and disabled at each corner} -body {
+    lrange [split [datasheet::low_gain_table $noise_logs {typ slow}] \n] 2 end
+} -result {{| typ | 97.1 | 531.4 | 132.8 | 64.3 | 16.1 | 4.09 |} {| slow | 103.1 | 562.1 | 138.7 | 64.3 | 16.1 | 4.09 |}}
+
+test printed_text-1.1 {figures in the text by their unit} -body {
+    lmap {name value} {enc_lg_e 97.1111 residual_c30_pct 0.019985 c_in_ff 119.968 gh_over_mv 195.599 gain_b_mv_fc 233.135} {
+        datasheet::printed_text $name $value
+    }
+} -result {97.1 0.0200 120 195.6 233.1}
+
+# cycle testbench figures
+
+test cycle_log-1.1 {residual and the held gain bit} -setup {
+    bench_run cycle typ datasheet_cycle_typ.log
+    set spec [bench_run cycle slow datasheet_cycle_slow.log]
+} -body {
+    datasheet::baseline_table [datasheet::corner_logs $spec cycle {typ slow} datasheet::cycle_log] {typ slow}
+} -cleanup {
+    file delete -force $spec
+} -result "| Corner | p (mV) | Residual at 390 ns (% of p) | GH above VDD (mV) |\n|---|---|---|---|\n| typ | 198.8 | 0.337 | 162.5 |\n| slow | 145.0 | 0.627 | 128.3 |"
+
+test cycle_log-2.1 {a cycle log without the residual fails} -body {
+    datasheet::cycle_log [case datasheet_cycle_no_tp.log]
+} -returnCodes error -match glob -result {*datasheet_cycle_no_tp.log: the bench printed no p_mv}
+
+test gain_bit-1.1 {the highest excursion and its corner} -body {
+    datasheet::gain_bit_excursion {typ {gh_over_mv 162.5} slow {gh_over_mv 128.3} fast {gh_over_mv 195.6}} {typ slow fast}
+} -result {195.6 fast}
+
+test gain_bit-2.1 {an excursion beyond the recorded forward bias fails} -body {
+    datasheet::gain_bit_excursion {typ {gh_over_mv 162.5} fast {gh_over_mv 312.4}} {typ fast}
+} -returnCodes error -result {datasheet: GH rises 312.4 mV above VDD at fast, beyond the 300 mV of forward bias to which the S/H device's junction is recorded}
 
 # transfer curves and the model record
 
@@ -371,4 +663,5 @@ test main-2.1 {a build folder without results fails and writes nothing} -setup {
 } -match glob -result {1 {datasheet: missing input *.build/signoff/pixel/spec/values.csv} 0 0}
 
 file delete {*}$temporaries
+file delete -force $scratch
 cleanupTests

@@ -59,7 +59,7 @@ A frame is 96 clocks of the 10 ns sequencer clock. The testbenches start a frame
 | signal | 39 to 80 | 390 to 800 | SH until 800; the charge arrives at 410 to 412; VTHR raised by 1.0 V from 500 until the next RST |
 | hold and readout | 80 to 96 | 800 to 960 | B and GH held; SEL from 870 to 950 |
 
-FORCE, when the gain is forced, is asserted from 500 to 900 ns. TP, when a test pulse is wanted, rises with the frame while RST holds the CSA and falls at 410 ns, which injects C_inj VDD of signal charge (9.9 fC at 3.3 V). T_CDS, from CDSG falling to SH opening, is 410 ns. SH closes at 150 ns while the clamp still holds A, so B gives up the last frame's value before the baseline is taken. VTHR is raised at 500 ns so that no decision comes too late for B to settle. A decision that has started by then completes and stays latched until RST. With pre-charging disabled, BLINE ends with RST, so C_L is reset with C_H but not held while the CDS stores the baseline. This is the conventional scheme, and the pedestal row measures against it.
+FORCE, when the gain is forced, is asserted from 500 to 900 ns. TP, when a test pulse is wanted, rises with the frame while RST holds the CSA and falls at 410 ns, which injects C_inj VDD of signal charge. The cycle testbench's test-pulse frame, decoded with its own gain bit on the extracted core, reads 10.02 fC at typ, 9.949 fC at slow, 9.946 fC at slow_cold and 9.907 fC at fast (`signoff run signoff/pixel.toml`). T_CDS, from CDSG falling to SH opening, is 410 ns. SH closes at 150 ns while the clamp still holds A, so B gives up the last frame's value before the baseline is taken. VTHR is raised at 500 ns so that no decision comes too late for B to settle. A decision that has started by then completes and stays latched until RST. With pre-charging disabled, BLINE ends with RST, so C_L is reset with C_H but not held while the CDS stores the baseline. This is the conventional scheme, and the pedestal row measures against it.
 
 The frame is made by the sequencer (`rtl/sequencer.sv`) from a 100 MHz clock and an asynchronous trigger, which passes a two-stage synchroniser, so a frame starts two clocks after the trigger's edge is sampled. A trigger during a frame is ignored and counted. The pre-charging, forced-gain and test-pulse settings are taken at the start of each frame, and after reset every output is low except the close of the decision window, as between frames.
 
@@ -69,15 +69,17 @@ Figure 1. OUT, A, B, COL, LG and GH in frame 2 (0.5 fC, high gain) and frame 4 (
 
 ## Devices and feedback
 
-The design carries the published 150 nm pixel ("Design of ePixM, a fully-depleted monolithic CMOS active pixel sensor for soft X-ray experiments at LCLS-II", sections 4 and 5) into SG13G2. The 1.2 V core devices of the kit cannot hold the low-gain swing, because at 21.9 fC the CSA output rises about 1.1 V above its reset level and the followers need their own headroom above it. Every analog device is therefore an sg13_hv device at 3.0 to 3.6 V. SF1 is a PMOS follower in its own n-well and SF2 an NMOS follower, because two NMOS followers in series do not fit at 3.0 V.
+The design carries the published 150 nm pixel ("Design of ePixM, a fully-depleted monolithic CMOS active pixel sensor for soft X-ray experiments at LCLS-II", sections 4 and 5) into SG13G2. The 1.2 V core devices of the kit cannot hold the low-gain swing, because at 21.9 fC the CSA output rises 1.08 V above its reset level (below) and the followers need their own headroom above it. Every analog device is therefore an sg13_hv device at 3.0 to 3.6 V. SF1 is a PMOS follower in its own n-well and SF2 an NMOS follower, because two NMOS followers in series do not fit at 3.0 V.
 
-C_H is drawn as 3.6 fF of cap_cmim and acts as about 4.1 fF with its parasitics, or 243 mV/fC at the CSA output. C_L is 16 fF, so 21.9 fC moves the CSA output by about 1.1 V in low gain. The high-gain conversion gain at COL is 202.5 mV/fC at typ and 223.6 mV/fC at fast (extracted core, `signoff run signoff/pixel.toml`).
+C_H is drawn as 3.6 fF of cap_cmim and acts as 4.11 fF with its parasitics, or 243 mV/fC at the CSA output. C_L is drawn as 16 fF and acts as 16.1 fF, so 21.9 fC moves the CSA output by 1.08 V in low gain. Both come from the OUT slopes of the model's csa block run at typ, on the extracted csa, in `signoff run signoff/pixel.toml`. The high-gain conversion gain at COL is 201.5 mV/fC at typ and 222.5 mV/fC at fast (extracted core, `signoff run signoff/pixel.toml`).
+
+C_CDS is 150 fF of cap_cmim from OUT to A. While the clamp holds A it loads OUT and sets the baseline pole, and at 150 fF the reset step has settled to within 0.627% of the pedestal (at slow) by the time the clamp opens, as the cycle testbench of `signoff run signoff/pixel.toml` gives on the extracted core (Baseline residual and held gain bit, below). The high-gain noise bandwidth is set by 86 fF of cap_cmim in cds from OUT to its bottom plate BAND. Two NMOS switches, one on RST and one on the inverse of CDSG, tie BAND to VSS, so BAND floats from the end of reset until the clamp opens. The baseline therefore settles without the 86 fF, and the signal phase has the full noise band.
 
 The published pixel sits in a deep n-well with a deep p-well on a high-resistivity substrate ("Design of ePixM", section 3). SG13G2 has neither the deep p-well nor a high-resistivity substrate, so the sensor is not part of this IP. The testbenches model it as 70 fF at IN with a charge source that delivers a frame's charge in 2 ns from 410 ns.
 
 ## Results
 
-Every row of the specification is judged by `signoff run` on its configuration, as CI runs it in `make check`. The pixel's configuration simulates csa and cds from their extracted layouts (capacitance only) and comparator, precharge and readout from their schematics with estimated wire loads. Its transistor rows are labelled extracted core. model_agreement compares the model with the extracted core, seq_bench and seq_reset come from the RTL with the model in Icarus, and seq_routed and seq_slack come from the routed sequencer in the kit's stock OpenROAD flow. The csa and cds configurations judge those blocks alone on their extracted layouts, after DRC and LVS.
+Every row of the specification is judged by `signoff run` on its configuration, as CI runs it in `make check`. The pixel's configuration simulates csa and cds from their extracted layouts (capacitance only) and comparator, precharge and readout from their schematics with estimated wire loads. Its transistor rows are labelled extracted core. model_agreement compares the model with the extracted core, seq_bench comes from the RTL with the model on nominal parameters in Icarus, seq_reset from the RTL alone, and seq_routed and seq_slack come from the routed sequencer in the kit's stock OpenROAD flow. The csa and cds configurations judge those blocks alone on their extracted layouts, after DRC and LVS.
 
 Every configuration has the same corners:
 
@@ -88,65 +90,122 @@ Every configuration has the same corners:
 | slow_cold | ss | 3.0 V | -20 C | wcs |
 | fast | ff | 3.6 V | -20 C | bcs |
 
-Typical is the figure at typ, and n/a marks a row that is not judged there. Worst is the figure nearest its limit, or furthest beyond it, over the corners at which the row is judged. Stretch rows are printed and gate nothing. A row that is not measured has no figure yet and is listed under Open items.
+Typical is the figure at typ, and n/a marks a row that is not judged there. The sequencer's rows come from benches that no corner of the pixel bears on, so they have no typical figure. Their corner column reads no corner, except for the worst slack, where it names the kind of slack and the flow's Liberty corner. Worst is the figure nearest its limit, or furthest beyond it, over the corners at which the row is judged. Stretch rows are printed and gate nothing. A row that is not measured has no figure yet and is listed under Open items.
 
 | Row | Description | Limit | Typical | Worst corner | Worst | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | pixel_cycle_typ | whole pixel through reset, baseline and signal, both gains, at typical | at most 0 errors | 0 | typ | 0 | met | extracted core | `signoff run signoff/pixel.toml` |
 | pixel_cycle | whole pixel through reset, baseline and signal, both gains, at every corner | at most 0 errors | 0 | typ | 0 | met | extracted core | `signoff run signoff/pixel.toml` |
 | supply_current | supply current of the whole pixel, column driver selected | at most 20 uA | 17.21 | typ | 17.21 | met | extracted core | `signoff run signoff/pixel.toml` |
-| hg_gain | high-gain conversion gain at the column output | 140 to 230 mV/fC | 202.5 | fast | 223.6 | met | extracted core | `signoff run signoff/pixel.toml` |
-| hg_enc | high-gain ENC with 70 fF, .noise weighted by the CDS function (estimate) | at most 40 e- | 33.21 | slow | 34.91 | met | extracted core | `signoff run signoff/pixel.toml` |
-| lg_range | low-gain range (500 keV equivalent) | at least 21.9 fC | 38 | slow | 33.31 | met | extracted core | `signoff run signoff/pixel.toml` |
-| lg_inl | INL across the switch, in percent of the low-gain range | at most 2 % | 0.9946 | slow | 1.005 | met | extracted core | `signoff run signoff/pixel.toml` |
-| pedestal_step | forced-switch pedestal step with no input, below the step with pre-charging disabled | at least 20 dB | 29.99 | slow | 26.99 | met | extracted core | `signoff run signoff/pixel.toml` |
-| switching_spread | switching point 3-sigma spread within 15% of nominal (sigma/mean 0.05) | at most 0.05 sigma/mean | n/a | slow, sigma/mean of 30 samples | 0.01118 | met | extracted core | `signoff run signoff/pixel.toml` |
-| cds_settling | CDS output within 0.5% of final after S/H | at most 200 ns | n/a | slow_cold | 176.4 | met | extracted core | `signoff run signoff/pixel.toml` |
-| csa_stability | CSA loop phase margin, worst of both gains and both CDS phases | at least 45 deg | 85.2 | fast | 84.88 | met | extracted core | `signoff run signoff/pixel.toml` |
-| model_agreement | real-number model against transistors on high-gain conversion gain | at most 3 % | 0.4332 | slow | 0.7445 | met | model against extracted core | `signoff run signoff/pixel.toml` |
-| seq_bench | sequencer self-checking bench around the pixel model | at most 0 failures | 0 | typ | 0 | met | RTL with the model, Icarus | `signoff run signoff/pixel.toml` |
-| seq_reset | sequencer outputs unknown after reset, in Icarus | at most 0 outputs | 0 | typ | 0 | met | RTL with the model, Icarus | `signoff run signoff/pixel.toml` |
-| seq_routed | sequencer routed by the kit's stock flow | at most 0 violations | 0 | typ | 0 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
-| seq_slack | worst setup and hold slack at slow and fast corners with 5% derate | at least 0 ns | 0.1331 | typ | 0.1331 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
-| hg_enc_stretch | high-gain ENC stretch | at most 20 e- | 33.21 | slow | 34.91 | missed (stretch) | extracted core | `signoff run signoff/pixel.toml` |
-| lg_enc_stretch | low-gain ENC stretch | at most 150 e- | 97.75 | slow | 103.1 | met (stretch) | extracted core | `signoff run signoff/pixel.toml` |
-| csa_loop_drawn | CSA loop phase margin on the drawn block alone, both gains, with 70 fF at IN and the CDS and comparator loads at OUT | at least 45 deg | 87.47 | slow_cold | 87.29 | met | extracted layout | `signoff run signoff/csa.toml` |
-| cds_settling_drawn | B within 0.5% of final after S/H, cds alone, driven through the CSA output impedance and loaded by the readout | at most 200 ns | n/a | slow | 182.8 | met | extracted layout | `signoff run signoff/cds.toml` |
+| hg_gain | high-gain conversion gain at the column output | 140 to 230 mV/fC | 201.5 | fast | 222.5 | met | extracted core | `signoff run signoff/pixel.toml` |
+| hg_enc | high-gain ENC with 70 fF, .noise weighted by the CDS function (estimate) | at most 40 e- | 32.41 | slow | 34 | met | extracted core | `signoff run signoff/pixel.toml` |
+| lg_range | low-gain range (500 keV equivalent) | at least 21.9 fC | 36 | slow | 31 | met | extracted core | `signoff run signoff/pixel.toml` |
+| lg_inl | INL across the switch, in percent of the 21.9 fC range | at most 2 % | 0.2999 | fast | 0.5043 | met | extracted core | `signoff run signoff/pixel.toml` |
+| pedestal_step | forced-switch pedestal step with no input, below the step with pre-charging disabled | at least 20 dB | 36.55 | slow_cold | 29.69 | met | extracted core | `signoff run signoff/pixel.toml` |
+| switching_spread | switching point 3-sigma spread within 15% of nominal (sigma/mean 0.05) | at most 0.05 sigma/mean | n/a | slow, sigma/mean of 30 samples | 0.01018 | met | extracted core | `signoff run signoff/pixel.toml` |
+| cds_settling | CDS output within 0.5% of final after S/H | at most 200 ns | n/a | slow | 177.2 | met | extracted core | `signoff run signoff/pixel.toml` |
+| csa_stability | CSA loop phase margin, worst of both gains and both CDS phases | at least 45 deg | 87.02 | fast | 86.33 | met | extracted core | `signoff run signoff/pixel.toml` |
+| model_agreement | real-number model against transistors on high-gain conversion gain | at most 3 % | 0.514 | fast | 0.8463 | met | model against extracted core | `signoff run signoff/pixel.toml` |
+| seq_bench | sequencer self-checking bench around the pixel model | at most 0 failures | n/a | no corner | 0 | met | RTL with the model on nominal parameters, Icarus | `signoff run signoff/pixel.toml` |
+| seq_reset | sequencer outputs unknown after reset, in Icarus | at most 0 outputs | n/a | no corner | 0 | met | RTL, Icarus | `signoff run signoff/pixel.toml` |
+| seq_routed | sequencer routed by the kit's stock flow | at most 0 violations | n/a | no corner | 0 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
+| seq_slack | worst setup and hold slack at slow and fast corners with 5% derate | at least 0 ns | n/a | hold at fast | 0.1417 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
+| hg_enc_stretch | high-gain ENC stretch | at most 20 e- | 32.41 | slow | 34 | missed (stretch) | extracted core | `signoff run signoff/pixel.toml` |
+| lg_enc_stretch | low-gain ENC stretch | at most 150 e- | 97.11 | slow | 103.1 | met (stretch) | extracted core | `signoff run signoff/pixel.toml` |
+| csa_loop_drawn | CSA loop phase margin on the drawn block alone, both gains, with 70 fF at IN and the CDS and comparator loads at OUT | at least 45 deg | 89.69 | fast | 89.31 | met | extracted layout | `signoff run signoff/csa.toml` |
+| cds_settling_drawn | B within 0.5% of final after S/H, cds alone, driven through the CSA output impedance and loaded by the readout | at most 200 ns | n/a | slow_cold | 195 | met | extracted layout | `signoff run signoff/cds.toml` |
 
-`signoff run signoff/pixel.toml` ended SIGNOFF PASS, `signoff run signoff/csa.toml` ended SIGNOFF PASS and `signoff run signoff/cds.toml` ended SIGNOFF PASS. OPEN means that everything that failed is on the pending list.
+`signoff run signoff/pixel.toml` ended SIGNOFF FAIL, `signoff run signoff/csa.toml` ended SIGNOFF PASS and `signoff run signoff/cds.toml` ended SIGNOFF PASS. OPEN means that everything that failed is on the pending list.
 
 ### Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in transient, so the ENC rows are estimates. The noise testbench holds the pixel static in the signal-phase configuration and runs .noise at B. The output density is weighted by the CDS function 4 sin^2(pi f T_CDS) with T_CDS = 410 ns and integrated, the kT/C terms sampled on C_CDS and C_B are added, and the sum is referred to IN with the charge gain at B. The low-gain estimate also adds the kT/C sampled on C_L and its plate. IN and CLF are held by noiseless 100 GOhm resistors, and A by a replica clamp at 10 pA, to give the static circuit an operating point.
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the ENC rows are estimates from .noise. The noise testbench holds the pixel static in three configurations: the signal phase (CDSG low, SH closed, RST and BLINE low), the baseline (CDSG and BLINE high) and reset. IN, CLF and A are held by noiseless 100 GOhm resistors, which give the static circuit an operating point. Every figure is referred to IN with the charge gain at B, taken from the response of B to a current into IN at 100 kHz.
+
+The static estimate weights the output density at B in the signal phase by the CDS function 4 sin^2(pi f T_CDS), with T_CDS = 410 ns, and integrates it. Both CDS samples are thereby taken through the signal-phase transfer. During the baseline, however, the clamp holds A and C_CDS loads OUT, so the baseline sample sees a slower transfer. The two-phase estimate takes each sample of the input device's noise (channel, induced gate and 1/f) and of the load's (channel and 1/f) through its own phase's transfer, with their phases kept. The baseline sample is V(OUT) - V(A) through the baseline-phase transfer times the gain from OUT to B, 410 ns before the signal sample, which passes through the signal-phase transfer. The density of each of these sources is its part of the density at B divided by its signal-phase transfer, which a 0 V source in series with the device's gate gives (for induced gate noise, the transfer of a current into IN). Every other source keeps the static weighting in both estimates.
+
+Both estimates add two sampled terms. The clamp's kT/C on C_CDS is the integrated noise of the clamp device alone at V(OUT) - V(A) in the baseline configuration, taken to B with the gain from OUT to B. When RST opens, the reset switch leaves a frozen charge on IN, which is the integrated noise of IN in the reset configuration times the capacitance from IN to ground. That capacitance is the total input capacitance less C_H, both fitted to the AC response as the loop testbench does (C_H = 4.09 fF and 120 fF in total at typ, with 70 fF of detector). The baseline sample holds the frozen charge except for the part of the reset step still to settle when the clamp opens, so the reset term is the frozen charge times the residual that the noise testbench measures as the cycle testbench does. The hg_enc row takes the static estimate. It takes the two-phase one only once a seeded transient of the input device's channel noise on the same netlist has checked it and that check is recorded.
 
 ![Noise density at B](plots/noise.png)
 
-Figure 2. Output noise density at B in high gain, and the same density weighted by the CDS function, at typ, extracted core, from `signoff run signoff/pixel.toml`. The high-gain estimate there is 33.21 electrons.
+Figure 2. Output noise density at B in the signal phase in high gain, and the same density weighted by the CDS function, at typ, extracted core, from the noise testbench of `signoff run signoff/pixel.toml`. Integrated, referred to IN and with the clamp's kT/C and the reset term added, the weighted density gives the static estimate, 32.4 electrons at typ.
+
+The budget below is in electrons at IN, from the noise testbench of `signoff run signoff/pixel.toml` on the extracted core (csa and cds extracted, comparator, precharge and readout schematics). Its terms add in quadrature to the totals. The cds devices, the other devices, the clamp and the reset term take the same figure in both estimates.
+
+| Source | Mechanism | Static at typ (e-) | Two-phase at typ (e-) | Static at slow (e-) | Two-phase at slow (e-) |
+|---|---|---|---|---|---|
+| input device | channel | 23.8 | 22.2 | 24.8 | 23.2 |
+| input device | induced gate | 12.8 | 11.9 | 13.4 | 12.5 |
+| input device | 1/f | 11.9 | 11.6 | 12.9 | 12.5 |
+| load | channel | 8.4 | 7.9 | 8.8 | 8.3 |
+| load | 1/f | 1.2 | 1.1 | 1.3 | 1.3 |
+| cds devices | SF1, its current source, the S/H and the rest of cds | 9.1 | 9.1 | 9.6 | 9.6 |
+| other devices | every other source | 4.4 | 4.4 | 4.6 | 4.6 |
+| clamp | kT/C on C_CDS | 1.7 | 1.7 | 1.9 | 1.9 |
+| reset switch | frozen charge times the residual | 0.4 | 0.4 | 0.9 | 0.9 |
+| total | in quadrature | 32.4 | 30.6 | 34.0 | 32.3 |
+
+The estimates grow with the detector's capacitance as below, from the same run and extracted core. The baseline pole moves with the detector, and the transient residual is measured at 70 fF only, so at each capacitance the reset term takes the residual of the baseline's AC pole, scaled by the ratio of the transient's residual to the pole's at 70 fF. The residual column gives that figure.
+
+| Detector (fF) | Static at typ (e-) | Two-phase at typ (e-) | Residual at typ (%) | Static at slow (e-) | Two-phase at slow (e-) | Residual at slow (%) |
+|---|---|---|---|---|---|---|
+| 30 | 25.2 | 24.1 | 0.0200 | 26.4 | 25.4 | 0.0604 |
+| 50 | 29.0 | 27.5 | 0.102 | 30.3 | 28.9 | 0.250 |
+| 70 | 32.4 | 30.6 | 0.337 | 34.0 | 32.3 | 0.628 |
+| 90 | 35.7 | 33.5 | 0.721 | 37.5 | 35.4 | 1.24 |
+| 110 | 38.8 | 36.3 | 1.26 | 40.9 | 38.5 | 2.23 |
+| 130 | 41.8 | 39.0 | 2.07 | 44.2 | 41.4 | 3.17 |
+| 150 | 44.7 | 41.7 | 2.97 | 47.4 | 44.5 | 4.36 |
+
+![ENC against the detector capacitance](plots/enc.png)
+
+Figure 3. High-gain ENC, static and two-phase, against the detector capacitance at typ and slow, extracted core, from the noise testbench of `signoff run signoff/pixel.toml`. The vertical line marks 70 fF, at which the hg_enc row is judged, and the horizontal line its limit of 40 electrons.
+
+The low-gain estimate is static, with the gain switch forced. It adds the kT/C sampled on C_L and its plate CLF when the pre-charge switch opens, the clamp's kT/C and the reset term. With pre-charging disabled, C_L is reset with C_H, and the frozen reset charge reaches the output C_L/C_H times over. Pre-charging holds CLF at V_PRE while the CDS stores the baseline, so that charge is part of the baseline and cancels. At typ this lowers the low-gain ENC from 531.4 to 97.1 electrons. The figures below come from the noise testbench of `signoff run signoff/pixel.toml` at every corner, on the extracted core.
+
+| Corner | Pre-charging enabled (e-) | Pre-charging disabled (e-) | Frozen reset charge (e-) | kT/C on C_L and CLF (e-) | C_L (fF) | C_H (fF) |
+|---|---|---|---|---|---|---|
+| typ | 97.1 | 531.4 | 132.8 | 64.3 | 16.1 | 4.09 |
+| slow | 103.1 | 562.1 | 138.7 | 69.7 | 17.6 | 4.42 |
+| slow_cold | 89.7 | 491.9 | 120.4 | 60.8 | 17.6 | 4.39 |
+| fast | 87.6 | 484.9 | 122.9 | 57.0 | 14.5 | 3.75 |
+
+### Baseline residual and held gain bit
+
+The reset step settles within the baseline. The cycle testbench extrapolates OUT's remaining movement at 390 ns, when the clamp opens, from an empty frame's OUT at 189, 289 and 389 ns with a single pole, and gives it as a fraction of the pedestal p. It also records the highest level of the held gain bit GH above VDD over the run. The table comes from the cycle testbench of `signoff run signoff/pixel.toml` on the extracted core.
+
+| Corner | p (mV) | Residual at 390 ns (% of p) | GH above VDD (mV) |
+|---|---|---|---|
+| typ | 198.8 | 0.337 | 162.5 |
+| slow | 145.0 | 0.627 | 128.3 |
+| slow_cold | 142.3 | 0.208 | 123.6 |
+| fast | 260.9 | 0.131 | 195.6 |
+
+GH is kicked above VDD when SEL rises, through the gate of the GCOL pull-down that GH drives. The excursion, at most 195.6 mV at fast, forward-biases the p+ drain of the PMOS in the switch that samples LG onto GH (sg13_hv_pmos, 0.3 by 0.45 um) against its n-well on VDD, and that junction stays off. At ss and 60 C it passes 20 pA at 163 mV and 74 pA at 200 mV of forward bias, from an ngspice operating point of the kit's device model alone. The note "Held gain bit above the supply" carries the analysis.
 
 ### Transfer curve
 
-Each frame of the linearity testbench is decoded with its own gain bit against slopes fitted through one empty frame's pedestal. The range ends below the first frame outside 2% of 21.9 fC. Figure 3 compares the frames of the extracted core with the model's transfer curve.
+Each frame of the linearity testbench is decoded with its own gain bit against slopes fitted through one empty frame's pedestal. The range ends below the first frame outside 2% of 21.9 fC, and INL is the worst decoded error up to 21.9 fC in percent of 21.9 fC. Figure 4 compares the frames of the extracted core with the model's transfer curve.
 
 ![Transfer curve](plots/transfer.png)
 
-Figure 3. COL and decoded error against charge at typ: extracted core from `signoff run signoff/pixel.toml`, and model from `make model-transfer`.
+Figure 4. COL and decoded error against charge at typ: extracted core from `signoff run signoff/pixel.toml`, and model from `make model-transfer` on the parameters of `signoff run signoff/pixel.toml`.
 
 ## Area
 
-The core (csa and cds) is drawn in Magic from the kit's device generators. The areas below come from the extractions, and the outlines from the layouts that `make layout` writes. The core takes 679 um^2. The whole pixel's area waits for the comparator, precharge and readout layouts.
+The core (csa and cds) is drawn in Magic from the kit's device generators. The areas below come from the extractions, and the outlines from the layouts that `make layout` writes. The core takes 616 um^2. The whole pixel's area waits for the comparator, precharge and readout layouts.
 
 | Block | Area (um^2) | Outline (um) | Run |
 |---|---|---|---|
 | csa | 201 | 18.8 by 10.7 | `signoff run signoff/csa.toml` |
-| cds | 478 | 27.4 by 17.4 | `signoff run signoff/cds.toml` |
+| cds | 415 | 22.6 by 18.4 | `signoff run signoff/cds.toml` |
 
 ![csa layout](plots/layout_csa.png)
 
-Figure 4. csa as drawn, from `make layout`.
+Figure 5. csa as drawn, from `make layout`.
 
 ![cds layout](plots/layout_cds.png)
 
-Figure 5. cds as drawn, from `make layout`.
+Figure 6. cds as drawn, from `make layout`.
 
 ## Supply current
 
@@ -163,13 +222,15 @@ The specification's ranges allow four crossings that the configuration's corners
 | hg_gain (mV/fC) | 188.1 | 219.3 | 218.3 | 189.2 |
 | hg_enc (electrons) | 30.7 | 35.6 | 34.7 | 30.7 |
 | lg_range (fC) | 33.2 | 29.0 | 26.9 | 30.4 |
-| lg_inl (%) | 0.86 | 0.90 | 0.64 | 0.95 |
+| lg_inl (% of 21.9 fC) | 0.86 | 0.90 | 0.64 | 0.95 |
 | pedestal_step (dB) | 32.3 | 28.6 | 28.9 | 31.1 |
 | cds_settling (ns) | 173.3 | 175.8 | 172.0 | 173.3 |
 | csa_stability (degrees) | 85.1 | 85.6 | 85.5 | 84.9 |
 | switching point, swpt (fC) | 2.51 | 2.13 | 2.22 | 2.40 |
 | race frames, worst decoded error (fC) | 35, 0.07 | 35, 0.10 | 37, 0.09 | 39, 0.09 |
 | frame memory (electrons) | 0.5 | 0.8 | 1.0 | 1.0 |
+
+lg_inl is in percent of the 21.9 fC range, as in the results.
 
 ## Mismatch
 
@@ -185,33 +246,37 @@ Four pedestal samples fall below 20 dB. In the worst sample of `make mc` the pix
 
 ## Model records
 
-Records too long for CI come from the real-number model, with the parameters that its block runs took at typ in `signoff run signoff/pixel.toml`. The model has no comparator offset or delay and no output ceiling, so its switching point is that of the threshold alone and its curve stays linear to 30 fC. Its records check the decoding of every frame with its own gain bit, and the pre-charge term, over many more frames than the transistors can run.
+Records too long for CI come from the real-number model, run on the parameters that its csa, cds and readout block runs gave. Each record begins with the corner and the file of those parameters, and a transfer record at another corner than the transistors' curve in Figure 4 is refused. The model has no comparator offset or delay and no output ceiling, so its switching point is that of the threshold alone and its curve stays linear to 30 fC. Its records check the decoding of every frame with its own gain bit, and the pre-charge term, over many more frames than the transistors can run.
 
-The transfer curve from 0 to 30 fC, every 0.05 fC and every 0.001 fC through 0.05 fC either side of the switching point, is the record of `make model-transfer` (errors count frames up to 21.9 fC decoded more than 2% of 21.9 fC away):
+The transfer curve from 0 to 30 fC, every 0.05 fC and every 0.001 fC through 0.05 fC either side of the switching point, is the record of `make model-transfer` at typ, on the parameters of `signoff run signoff/pixel.toml`. Errors count frames up to 21.9 fC decoded more than 2% of 21.9 fC away, inl_pct is the worst decoded error up to 21.9 fC in percent of 21.9 fC, and worst_error_fc is the same error in fC.
 
 | Name | Value |
 |---|---|
+| corner | typ |
+| parameters | build/signoff/pixel/spec/model/typ/parameters.txt |
 | frames | 703 |
 | signal_frames | 701 |
 | errors | 0 |
-| q_sw_fc | 2.2715 |
-| inl_pct | 0.718093 |
-| worst_error_fc | 0.157262 |
-| worst_charge_fc | 2.272 |
+| q_sw_fc | 2.1435 |
+| inl_pct | 0.0313887 |
+| worst_error_fc | 0.00687412 |
+| worst_charge_fc | 2.146 |
 
-The worst error lies just above the switching point. The pedestal is still settling with C_CDS on OUT when BLINE falls, so the pre-charge holds C_L slightly short of the level that the charge on C_H will give, and low-gain frames near the switch read slightly low. The transistors show the same offset in Figure 3.
+The worst error lies just above the switching point. The little of the pedestal that is still settling when BLINE falls leaves the pre-charge of C_L slightly short of the level that the charge on C_H will give, so low-gain frames near the switch read slightly low.
 
-The long frame sequence, 10,000 frames with charges drawn from a fixed seed (empty, 0 to 3 fC and 0 to 21.9 fC), is the record of `make model-sequence`, line by line as written, failures included. memory_e is the largest departure, in electrons, of an empty frame after a frame of 20 fC or more from the mean of empty frames after empty ones.
+The long frame sequence, 10,000 frames with charges drawn from a fixed seed (empty, 0 to 3 fC and 0 to 21.9 fC), is the record of `make model-sequence` at typ, on the parameters of `signoff run signoff/pixel.toml`, line by line as written, failures included. memory_e is the largest departure, in electrons, of an empty frame after a frame of 20 fC or more from the mean of empty frames after empty ones.
 
 | Name | Value |
 |---|---|
+| corner | typ |
+| parameters | build/signoff/pixel/spec/model/typ/parameters.txt |
 | frames | 10000 |
 | signal_frames | 7028 |
 | errors | 0 |
-| inl_pct | 0.716773 |
-| worst_error_fc | 0.156973 |
-| worst_charge_fc | 2.2721 |
-| memory_e | 1.11777e-10 |
+| inl_pct | 0.0312518 |
+| worst_error_fc | 0.00684414 |
+| worst_charge_fc | 2.1469 |
+| memory_e | 1.4894e-10 |
 | memory_frames | 95 |
 | seed | 20261221 |
 
@@ -221,9 +286,10 @@ The rows and parts below are on the pending list and are not met or not built ye
 
 | Item | Reason |
 |---|---|
-| `layout-comparator` | not drawn yet |
+| `layout-comparator` | not drawn yet; its cmp_latch testbench, with the bisection on the latch node through the close of the decision window, comes with it |
 | `layout-precharge` | not drawn yet |
 | `layout-readout` | not drawn yet |
-| `area-pixel` | the whole pixel's area waits for the comparator, precharge and readout layouts |
-| `pedestal-mismatch` | 4 of 30 mismatch samples at slow fall below 20 dB (worst 18.6 dB), because the column replica's V_PRE differs from the pixel's own input level by up to 6 mV |
-| `stretch-hg-enc` | the high-gain ENC stretch row is missed at 34.9 e- (slow) against 20 e-; a stretch row, printed and gating nothing, which needs more input current or less input capacitance |
+| `layout-pixel` | the whole tile is not drawn yet, so its pitch, supply mesh, IN landing, line isolation, pin table with extracted loads and the wire include from its extraction are still to come |
+| `area-pixel` | the whole pixel's area waits for the comparator, precharge and readout layouts and the tile |
+| `pedestal-mismatch` | 4 of 30 mismatch samples at slow fell below 20 dB (worst 18.6 dB) in make mc on the earlier core, from the column replica's V_PRE offset; not run again since the baseline was settled |
+| `stretch-hg-enc` | the high-gain ENC stretch row is missed at slow with 34.0 e- (static) and 32.3 e- (two-phase) against 20 e-; three recorded attempts show it out of reach within 20 uA and the settling time |

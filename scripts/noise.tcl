@@ -13,9 +13,9 @@ namespace eval noise {
     # the baseline's time from reset opening to the clamp opening, for the sweep's residual
     variable baseline_time 290e-9
 
-    # hg_enc takes the static estimate until the seeded transient of the input device's channel
-    # noise has checked the two-phase one
-    variable row_estimate static
+    # hg_enc takes the two-phase estimate, which the seeded transient of the input device's channel
+    # noise has checked (make noise-check)
+    variable row_estimate two_phase
 
     # configurations: rst, bline and cdsg levels (fractions of VDD), force, comparator load on
     # noise mechanisms of the kit's MOS devices, as ngspice names their vectors

@@ -11,6 +11,6 @@ The two-phase estimate takes each CDS sample through its own phase's transfer, s
 | two-phase estimate | 22.16 |
 | static estimate | 23.84 |
 
-The two-phase estimate lies inside the interval, 1.36 electrons above its lower end, so the check passed and hg_enc takes the two-phase estimate. The static estimate lies just above the interval's upper end. With the baseline settled, the baseline pole is close to the signal phase's, so the two estimates differ by 7% for this source, where the slower baseline of the first core made them differ by about 28%.
+The two-phase estimate lies inside the interval, 1.36 electrons above its lower end, so the check passed and hg_enc takes the two-phase estimate. The static estimate lies just above the interval's upper end. With the baseline settled, the baseline pole is close to the signal phase's, so the two estimates differ by only 7% for this source.
 
 The transient covers the white channel noise of the input device only. The estimate's other terms (induced gate noise, flicker, the load, cds and the sampled charges) are not checked by it. The run took 26 minutes on 8 cores.

@@ -22,17 +22,19 @@ The design carries the published 150 nm pixel ("Design of ePixM, a fully-deplete
 
 | Block | Source | Contents |
 |---|---|---|
-| csa | `cells/csa.sch`, drawn in `layout/csa.tcl` | NMOS input (16/0.6 um, 8.5 uA), NMOS and PMOS cascodes, PMOS load, C_H (3.6 fF), C_L (16 fF), 86 fF on OUT for the noise bandwidth, reset switch, gain switch with half-width dummies |
+| csa | `cells/csa.sch`, drawn in `layout/csa.tcl` | NMOS input (16/0.6 um, 8.5 uA), NMOS and PMOS cascodes, PMOS load, C_H (3.6 fF), C_L (16 fF), reset switch, gain switch with half-width dummies |
 | comparator | `cells/comparator.sch` | NMOS pair against VTHR, class-A output, M_FB latch and FORCE on their own current source, RST clear, buffered LG |
 | precharge | `cells/precharge.sch` | minimum switch from CLF to VPRE driven by BLINE |
-| cds | `cells/cds.sch`, drawn in `layout/cds.tcl` | C_CDS (300 fF), clamp to VREF, PMOS follower SF1 (4 uA) in its own well, CMOS S/H, C_B (100 fF) |
+| cds | `cells/cds.sch`, drawn in `layout/cds.tcl` | C_CDS (150 fF), clamp to VREF, PMOS follower SF1 (4 uA) in its own well, CMOS S/H, C_B (100 fF), and the noise band: 86 fF from OUT to BAND, which switches to VSS during reset and the signal phase and floats through the baseline |
 | readout | `cells/readout.sch` | NMOS follower SF2 and select switch to COL, buffered LG sampled onto GH with SH, GCOL pull-down, C_inj (3 fF) |
 | pixel | `cells/pixel.sp` | SPICE top that joins the blocks |
 | wires | `cells/wires.sp` | estimated loads of the wires between blocks, shared by the pixel and the block testbenches |
 
 The pixel's ports are IN, COL, GCOL, RST, BLINE, CDSG, SH, SEL, FORCE, TP, VTHR, VPRE, VREF, VBP, VCASP, VCASN, VBN, VBSF, VDD and VSS. `pixel_nodes` in the same file is the same circuit with OUT and CLF brought out, for testbenches that probe or hold them. Biases come from the column periphery, which `benches/fixture.sp` stands in for: ideal currents into diode-connected masters, a replica csa held in reset for V_PRE, and V_THR = V_PRE + 0.7 V.
 
-The core (csa and cds) is drawn from the kit's device generators. Its area, from the extraction in `signoff run signoff/csa.toml` and `signoff run signoff/cds.toml`, is 201 um^2 for csa and 478 um^2 for cds. The whole pixel's area waits for the other three layouts.
+The 86 fF of the noise band sets the high-gain noise bandwidth in the signal phase. During the baseline it would slow the CSA's settling of the reset step, together with C_CDS, so its bottom plate floats from the end of reset until the clamp opens, and the reset step settles to within 1% before the baseline is stored. BAND returns to VSS through a switch on CDSG inverted, whose inverter trips near the NMOS threshold, so only after the clamp is off.
+
+The core (csa and cds) is drawn from the kit's device generators. Its area, from the extraction in `signoff run signoff/csa.toml` and `signoff run signoff/cds.toml`, is 201 um^2 for csa and 415 um^2 for cds. The whole pixel's area waits for the other three layouts.
 
 ## Frame
 
@@ -61,14 +63,14 @@ SH closes at 150 ns, while the clamp still holds A, so B gives up the last frame
 | tp_en | input | TP asserted from clock 0 to 41 |
 | rst, bline, cdsg, sh, sel | output | frame phases as in the table above |
 | force_gain | output | the pixel's FORCE |
-| tp | output | test pulse; its fall at clock 41 injects C_inj VDD of signal charge (9.9 fC at 3.3 V) |
+| tp | output | test pulse; its fall at clock 41 injects C_inj VDD of signal charge into IN |
 | close | output | close of the decision window, from clock 50 until the next frame starts; the column raises VTHR from it |
 | busy | output | asserted during a frame |
 | ignored[7:0] | output | triggers ignored during a frame, saturating at 255 |
 
 After reset every output is low except close, which is high as between frames. The test pulse rises while RST holds the CSA, because a rising TP pushes charge of the wrong sign into IN.
 
-The sequencer's testbench (`rtl/sequencer_tb.sv`, Icarus) drives the model below. Triggers come at spacings of 99 and 101 clocks, at offsets between clock edges, with one trigger during a frame, and the settings change between frames. Every output is compared at every clock with the testbench's own copy of the table, the synchroniser latency must be the same in every frame, and frames of 0 to 20 fC and a test-pulse frame are decoded from COL and GCOL within 2% of 21.9 fC. A separate reset test (`rtl/sequencer_reset_tb.sv`) counts outputs that are x or z during and after reset, with the trigger toggling and in the middle of a frame.
+The sequencer's testbench (`rtl/sequencer_tb.sv`, Icarus) drives the model below on a nominal parameter set that the testbench lists itself (the design values, not a block run's), and its first line of output says so. Triggers come at spacings of 99 and 101 clocks, at offsets between clock edges, with one trigger during a frame, and the settings change between frames. Every output is compared at every clock with the testbench's own copy of the table, the synchroniser latency must be the same in every frame, and frames of 0 to 20 fC and a test-pulse frame are decoded from COL and GCOL within 2% of 21.9 fC. A separate reset test (`rtl/sequencer_reset_tb.sv`) counts outputs that are x or z during and after reset, with the trigger toggling and in the middle of a frame, and counts frames started when reset is released with the trigger held high, which must be none. Its failures add to the seq_bench figure.
 
 `flow/run.sh` takes the sequencer through the kit's stock OpenROAD flow scripts (`flow/config.mk`): ihp-sg13g2 on a 100 um die, repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 5% derate (early 0.95, late 1.05) in `flow/sequencer.sdc`. The seq_flow testbench then times the routed design with OpenROAD, one corner at a time, on the flow's own parasitics (6_final.spef). That extraction is at nominal RC, not at each corner's RC.
 
@@ -92,8 +94,18 @@ The sequencer's testbench (`rtl/sequencer_tb.sv`, Icarus) drives the model below
 | g_sf1, b_rest, hold_step | SF1 and S/H from A to B where the column is read, B at the baseline, and the S/H step | cds run |
 | tau_b | S/H pole, the mean delay of B less that of OUT | cds run |
 | g_sf2, col_rest | SF2 and select switch from B to COL, and COL at the baseline | readout run |
-| c_p, c_inj | CLF's parasitic (4 fF) and the injection capacitor (3 fF) | typed in |
-| tau_col, col_fall | COL's settling while selected (5 ns), and its fall through the column's 5 uA sink into 1 pF between selects (5 mV/ns) | typed in |
+| v_dd | the supply, which sets the test pulse's charge | the run's corner |
+
+Every parameter above is required. The model stops with the name of a parameter whose plusarg is missing, and the Tcl that reads a parameter file (`scripts/model.tcl`) refuses a file with a missing or unknown name. A parameter file is written by the model testbench into its run folder (`spec/model/CORNER/parameters.txt`), and every record made from it begins with that corner and that file.
+
+Four values are constants of the model, fixed design values that no block run measures and that cannot be set from outside:
+
+| Constant | Meaning | Value |
+|---|---|---|
+| C_P | CLF's parasitic | 4 fF |
+| C_INJ | the injection capacitor | 3 fF |
+| TAU_COL | COL's settling while selected | 5 ns |
+| COL_FALL | COL's fall between selects, through the column's 5 uA sink into 1 pF | 5 mV/ns |
 
 Each block run is an ngspice deck in `benches/` (`model_csa.sp`, `model_cds.sp`, `model_readout.sp`) that includes the same wire loads as the pixel and the extracted layout of csa and cds. Each block is loaded by its next stage and driven by its real source or a stand-in: the csa sees the pre-charge switch on CLF and the cds stage on OUT, the cds stage is driven through the poly resistor of its settling testbench and loaded by the readout, and the readout's B is set at the levels that the cds run held. The cds run reads B where the column is read, so g_sf1 holds the S/H step and the kick of SEL through SF2 onto C_B. `make model` builds the model and its frame testbench (`model/frames_tb.sv`, which drives it through the sequencer) in Verilator into `build/model/frames`, and runs the model testbench at one corner.
 
@@ -101,77 +113,93 @@ The model has no comparator offset or delay, and no output ceiling. Its switchin
 
 ## Results
 
-Rows of the specification, from the run `signoff run signoff/pixel.toml` (CI's run) at the corners of the configuration: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 60 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with wcs passives at slow and bcs at fast. csa and cds are simulated from their extracted layouts (capacitance only), and comparator, precharge and readout from their schematics with the estimated wire loads. Every figure below therefore comes from this mixed netlist ("extracted core"). Noise is an estimate from .noise weighted by the CDS function 4 sin^2(pi f T_CDS), plus the sampled kT/C terms, because ngspice has no periodic noise analysis.
+Rows of the specification, from the run `signoff run signoff/pixel.toml` (CI's run) at the corners of the configuration: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 60 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with wcs passives at slow and bcs at fast. csa and cds are simulated from their extracted layouts (capacitance only), and comparator, precharge and readout from their schematics with the estimated wire loads. Every figure below therefore comes from this mixed netlist ("extracted core"). Noise is an estimate from .noise, because ngspice has no periodic noise analysis (see the noise testbench below).
 
 | Row | Limit | typ | Worst over corners | Source |
 |---|---|---|---|---|
 | pixel_cycle_typ, pixel_cycle (errors) | 0 | 0 | 0 at every corner | extracted core |
 | supply_current (uA, end of the SEL window) | at most 20 | 17.2 | typical only | extracted core |
-| hg_gain (mV/fC at COL) | 140 to 230 | 202.5 | 184.6 (slow) to 223.6 (fast) | extracted core |
-| hg_enc (electrons, estimate) | at most 40 | 33.2 | 34.9 (slow) | extracted core |
-| lg_range (fC) | at least 21.9 | 38.0 | 33.3 (slow) | extracted core |
-| lg_inl (% of 21.9 fC) | at most 2 | 0.99 | 1.00 (slow) | extracted core |
-| pedestal_step (dB) | at least 20 | 30.0 | 27.0 (slow) | extracted core |
-| switching_spread (sigma/mean, 30 samples) | at most 0.05 | slow only | 0.011 (slow) | extracted core |
-| cds_settling (ns) | at most 200 | slow corners only | 176.4 (slow_cold) | extracted core |
-| csa_stability (degrees) | at least 45 | 85.2 | 84.9 (fast) | extracted core |
-| hg_enc_stretch (electrons) | at most 20 | 33.2 | 34.9 (slow), not met (stretch) | extracted core |
-| lg_enc_stretch (electrons) | at most 150 | 97.8 | 103.1 (slow) | extracted core |
-| model_agreement (% of the pixel's high-gain gain) | at most 3 | 0.43 | 0.75 (slow) | model against extracted core |
-| seq_bench (failures) | 0 | 0 | no corners | sequencer RTL with the model, Icarus |
-| seq_reset (unknown outputs) | 0 | 0 | no corners | sequencer RTL, Icarus |
-| seq_routed (violations) | 0 | 0 | no corners | routed sequencer, stock flow |
-| seq_slack (ns) | at least 0 | 0.133 | hold at fast; setup 4.72 (slow) | routed sequencer, stock flow |
+| hg_gain (mV/fC at COL) | 140 to 230 | 201.5 | 183.8 (slow) to 222.5 (fast) | extracted core |
+| hg_enc (electrons, two-phase estimate) | at most 40 | 30.6 | 32.3 (slow) | extracted core |
+| lg_range (fC) | at least 21.9 | 36.0 | 31.0 (slow) | extracted core |
+| lg_inl (% of the 21.9 fC range) | at most 2 | 0.30 | 0.50 (fast) | extracted core |
+| pedestal_step (dB) | at least 20 | 36.5 | 29.7 (slow_cold) | extracted core |
+| switching_spread (sigma/mean, 30 samples) | at most 0.05 | slow only | 0.010 (slow) | extracted core |
+| cds_settling (ns) | at most 200 | slow corners only | 177.2 (slow) | extracted core |
+| csa_stability (degrees) | at least 45 | 87.0 | 86.3 (fast) | extracted core |
+| hg_enc_stretch (electrons) | at most 20 | 30.6 | 32.3 (slow), not met (stretch) | extracted core |
+| lg_enc_stretch (electrons) | at most 150 | 97.1 | 103.1 (slow) | extracted core |
+| model_agreement (% of the pixel's high-gain gain) | at most 3 | 0.51 | 0.85 (fast) | model against extracted core |
+| seq_bench (failures) | 0 | n/a | 0, no corner | sequencer RTL with the model on nominal parameters, Icarus |
+| seq_reset (unknown outputs) | 0 | n/a | 0, no corner | sequencer RTL, Icarus |
+| seq_routed (violations) | 0 | n/a | 0, no corner | routed sequencer, stock flow |
+| seq_slack (ns) | at least 0 | n/a | 0.142, hold at the fast Liberty corner; setup 4.68 at slow | routed sequencer, stock flow |
+
+The sequencer's four rows come from benches that no corner of the pixel bears on. The RTL runs with ideal delays, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. signoff files these rows under typ, but they have no typical figure, and seq_slack's worst is the hold slack at the fast Liberty corner.
+
+pedestal_step is met at every corner of the run. Over mismatch it was last run on the earlier core, before the noise band moved into cds: in the 30 mismatch samples at slow of `make mc` (outside CI, csa and cds extracted), 4 samples fell below 20 dB, the worst at 18.6 dB. signoff does not judge the pedestal over mismatch, and the miss is on the pending list.
+
+The noise testbench of the same run prints both estimates and the budget behind them (electrons at 70 fF):
+
+| Corner | Static | Two-phase | Input channel | Induced gate | Input 1/f | Load | cds | Clamp kT/C | Reset term | Residual (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 32.4 | 30.6 | 22.2 | 11.9 | 11.6 | 7.9 | 9.1 | 1.7 | 0.45 | 0.34 |
+| slow | 34.0 | 32.3 | 23.2 | 12.5 | 12.5 | 8.3 | 9.6 | 1.9 | 0.87 | 0.63 |
+| slow_cold | 29.4 | 27.9 | 20.1 | 10.5 | 11.2 | 7.0 | 8.3 | 1.6 | 0.25 | 0.21 |
+| fast | 29.7 | 27.9 | 20.5 | 10.7 | 10.4 | 7.1 | 8.2 | 1.5 | 0.16 | 0.13 |
+
+The input device's and load's columns are two-phase figures. hg_enc takes the two-phase estimate, which a seeded transient of the input device's channel noise over 441 frames at typ checked (22.2 electrons, 95% interval 20.8 to 23.8, against 22.2 two-phase and 23.8 static for that source, in `make noise-check`; see the notes on the noise check). With pre-charging disabled the low-gain estimate would be 531 electrons at typ and 562 at slow, against 97 and 103 with it, because the reset switch's frozen charge then reaches the output C_L/C_H times over.
 
 The cycle testbench also prints the figures behind its error count, in the same run:
 
-| Corner | Race frames | Latch moves (ns) | Worst decoded error of the search (fC) | Frame memory (electrons) | Switching point of a 2 ns charge (fC) | p (mV) |
-|---|---|---|---|---|---|---|
-| typ | 36 | 480.4 to 504.5 | 0.10 | 0.8 | 2.50 | 162 |
-| slow | 40 | 480.2 to 504.7 | 0.10 | 0.9 | 3.05 | 118 |
-| slow_cold | 36 | 480.7 to 504.2 | 0.04 | 0.6 | 2.89 | 120 |
-| fast | 39 | 480.3 to 503.4 | 0.09 | 1.7 | 1.98 | 216 |
+| Corner | Race frames | Latch moves (ns) | Worst decoded error of the search (fC) | Frame memory (electrons) | Switching point of a 2 ns charge (fC) | p (mV) | Residual (%) | Test pulse (fC) | GH above VDD (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 38 | 480.0 to 504.3 | 0.04 | 0.8 | 2.41 | 199 | 0.34 | 10.02 | 162 |
+| slow | 38 | 480.4 to 504.7 | 0.06 | 1.0 | 3.01 | 145 | 0.63 | 9.95 | 128 |
+| slow_cold | 37 | 480.1 to 504.2 | 0.04 | 0.2 | 2.83 | 142 | 0.21 | 9.95 | 124 |
+| fast | 41 | 480.3 to 503.3 | 0.04 | 0.6 | 1.86 | 261 | 0.13 | 9.91 | 196 |
 
-A frame of the search counts as an error beyond 0.438 fC (2% of 21.9 fC), and frame memory beyond 20 electrons. signoff labels these rows "met on the schematic", because comparator, precharge and readout are still schematics in the same netlist.
+A frame of the search counts as an error beyond 0.438 fC (2% of 21.9 fC), frame memory beyond 20 electrons, and a residual of the reset step beyond 1%. The test pulse is the last frame's, decoded with its own gain bit. signoff labels these rows "met on the schematic", because comparator, precharge and readout are still schematics in the same netlist.
 
-The drawn blocks are also judged alone: `signoff run signoff/csa.toml` gives csa_loop_drawn (87.3 to 87.6 degrees over the four corners, worst at slow_cold) and `signoff run signoff/cds.toml` gives cds_settling_drawn (182.8 ns at slow and 180.5 ns at slow_cold), each with zero DRC errors and an LVS match.
+The drawn blocks are also judged alone: `signoff run signoff/csa.toml` gives csa_loop_drawn (89.3 to 90.2 degrees over the four corners, worst at fast) and `signoff run signoff/cds.toml` gives cds_settling_drawn (187.2 ns at slow and 195.0 ns at slow_cold), each with zero DRC errors and an LVS match.
 
-The model testbench of the same run gives the model's gain against the pixel's at each corner: 201.5 against 202.4 mV/fC at typ, 183.2 against 184.5 at slow, 186.4 against 187.6 at slow_cold and 224.2 against 223.6 at fast. The sequencer's testbench measured a synchroniser latency of two clocks in every frame, and the stock flow synthesised 134 cells (2,410 um^2) and gave hold slack of 0.385 ns at slow and 0.133 ns at fast and setup slack of 4.72 and 4.89 ns, with zero violations after detailed routing.
+The model testbench of the same run gives the model's gain against the pixel's at each corner: 202.4 against 201.3 mV/fC at typ, 183.9 against 183.6 at slow, 186.9 against 186.8 at slow_cold and 224.3 against 222.4 at fast. The sequencer's testbench measured a synchroniser latency of two clocks in every frame, and the stock flow gave hold slack of 0.406 ns at slow and 0.142 ns at fast and setup slack of 4.68 and 4.87 ns, with zero violations after the last detailed-routing pass.
 
-All four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L fails pedestal_step, OUT routed along IN in the csa layout fails hg_gain (126.4 mV/fC at slow), SF1's current source biased from VBN in `cells/pixel.sp` fails model_agreement (3.6% at slow_cold to 15.1% at fast), and BLINE falling at clock 45 fails seq_bench (58 failures).
+All four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L fails pedestal_step, OUT routed along IN in the csa layout fails hg_gain, SF1's current source biased from VBN in `cells/pixel.sp` fails model_agreement, and BLINE falling at clock 45 fails seq_bench.
 
 `make datasheet` collects these results, the model records and plots into `doc/datasheet.md`.
 
 ## Use
 
-The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, gnuplot and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs tcllib and gnuplot from Debian's packages where they are missing. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff run` ends `SIGNOFF PASS` on every configuration today. The pending list still holds the layouts of comparator, precharge and readout, the whole pixel's area, and the pedestal step over mismatch, which signoff does not judge.
+The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, gnuplot and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs tcllib and gnuplot from Debian's packages where they are missing. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff run` ends `SIGNOFF PASS` on every configuration today. The pending list still holds the layouts of comparator, precharge and readout, the whole tile and its area, the pedestal step over mismatch, which signoff does not judge, and the missed high-gain ENC stretch row.
 
 | Command | What it does |
 |---|---|
-| `make typ` | the cycle testbench at typical: errors, gain, pedestal, switching point, supply current, frame memory and the race frames |
-| `make check` | netlists, layouts, the model, tcltest cases and `signoff run` on every configuration in `signoff/`, then the model records, the datasheet and the pending list (what CI runs) |
-| `make corners CORNER=slow VDD=3.0 TEMP=60` | every testbench at one corner, with optional supply and temperature |
-| `make crossings` | every testbench at the crossings of the ranges, from `signoff/crossings/pixel.toml` |
-| `make mc` | the switching-point, pedestal and cycle testbenches over 30 mismatch samples at slow |
+| `make typ` | cycle at typ: errors, gain, pedestal, switching point, supply current, frame memory and the race frames |
+| `make check` | netlists, layouts, the model, tcltest cases and `signoff run` on every configuration in `signoff/` (every testbench at its corners, switching_spread over 30 mismatch samples at slow, and the planted faults), then the model records, the datasheet and the pending list (what CI runs) |
+| `make corners CORNER=slow VDD=3.0 TEMP=60` | cycle, gain, noise, linearity, pedestal, swpt, settle and loop at one corner without mismatch, with optional supply and temperature. It leaves out model, seq_sim and seq_flow, and switching_spread, which needs the mismatch samples and runs only in `make mc` and `signoff run` |
+| `make crossings` | the same eight testbenches at the four crossings of the ranges, from `signoff/crossings/pixel.toml`, without mismatch |
+| `make mc` | swpt, pedestal and cycle over 30 mismatch samples at slow, which gives switching_spread and the pedestal and cycle over mismatch |
+| `make noise-check` | the noise_check testbench at typ, from `signoff/noise_check/pixel.toml`: the two-phase estimate of the input device's channel noise against a seeded transient of that source alone over 441 frames, outside CI |
 | `make layout` | csa and cds drawn by Magic into `build/layout/` |
 | `make lvs` | DRC and LVS of the drawn blocks through `signoff` |
 | `make pex` | the extracted netlists of the drawn blocks through `signoff`, in `build/extracted/` |
-| `make model CORNER=slow` | the model built in Verilator, its block runs at the corner, and its high-gain gain against the whole pixel's |
-| `make model-transfer`, `make model-sequence` | the model's transfer curve from 0 to 30 fC and a sequence of 10,000 frames from a fixed seed, into `build/model/`, with the parameters of the last whole run at typ (or `MODEL_RUN=build/signoff/pixel.sim.model` after `make model`) |
-| `make sequencer` | the sequencer's testbench and reset test in Icarus |
-| `make flow` | the sequencer through the stock flow, and its slack at the slow and fast corners |
+| `make model CORNER=slow` | the model built in Verilator, then the model testbench at the corner: its csa, cds and readout block runs, the model's and the whole pixel's frames, and model_agreement |
+| `make model-transfer`, `make model-sequence` | the model's transfer curve from 0 to 30 fC and a sequence of 10,000 frames from a fixed seed, into `build/model/`, with the parameters of the last whole run at typ (or `MODEL_RUN=build/signoff/pixel.sim.model` after `make model`). Each record and CSV begins with the corner and the file of its parameters |
+| `make sequencer` | seq_sim's two testbenches in Icarus outside signoff: the sequencer's testbench with the model on nominal parameters, and the reset test |
+| `make flow` | seq_flow outside signoff: the sequencer through the stock flow, its routing violations, and its slack at the slow and fast corners |
 | `make datasheet` | `doc/datasheet.md` and its plots from the results that `make check` and the model records left in `build/` |
-| `make test` | the tcltest cases of the measurement code |
+| `make test` | the tcltest cases of the measurement code, after building the model's Verilator binary, which the model's cases run |
 
 ## Testbenches
 
-Each frame testbench is an ngspice deck in `benches/` with a Tcl script in `scripts/` that prints its figures. The cycle and linearity testbenches are Tcl commands that write and run their own ngspice decks (`scripts/spice.tcl`), because each run chooses the charges of the next.
+Each frame testbench is an ngspice deck in `benches/` with a Tcl script in `scripts/` that prints its figures. The cycle, linearity, noise and model testbenches are Tcl commands that write and run their own ngspice decks (`scripts/spice.tcl`), because each run chooses what the next simulates or needs a netlist of its own.
 
 | Testbench | Figures | Method |
 |---|---|---|
-| cycle | errors, idd_ua, hg_mv_fc, lg_mv_fc, pedestal_mv, p_mv, memory_e, race_frames, race_worst_fc, q_sw_fc | eight frames from power-up (empty, 0.5 fC, empty, 10 fC, empty, 21.9 fC, empty, empty), then race frames: bisection on the charge until the frames whose latch node leaves rest between 480 and 510 ns are at most 1 ns apart. Errors count wrong gain bits read on GCOL, gains outside their windows, a latch not cleared by reset, a column below 0.25 V, an empty frame more than 20 electrons from the empty frame after an empty one, a frame of the search that its gain bit does not decode within 2% of 21.9 fC, and a search that does not close |
+| cycle | errors, idd_ua, hg_mv_fc, lg_mv_fc, pedestal_mv, p_mv, memory_e, residual_pct, tp_fc, gh_over_mv, race_frames, race_worst_fc, q_sw_fc | nine frames from power-up (empty, 0.5 fC, empty, 10 fC, empty, 21.9 fC, empty, empty, and a test pulse as the sequencer drives TP), then race frames: bisection on the charge until the frames whose latch node leaves rest between 480 and 510 ns are at most 1 ns apart. Errors count wrong gain bits read on GCOL, gains outside their windows, a latch not cleared by reset, a column below 0.25 V, an empty frame more than 20 electrons from the empty frame after an empty one, more than 1% of the reset step left when the clamp opens (a single pole fitted to OUT at 189, 289 and 389 ns of an empty frame), a frame of the search that its gain bit does not decode within 2% of 21.9 fC, and a search that does not close |
 | gain | hg_mv_fc | slope of COL over frames of 0.2 to 1.0 fC; a frame with its gain bit set fails the testbench |
-| noise | enc_e, enc_lg_e | .noise of B in the signal phase held static, weighted by the CDS function; IN and CLF are held by noiseless 100 GOhm resistors and A by a replica clamp at 10 pA |
+| noise | enc_e, enc_lg_e, enc_static_e, enc_two_phase_e, the budget, residual_pct, reset_charge_e, enc_lg_no_precharge_e, and both estimates from 30 to 150 fF | the pixel held static in the signal phase, the baseline and reset. Static estimate: .noise at B weighted by 4 sin^2(pi f T_CDS). Two-phase estimate for the input device and the load: a 0 V source in series with each gate gives their transfers, the signal sample through the signal-phase transfer to B and the baseline sample V(OUT) - V(A) through the baseline-phase transfer times the gain from OUT to B, 410 ns earlier, with their phases; the rest statically weighted. Both add the clamp's kT/C (.noise of the clamp alone in the baseline) and the reset term, the frozen charge on IN (.noise of IN in reset on the capacitance to ground) times the residual measured as in cycle. IN, CLF and A are held by noiseless 100 GOhm resistors, A through its flattened name. Low gain adds the charge sampled on CLF, with C_L and C_P fitted to the AC response |
 | linearity | range_fc, inl_pct | frames from 0.25 to 30 fC, the switching point bracketed to 0.01 fC, frames every 0.01 fC through the first 0.3 fC above it, and charges beyond 30 fC until a frame leaves the band. Each frame is decoded with its own gain bit against slopes fitted through one empty frame's pedestal. INL is the worst decoded error up to 21.9 fC in percent of it, and the range ends below the first frame outside 2% of 21.9 fC |
 | pedestal | suppression_db | two pixels, pre-charging running and disabled, FORCE at 500 ns in two frames in a row, steps against unforced frames |
 | swpt | q_sw_fc | 1.3 fC, then a slow ramp to 3.0 fC with VTHR fixed; charge at the flip |
@@ -179,11 +207,12 @@ Each frame testbench is an ngspice deck in `benches/` with a Tcl script in `scri
 | loop | pm_deg | closed-loop AC in both gains with the CDS clamped and released; a capacitive feedback network fitted to V(IN) and V(OUT) gives the loop gain |
 | csa_loop | pm_deg | the loop testbench on csa alone, with the next stages' inputs as kit devices at OUT |
 | cds_settle | time_ns | cds alone driven through a poly resistor standing for the CSA's output resistance, B loaded by the readout's input |
+| noise_check | transient_e, its 95% interval, two_phase_e, static_e | outside CI: a trrandom source in series with the input device's gate, sized from the white level of its channel noise in .noise, over 9 run folders of 50 frames with fixed seeds and one ngspice thread each; the held value of B in every frame but the first of each folder, against both estimates for that source alone |
 | model | gain_error_pct, model_mv_fc, pixel_mv_fc | the csa, cds and readout runs give the model's parameters (printed), the model runs the frames of the gain testbench through the sequencer, and the whole pixel runs the same frames; the error is in percent of the pixel's gain. A failed simulation fails the testbench |
-| seq_sim | failures, unknown_outputs | the sequencer's testbench and reset test, compiled and run by Icarus; no corner bears on them |
+| seq_sim | failures, unknown_outputs | the sequencer's testbench, with the model on nominal parameters, and the reset test, compiled and run by Icarus; no corner bears on them |
 | seq_flow | route_violations, worst_slack_ns | the stock flow, the detailed router's last violation count, and the worst of setup and hold slack at both corners |
 
-The switching point of the cycle and linearity testbenches is that of a 2 ns charge and includes the comparator's delay, so it reads up to 0.35 fC above the swpt figure (0.02 fC at fast, 0.34 fC at slow).
+The switching point of the cycle and linearity testbenches is that of a 2 ns charge and includes the comparator's delay, so it reads above the swpt figure.
 
 ## Folders
 

@@ -105,8 +105,10 @@ proc datasheet::check_spec {path spec} {
     return $spec
 }
 
-proc datasheet::limits {path} {
-    set result [dict create kind "" specs {} corners {}]
+# the tables of a TOML file in order, each as its name ("" for the top) and a dict of its keys;
+# with keys given, only those are read and other lines are passed over
+proc datasheet::blocks {path {keys {}}} {
+    set result {}
     set table ""
     set block {}
     set line_number 0
@@ -118,22 +120,39 @@ proc datasheet::limits {path} {
             continue
         }
         if {[regexp {^\[\[?\s*([A-Za-z0-9_.]*)\s*\]\]?$} $line -> name]} {
-            switch -- $table {
-                spec {dict lappend result specs [check_spec $path $block]}
-                corner {dict lappend result corners $block}
-            }
+            lappend result [list $table $block]
             set table $name
             set block {}
             continue
         }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key text]} {
+        set parsed [regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.+)$} $line -> key text]
+        if {[llength $keys]} {
+            if {$parsed && $key in $keys} {
+                dict set block $key [toml_value $path $line_number $text]
+            }
+            continue
+        }
+        if {!$parsed} {
             fail "$path line $line_number: cannot parse \"$line\""
         }
-        set value [toml_value $path $line_number $text]
-        if {$table eq "" && $key eq "kind"} {
-            dict set result kind $value
+        dict set block $key [toml_value $path $line_number $text]
+    }
+    return $result
+}
+
+proc datasheet::limits {path} {
+    set result [dict create kind "" specs {} corners {}]
+    foreach item [blocks $path] {
+        lassign $item table block
+        switch -- $table {
+            "" {
+                if {[dict exists $block kind]} {
+                    dict set result kind [dict get $block kind]
+                }
+            }
+            spec {dict lappend result specs [check_spec $path $block]}
+            corner {dict lappend result corners $block}
         }
-        dict set block $key $value
     }
     if {[dict get $result kind] eq ""} {
         fail "$path: no kind"
@@ -148,26 +167,13 @@ proc datasheet::limits {path} {
 # the name and no_corners keys of [[bench]] blocks are read
 proc datasheet::no_corner_benches {path} {
     set result [dict create]
-    set table ""
-    set block {}
-    set line_number 0
-    # an empty table at the end closes the last block
-    foreach line [concat [split [read_text $path] \n] {{[]}}] {
-        incr line_number
-        set line [string trim $line]
-        if {[regexp {^\[\[?\s*([A-Za-z0-9_.]*)\s*\]\]?$} $line -> name]} {
-            if {$table eq "bench" && [dict exists $block no_corners]} {
-                if {![dict exists $block name]} {
-                    fail "$path: a \[\[bench\]\] block has no name"
-                }
-                dict set result [dict get $block name] [dict get $block no_corners]
+    foreach item [blocks $path {name no_corners}] {
+        lassign $item table block
+        if {$table eq "bench" && [dict exists $block no_corners]} {
+            if {![dict exists $block name]} {
+                fail "$path: a \[\[bench\]\] block has no name"
             }
-            set table $name
-            set block {}
-            continue
-        }
-        if {$table eq "bench" && [regexp {^(name|no_corners)\s*=\s*(.+)$} $line -> key text]} {
-            dict set block $key [toml_value $path $line_number $text]
+            dict set result [dict get $block name] [dict get $block no_corners]
         }
     }
     return $result

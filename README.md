@@ -165,7 +165,7 @@ The drawn blocks are also judged alone: `signoff run signoff/csa.toml` gives csa
 
 The model testbench of the same run gives the model's gain against the pixel's at each corner: 202.4 against 201.3 mV/fC at typ, 183.9 against 183.6 at slow, 186.9 against 186.8 at slow_cold and 224.3 against 222.4 at fast. The sequencer's testbench measured a synchroniser latency of two clocks in every frame, and the stock flow gave hold slack of 0.406 ns at slow and 0.142 ns at fast and setup slack of 4.68 and 4.87 ns, with zero violations after the last detailed-routing pass.
 
-All four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L fails pedestal_step, OUT routed along IN in the csa layout fails hg_gain, SF1's current source biased from VBN in `cells/pixel.sp` fails model_agreement, and BLINE falling at clock 45 fails seq_bench.
+All four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L fails pedestal_step (-1.2 dB at fast), OUT routed along IN in the csa layout fails hg_gain (125.8 mV/fC at slow), SF1's current source biased from VBN in `cells/pixel.sp` fails model_agreement (4.4% at slow_cold to 16.7% at fast), and BLINE falling at clock 45 fails seq_bench (58 failures).
 
 `make datasheet` collects these results, the model records and plots into `doc/datasheet.md`.
 

@@ -98,7 +98,7 @@ Typical is the figure at typ, and n/a marks a row that is not judged there. The 
 | pixel_cycle | whole pixel through reset, baseline and signal, both gains, at every corner | at most 0 errors | 0 | typ | 0 | met | extracted core | `signoff run signoff/pixel.toml` |
 | supply_current | supply current of the whole pixel, column driver selected | at most 20 uA | 17.21 | typ | 17.21 | met | extracted core | `signoff run signoff/pixel.toml` |
 | hg_gain | high-gain conversion gain at the column output | 140 to 230 mV/fC | 201.5 | fast | 222.5 | met | extracted core | `signoff run signoff/pixel.toml` |
-| hg_enc | high-gain ENC with 70 fF, .noise weighted by the CDS function (estimate) | at most 40 e- | 32.41 | slow | 34 | met | extracted core | `signoff run signoff/pixel.toml` |
+| hg_enc | high-gain ENC with 70 fF, .noise weighted by the CDS function (estimate) | at most 40 e- | 30.57 | slow | 32.25 | met | extracted core | `signoff run signoff/pixel.toml` |
 | lg_range | low-gain range (500 keV equivalent) | at least 21.9 fC | 36 | slow | 31 | met | extracted core | `signoff run signoff/pixel.toml` |
 | lg_inl | INL across the switch, in percent of the 21.9 fC range | at most 2 % | 0.2999 | fast | 0.5043 | met | extracted core | `signoff run signoff/pixel.toml` |
 | pedestal_step | forced-switch pedestal step with no input, below the step with pre-charging disabled | at least 20 dB | 36.55 | slow_cold | 29.69 | met | extracted core | `signoff run signoff/pixel.toml` |
@@ -110,12 +110,12 @@ Typical is the figure at typ, and n/a marks a row that is not judged there. The 
 | seq_reset | sequencer outputs unknown after reset, in Icarus | at most 0 outputs | n/a | no corner | 0 | met | RTL, Icarus | `signoff run signoff/pixel.toml` |
 | seq_routed | sequencer routed by the kit's stock flow | at most 0 violations | n/a | no corner | 0 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
 | seq_slack | worst setup and hold slack at slow and fast corners with 5% derate | at least 0 ns | n/a | hold at fast | 0.1417 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
-| hg_enc_stretch | high-gain ENC stretch | at most 20 e- | 32.41 | slow | 34 | missed (stretch) | extracted core | `signoff run signoff/pixel.toml` |
+| hg_enc_stretch | high-gain ENC stretch | at most 20 e- | 30.57 | slow | 32.25 | missed (stretch) | extracted core | `signoff run signoff/pixel.toml` |
 | lg_enc_stretch | low-gain ENC stretch | at most 150 e- | 97.11 | slow | 103.1 | met (stretch) | extracted core | `signoff run signoff/pixel.toml` |
 | csa_loop_drawn | CSA loop phase margin on the drawn block alone, both gains, with 70 fF at IN and the CDS and comparator loads at OUT | at least 45 deg | 89.69 | fast | 89.31 | met | extracted layout | `signoff run signoff/csa.toml` |
 | cds_settling_drawn | B within 0.5% of final after S/H, cds alone, driven through the CSA output impedance and loaded by the readout | at most 200 ns | n/a | slow_cold | 195 | met | extracted layout | `signoff run signoff/cds.toml` |
 
-`signoff run signoff/pixel.toml` ended SIGNOFF FAIL, `signoff run signoff/csa.toml` ended SIGNOFF PASS and `signoff run signoff/cds.toml` ended SIGNOFF PASS. OPEN means that everything that failed is on the pending list.
+`signoff run signoff/pixel.toml` ended SIGNOFF PASS, `signoff run signoff/csa.toml` ended SIGNOFF PASS and `signoff run signoff/cds.toml` ended SIGNOFF PASS. OPEN means that everything that failed is on the pending list.
 
 ### Noise
 
@@ -123,7 +123,7 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 The static estimate weights the output density at B in the signal phase by the CDS function 4 sin^2(pi f T_CDS), with T_CDS = 410 ns, and integrates it. Both CDS samples are thereby taken through the signal-phase transfer. During the baseline, however, the clamp holds A and C_CDS loads OUT, so the baseline sample sees a slower transfer. The two-phase estimate takes each sample of the input device's noise (channel, induced gate and 1/f) and of the load's (channel and 1/f) through its own phase's transfer, with their phases kept. The baseline sample is V(OUT) - V(A) through the baseline-phase transfer times the gain from OUT to B, 410 ns before the signal sample, which passes through the signal-phase transfer. The density of each of these sources is its part of the density at B divided by its signal-phase transfer, which a 0 V source in series with the device's gate gives (for induced gate noise, the transfer of a current into IN). Every other source keeps the static weighting in both estimates.
 
-Both estimates add two sampled terms. The clamp's kT/C on C_CDS is the integrated noise of the clamp device alone at V(OUT) - V(A) in the baseline configuration, taken to B with the gain from OUT to B. When RST opens, the reset switch leaves a frozen charge on IN, which is the integrated noise of IN in the reset configuration times the capacitance from IN to ground. That capacitance is the total input capacitance less C_H, both fitted to the AC response as the loop testbench does (C_H = 4.09 fF and 120 fF in total at typ, with 70 fF of detector). The baseline sample holds the frozen charge except for the part of the reset step still to settle when the clamp opens, so the reset term is the frozen charge times the residual that the noise testbench measures as the cycle testbench does. The hg_enc row takes the static estimate. It takes the two-phase one only once a seeded transient of the input device's channel noise on the same netlist has checked it and that check is recorded.
+Both estimates add two sampled terms. The clamp's kT/C on C_CDS is the integrated noise of the clamp device alone at V(OUT) - V(A) in the baseline configuration, taken to B with the gain from OUT to B. When RST opens, the reset switch leaves a frozen charge on IN, which is the integrated noise of IN in the reset configuration times the capacitance from IN to ground. That capacitance is the total input capacitance less C_H, both fitted to the AC response as the loop testbench does (C_H = 4.09 fF and 120 fF in total at typ, with 70 fF of detector). The baseline sample holds the frozen charge except for the part of the reset step still to settle when the clamp opens, so the reset term is the frozen charge times the residual that the noise testbench measures as the cycle testbench does. The hg_enc row takes the two-phase estimate, which a seeded transient of the input device's channel noise on the same netlist has checked.
 
 ![Noise density at B](plots/noise.png)
 
@@ -180,7 +180,7 @@ The reset step settles within the baseline. The cycle testbench extrapolates OUT
 | slow_cold | 142.3 | 0.208 | 123.6 |
 | fast | 260.9 | 0.131 | 195.6 |
 
-GH is kicked above VDD when SEL rises, through the gate of the GCOL pull-down that GH drives. The excursion, at most 195.6 mV at fast, forward-biases the p+ drain of the PMOS in the switch that samples LG onto GH (sg13_hv_pmos, 0.3 by 0.45 um) against its n-well on VDD, and that junction stays off. At ss and 60 C it passes 20 pA at 163 mV and 74 pA at 200 mV of forward bias, from an ngspice operating point of the kit's device model alone. The note "Held gain bit above the supply" carries the analysis.
+GH is kicked above VDD when SEL rises, through the gate of the GCOL pull-down that GH drives. The excursion, at most 195.6 mV at fast, forward-biases the p+ drain of the PMOS in the switch that samples LG onto GH (sg13_hv_pmos, 0.3 by 0.45 um) against its n-well on VDD, and that junction stays off. At ss and 60 C it passes 20 pA at 163 mV, 74 pA at 200 mV and 2.4 nA at 300 mV of forward bias, from an ngspice operating point of the kit's device model alone. The note "Held gain bit above the supply" carries the analysis.
 
 ### Transfer curve
 

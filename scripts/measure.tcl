@@ -440,22 +440,41 @@ proc measure::enc {freqs density t_cds gain {ktc_v2 0}} {
         }
         incr position
     }
-    # cds weighted trapezoid
+    set variance [cds_variance $freqs [lmap value $density {expr {$value * $value}}] $t_cds]
+    set variance [expr {$variance + $ktc_v2}]
+    return [expr {sqrt($variance) / $gain / $electron_charge}]
+}
+
+# variance of a power density (V^2/Hz) through two samples t_cds apart, subtracted: the trapezoid
+# of the density weighted by 4 sin^2(pi f t_cds)
+proc measure::cds_variance {freqs power t_cds} {
+    RequirePairs cds_variance freqs $freqs power $power 2
+    RequireAscending cds_variance freqs $freqs 1
+    RequireNumber cds_variance t_cds $t_cds
+    if {$t_cds <= 0} {
+        Fail cds_variance "t_cds must be positive, got $t_cds s"
+    }
+    if {[lindex $freqs 0] < 0} {
+        Fail cds_variance "negative frequency [lindex $freqs 0] Hz"
+    }
     set pi [expr {acos(-1.0)}]
     set variance 0.0
     set previous_frequency ""
-    foreach frequency $freqs value $density {
-        set weight [expr {4.0 * sin($pi * $frequency * $t_cds) ** 2}]
-        set integrand [expr {$value * $value * $weight}]
+    set position 0
+    foreach frequency $freqs value $power {
+        if {$value < 0} {
+            Fail cds_variance "power element $position is negative: $value"
+        }
+        set integrand [expr {$value * 4.0 * sin($pi * $frequency * $t_cds) ** 2}]
         if {$previous_frequency ne ""} {
             set variance [expr {$variance + 0.5 * ($integrand + $previous_integrand)
                                 * ($frequency - $previous_frequency)}]
         }
         set previous_frequency $frequency
         set previous_integrand $integrand
+        incr position
     }
-    set variance [expr {$variance + $ktc_v2}]
-    return [expr {sqrt($variance) / $gain / $electron_charge}]
+    return $variance
 }
 
 proc measure::worst {values {which max}} {

@@ -17,10 +17,10 @@ namespace eval noise {
     # noise has checked (make noise-check)
     variable row_estimate two_phase
 
-    # configurations: rst, bline and cdsg levels (fractions of VDD), force, comparator load on
     # noise mechanisms of the kit's MOS devices, as ngspice names their vectors
     variable mechanisms {flicker ibd ibs idid ididedge igd igig igs rbulk rdrain rgate rjund rjuns rsource rwell}
 
+    # configurations: rst, bline and cdsg levels (fractions of VDD), force, comparator load on
     variable configurations {
         signal   {0 0 0 0 1}
         baseline {0 1 1 0 1}
@@ -261,7 +261,6 @@ proc noise::variances {frequencies density signal baseline out_to_b t_cds} {
     lassign $signal - signal_re signal_im
     lassign $baseline - baseline_re baseline_im
     lassign $out_to_b gain_re gain_im
-    set static {}
     set two_phase {}
     foreach f $frequencies value $density sr $signal_re si $signal_im br $baseline_re bi $baseline_im {
         set magnitude [expr {$sr * $sr + $si * $si}]
@@ -275,10 +274,9 @@ proc noise::variances {frequencies density signal baseline out_to_b t_cds} {
         set phase [expr {-2 * $pi * $f * $t_cds}]
         set dr [expr {$sr - ($gr * cos($phase) - $gi * sin($phase))}]
         set di [expr {$si - ($gr * sin($phase) + $gi * cos($phase))}]
-        lappend static [expr {$value * 4 * sin($pi * $f * $t_cds) ** 2}]
         lappend two_phase [expr {$source * ($dr * $dr + $di * $di)}]
     }
-    list [integral $frequencies $static] [integral $frequencies $two_phase]
+    list [measure::cds_variance $frequencies $density $t_cds] [integral $frequencies $two_phase]
 }
 
 # charge gain at B in V/C from the detector's AC current
@@ -313,20 +311,14 @@ proc noise::baseline_pole {transfer} {
     error "the baseline response does not roll off within the sweep"
 }
 
-# the reset step left at the clamp's opening, in percent, from the baseline's AC pole alone
-proc noise::residual_from_pole {cdet} {
-    variable baseline_time
-    set baseline [transfers pole_c$cdet baseline $cdet {detector_ac} {out}]
-    set tau [baseline_pole [dict get $baseline detector_ac out]]
-    expr {100 * exp(-$baseline_time / $tau)}
-}
-
 # every estimate at one detector capacitance, with the reset step left at the clamp's opening
-# (residual, in percent)
-proc noise::estimate {tag cdet residual} {
+# (residual, in percent); with no residual given, the one that the baseline's AC pole gives
+# times scale
+proc noise::estimate {tag cdet residual {scale 1}} {
     variable electron
     variable t_cds
     variable groups
+    variable baseline_time
 
     set signal [transfers ${tag}_signal signal $cdet {detector_ac probe_input probe_load} {xpix.b out in xpix.xcds.a}]
     set baseline [transfers ${tag}_baseline baseline $cdet {detector_ac probe_input probe_load} {out xpix.xcds.a}]
@@ -344,8 +336,7 @@ proc noise::estimate {tag cdet residual} {
         load_channel probe_load
         load_flicker probe_load
     }
-    set static_total [integral $frequencies [lmap value [dict get $spectra total] f $frequencies {
-        expr {$value * 4 * sin(acos(-1) * $f * $t_cds) ** 2}}]]
+    set static_total [measure::cds_variance $frequencies [dict get $spectra total] $t_cds]
     set static_rest $static_total
     set two_phase_total 0.0
     set figures [dict create]
@@ -361,8 +352,7 @@ proc noise::estimate {tag cdet residual} {
     }
 
     # the rest, statically weighted: cds and everything else
-    set cds [integral $frequencies [lmap value [dict get $spectra cds] f $frequencies {
-        expr {$value * 4 * sin(acos(-1) * $f * $t_cds) ** 2}}]]
+    set cds [measure::cds_variance $frequencies [dict get $spectra cds] $t_cds]
     dict set figures cds [list $cds $cds]
     set other [expr {$static_rest - $cds}]
     dict set figures other [list $other $other]
@@ -377,12 +367,17 @@ proc noise::estimate {tag cdet residual} {
     lassign [capacitances [dict get $signal detector_ac]] c_h total
     set c_ground [expr {$total - $c_h}]
     set frozen [expr {$c_ground * [integrated ${tag}_reset reset $cdet in]}]
+    set tau [baseline_pole [dict get $baseline detector_ac out]]
+    set pole_residual [expr {100 * exp(-$baseline_time / $tau)}]
+    if {$residual eq ""} {
+        set residual [expr {$scale * $pole_residual}]
+    }
     set reset [expr {($frozen * $gain * $residual / 100) ** 2}]
     dict set figures reset [list $reset $reset]
 
     set static [expr {$static_total + $clamp + $reset}]
     set two_phase [expr {$two_phase_total + $static_rest + $clamp + $reset}]
-    set result [dict create gain $gain c_h $c_h c_total $total residual $residual \
+    set result [dict create gain $gain c_h $c_h c_total $total residual $residual pole_residual $pole_residual \
         frozen_e [expr {$frozen / $electron}] \
         static_e [expr {sqrt($static) / $gain / $electron}] \
         two_phase_e [expr {sqrt($two_phase) / $gain / $electron}] \
@@ -407,8 +402,7 @@ proc noise::low_gain {cdet high} {
     set spectra [spectra low_spectra low $cdet {}]
     set frequencies [dict get $spectra frequencies]
     set gain [charge_gain [dict get $signal detector_ac xpix.b]]
-    set static [integral $frequencies [lmap value [dict get $spectra total] f $frequencies {
-        expr {$value * 4 * sin(acos(-1) * $f * $t_cds) ** 2}}]]
+    set static [measure::cds_variance $frequencies [dict get $spectra total] $t_cds]
 
     lassign [capacitances [dict get $signal detector_ac]] feedback total
     set c_l [expr {$feedback - [dict get $high c_h]}]
@@ -472,10 +466,7 @@ proc noise::main {} {
     prepare
 
     # the reset step left when the clamp opens, measured as the cycle testbench does
-    set waves [spice::frames baseline {0 0} {{out v(out)}}]
-    set t [frames::start 1]
-    set residual [cycle::residual [frames::at $waves out [expr {$t + $cycle::reset_at}]] \
-        [lmap point $cycle::baseline_points {frames::at $waves out [expr {$t + $point}]}]]
+    set residual [cycle::frame_residual [spice::frames baseline {0 0} {{out v(out)}}] 1]
 
     set high [estimate hg $detector $residual]
     set low [low_gain $detector $high]
@@ -503,9 +494,13 @@ proc noise::main {} {
 
     # against the detector's capacitance; the reset term takes the residual that the baseline's
     # AC pole gives, scaled to the transient's at the nominal detector
-    set scale [expr {$residual / [residual_from_pole $detector]}]
+    set scale [expr {$residual / [dict get $high pole_residual]}]
     foreach cdet $detectors {
-        set sweep [estimate c$cdet $cdet [expr {$scale * [residual_from_pole $cdet]}]]
+        if {$cdet == $detector} {
+            set sweep $high
+        } else {
+            set sweep [estimate c$cdet $cdet "" $scale]
+        }
         dict set figures enc_static_c${cdet}_e [dict get $sweep static_e]
         dict set figures enc_two_phase_c${cdet}_e [dict get $sweep two_phase_e]
         dict set figures residual_c${cdet}_pct [dict get $sweep residual]

@@ -60,6 +60,15 @@ proc cycle::residual {reset points} {
     expr {100.0 * $remaining / $step}
 }
 
+# the residual of the reset step in one empty frame of a run
+proc cycle::frame_residual {waves frame} {
+    variable reset_at
+    variable baseline_points
+    set t [frames::start $frame]
+    residual [frames::at $waves out [expr {$t + $reset_at}]] \
+        [lmap point $baseline_points {frames::at $waves out [expr {$t + $point}]}]
+}
+
 proc cycle::charges {} {
     variable frames
     lmap {charge bit} $frames {set charge}
@@ -78,8 +87,6 @@ proc cycle::figures {waves vdd} {
     variable col_floor
     variable memory_limit_e
     variable tp_frame
-    variable reset_at
-    variable baseline_points
     variable residual_limit_pct
 
     set errors 0
@@ -117,9 +124,7 @@ proc cycle::figures {waves vdd} {
     if {$memory > $memory_limit_e} { incr errors }
 
     # reset step left when the clamp opens
-    set t [frames::start $reference]
-    set residual [residual [frames::at $waves out [expr {$t + $reset_at}]] \
-        [lmap point $baseline_points {frames::at $waves out [expr {$t + $point}]}]]
+    set residual [frame_residual $waves $reference]
     if {$residual > $residual_limit_pct} { incr errors }
 
     # test pulse decoded with its own gain bit

@@ -88,11 +88,13 @@ proc spice::transient {name lines vectors stop} {
 # holds the csa, and falls at clock 41, through the sequencer's 1 kOhm with 1 ns edges
 proc spice::test_pulse {frames vdd} {
     variable tp_fall_ns
-    set points {0 0}
-    foreach frame [lsort -integer -unique $frames] {
+    foreach frame $frames {
         if {![string is integer -strict $frame] || $frame < 0} {
             error "test-pulse frame \"$frame\" is not a frame number"
         }
+    }
+    set points {0 0}
+    foreach frame [lsort -integer -unique $frames] {
         set start [expr {1e3 * $frame}]
         set end [expr {$start + $tp_fall_ns}]
         lappend points [format %.4fn [expr {$start + 0.1}]] 0 [format %.4fn [expr {$start + 1.1}]] $vdd \

@@ -444,6 +444,14 @@ test enc-1.4 {white noise plus kT/C} -body {
     measure::enc $frequencies $density 1e-6 $conversion_gain [expr {100e-6 ** 2}]
 } -match percent -result [expr {sqrt(2e-8 + 1e-8) / 50e-6}]
 
+test cds_variance-1.1 {white power over whole periods} -body {
+    measure::cds_variance [evenly_spaced 0 100e6 10001] [lrepeat 10001 1e-16] 1e-6
+} -match percent -result [expr {2 * 1e-16 * 100e6}]
+
+test cds_variance-1.2 {a negative power fails} -body {
+    measure::cds_variance {1 10 100} {1e-16 -1e-16 1e-16} 1e-6
+} -returnCodes error -match glob -result {measure::cds_variance: power element 1 is negative*}
+
 test enc-2.1 {zero gain} -body {
     measure::enc {1 10} {1e-9 1e-9} 1e-6 0
 } -returnCodes error -match glob -result {measure::enc: gain must be positive, got 0*}

@@ -287,9 +287,9 @@ The rows and parts below are on the pending list and are not met or not built ye
 | Item | Reason |
 |---|---|
 | `layout-comparator` | not drawn yet; its cmp_latch testbench, with the bisection on the latch node through the close of the decision window, comes with it |
-| `layout-precharge` | not drawn yet |
-| `layout-readout` | not drawn yet |
-| `layout-pixel` | the whole tile is not drawn yet, so its pitch, supply mesh, IN landing, line isolation, pin table with extracted loads and the wire include from its extraction are still to come |
+| `layout-precharge` | not drawn yet; its pc_step testbench on the drawn csa and pre-charge switch comes with it |
+| `layout-readout` | not drawn yet; its col_settle testbench into the 1 pF column comes with it |
+| `layout-pixel` | the whole tile and its configuration with hg_gain_drawn are not drawn yet, so its pitch, supply mesh, IN landing, line isolation, pin table with extracted loads and the wire include from its extraction are still to come |
 | `area-pixel` | the whole pixel's area waits for the comparator, precharge and readout layouts and the tile |
 | `pedestal-mismatch` | 4 of 30 mismatch samples at slow fell below 20 dB (worst 18.6 dB) in make mc on the earlier core, from the column replica's V_PRE offset; not run again since the baseline was settled |
 | `stretch-hg-enc` | the high-gain ENC stretch row is missed at slow with 34.0 e- (static) and 32.3 e- (two-phase) against 20 e-; three recorded attempts show it out of reach within 20 uA and the settling time |

@@ -34,10 +34,11 @@ xinverter_n cdsg_b CDSG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 .subckt loop_case IN OUT VDD VSS lg=0 clamp=0
 vddf vddf VSS {vdd}
 xfixture vddf VSS vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
+xoverflow_bias vddf VSS vof overflow_bias
 vcdsg cdsg VSS {clamp}
 vlg lg VSS {lg}
 vrst rst VSS 0
-xcsa IN OUT clf lg rst vbp vcasp vcasn VDD VSS csa
+xcsa IN OUT clf lg rst vbp vcasp vcasn vof VDD VSS csa
 xnext OUT cdsg vref vthr vbn vbsf VDD VSS next_stages
 xwires IN OUT clf lg VSS VSS wires
 * the pre-charge switch on CLF, open (BLINE low), the size of cells/precharge.sch

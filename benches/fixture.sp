@@ -18,8 +18,9 @@ xmaster_bn VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1
 * follower current and clamp reference
 xfollower_bias VDDF VSS VBSF VREF follower_bias
 
-* replica csa held in reset
-xreplica VPRE VPRE VPRE VSS VDDF VBP VCASP VCASN VDDF VSS csa
+* replica csa held in reset, with its own overflow bias
+xreplica_overflow VDDF VSS vof_replica overflow_bias
+xreplica VPRE VPRE VPRE VSS VDDF VBP VCASP VCASN vof_replica VDDF VSS csa
 
 * threshold setting, raised when the decision window closes (clock 50) and held until the next reset,
 * so that no new decision comes too late for B to settle
@@ -45,3 +46,11 @@ rreference ref_set VREF 1k
 cdec_bsf VBSF VDDF 10p
 cdec_ref VREF VSS 10p
 .ends follower_bias
+
+* overflow gate, about 0.14 V above VBN: enough for 55 uA through the csa's overflow device with
+* IN above -0.3 V, and little enough to keep it under 1 pA at the reset level at 60 C
+.subckt overflow_bias VDDF VSS VOF
+iof VDDF VOF 1.2u
+xmaster_of VOF VOF VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1
+cdec_of VOF VSS 10p
+.ends overflow_bias

@@ -10,6 +10,7 @@ vdd vdd 0 {vdd}
 .subckt loop_case IN OUT VDD VSS force=0 clamp=0 unlatched=0
 vddf vddf VSS {vdd}
 xfixture vddf VSS vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
+xoverflow_bias vddf VSS vof overflow_bias
 xcolumn col gcol vddf VSS column
 vrst rst VSS 0
 vbline bline VSS 0
@@ -21,7 +22,7 @@ vtp tp VSS 0
 
 * the latch has two DC states, so in high gain the comparator's class-A load is turned fully on to leave only the unlatched one
 ebias vbn_case VSS vol='unlatched > 0 ? unlatched : v(vbn)'
-xpix IN OUT clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn_case vbsf VDD VSS pixel_nodes
+xpix IN OUT clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn_case vbsf vof VDD VSS pixel_nodes
 cdetector IN VSS 70f
 rfeedback OUT IN 100g noisy=0
 rclf clf vpre 100g noisy=0

@@ -8,9 +8,10 @@
 vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
 xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
+xoverflow_bias vddf 0 vof overflow_bias
 xphases rst bline cdsg sh sel 0 phases
 
-xcsa in out clf lg rst vbp vcasp vcasn vdd 0 csa
+xcsa in out clf lg rst vbp vcasp vcasn vof vdd 0 csa
 xprecharge clf vpre bline vdd 0 precharge
 xcds out cdsg rst vref sh b vbsf vdd 0 cds
 xwires in out clf lg b 0 wires

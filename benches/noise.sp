@@ -9,6 +9,7 @@
 vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
 xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
+xoverflow_bias vddf 0 vof overflow_bias
 xcolumn col gcol vddf 0 column
 vtp tp 0 0
 vsh sh 0 {vdd}
@@ -22,7 +23,7 @@ vforce force 0 {force_level}
 * leave only the unlatched one
 ebias vbn_case 0 vol='unlatched > 0 ? unlatched : v(vbn)'
 
-xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn_case vbsf vdd 0 pixel_nodes
+xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn_case vbsf vof vdd 0 pixel_nodes
 cdetector in 0 {cdet}
 idetector 0 in dc 0 ac {detector_ac}
 

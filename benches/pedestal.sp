@@ -7,17 +7,18 @@ laurel-frontend pedestal: forced gain switch with no input, pre-charging running
 vdd vdd 0 {vdd}
 vddf vddf 0 {vdd}
 xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture
+xoverflow_bias vddf 0 vof overflow_bias
 xphases rst bline cdsg sh sel 0 phases
 xphases_disabled rst_unused bline_disabled cdsg_unused sh_unused sel_unused 0 phases bline_end=10
 
 * pre-charging running
 xcolumn col gcol vddf 0 column
-xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vdd 0 pixel_nodes
+xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vof vdd 0 pixel_nodes
 cdetector in 0 70f
 
 * pre-charging disabled: BLINE ends with RST
 xcolumn_disabled col_disabled gcol_disabled vddf 0 column
-xpix_disabled in_disabled out_disabled clf_disabled col_disabled gcol_disabled rst bline_disabled cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vdd 0 pixel_nodes
+xpix_disabled in_disabled out_disabled clf_disabled col_disabled gcol_disabled rst bline_disabled cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vof vdd 0 pixel_nodes
 cdetector_disabled in_disabled 0 70f
 
 vtp tp 0 0

@@ -12,6 +12,7 @@ C {iopin.sym} -400 -320 0 0 {name=p5 lab=RST}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=VBP}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=VCASP}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=VCASN}
+C {iopin.sym} -400 -250 0 0 {name=p11 lab=VOF}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=VSS}
 T {amplifier} -20 -480 0 0 0.3 0.3 {}
@@ -36,7 +37,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l13 lab=IN}
 C {lab_pin.sym} 20 -130 0 1 {name=l14 lab=CASCODE}
 C {lab_pin.sym} 20 -100 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -70 0 1 {name=l16 lab=VSS}
-T {input, 8.5 uA in weak inversion, wide for flicker noise} 60 -110 0 0 0.2 0.2 {}
+T {input, 8.5 uA in moderate inversion (gm/Id about 11 per volt), wide for flicker noise} 60 -110 0 0 0.2 0.2 {}
 T {feedback} 300 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C1 model=cap_cmim w=1.5u l=1.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -430 0 0 {name=l17 lab=OUT}
@@ -81,3 +82,11 @@ C {lab_pin.sym} 620 -30 0 1 {name=l42 lab=LG_B}
 C {lab_pin.sym} 620 0 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 620 30 0 1 {name=l44 lab=VSS}
 T {dummy drive} 660 -60 0 0 0.2 0.2 {}
+T {overflow} 900 -480 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -400 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -400 0 0 {name=l45 lab=VOF}
+C {lab_pin.sym} 920 -430 0 1 {name=l46 lab=VDD}
+C {lab_pin.sym} 920 -400 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 920 -370 0 1 {name=l48 lab=IN}
+T {off by about 0.25 V at the reset level, so under 1 pA at 60 C; carries the 55 uA of an over-range
+charge with IN above -0.3 V, where the n+ junctions on IN and CLF would inject into the substrate; 0.7 fF} 960 -410 0 0 0.2 0.2 {}

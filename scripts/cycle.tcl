@@ -39,6 +39,17 @@ namespace eval cycle {
     }
     # nodes of a frame, kept in the first deck for the datasheet's waveforms
     variable frame_probes {{a v(xpix.xcds.a)} {b v(xpix.b)} {gh v(xpix.xreadout.gh)}}
+
+    # over range: multiples of full scale and the time a sensor takes to deliver them (ns), each
+    # frame followed by an empty one, after two empty frames whose second is the reference. IN or
+    # CLF below the floor is an error; an empty frame further than overrange_memory_e from the
+    # reference is printed and counted in overrange_misses, apart from the errors, because the
+    # fixture's bias lines still carry part of the over-range frame into the next one
+    variable full_scale_fc 21.9
+    variable overrange {10 20 50 20 500 200}
+    variable overrange_floor -0.3
+    variable overrange_memory_e 1
+    variable overrange_probes {{col v(col)} {gcol v(gcol)} {in v(in)} {clf v(clf)}}
 }
 
 # the reset step's final value and what is left of it at the last point, from three equally
@@ -136,6 +147,56 @@ proc cycle::figures {waves vdd} {
     dict create errors $errors idd_ua $idd hg_mv_fc $hg lg_mv_fc $lg \
         pedestal_mv [expr {1e3 * $empty}] p_mv [expr {1e3 * [lindex $pedestal $reference]}] \
         memory_e $memory residual_pct $residual tp_fc $tp gh_over_mv $gh_over
+}
+
+proc cycle::overrange_frames {} {
+    variable full_scale_fc
+    variable overrange
+    set charges {0 0}
+    set durations {{} {}}
+    foreach {multiple duration} $overrange {
+        lappend charges [expr {$multiple * $full_scale_fc}] 0
+        lappend durations $duration {}
+    }
+    list $charges $durations
+}
+
+# lowest IN and CLF in each over-range frame, and how far the empty frame after it reads from the
+# empty frame after an empty one, in electrons at the high-gain gain
+proc cycle::overrange_figures {waves hg_mv_fc} {
+    variable overrange
+    variable overrange_floor
+    variable overrange_memory_e
+    if {![string is double -strict $hg_mv_fc] || $hg_mv_fc <= 0} {
+        error "high-gain gain \"$hg_mv_fc\" is not a gain in mV/fC"
+    }
+    set reference [frames::read $waves col 1]
+    set errors 0
+    set misses 0
+    set lines {}
+    set lowest_in {}
+    set lowest_clf {}
+    set memory {}
+    set frame 2
+    foreach {multiple duration} $overrange {
+        set from [frames::start $frame]
+        set to [frames::start [expr {$frame + 1}]]
+        set in [frames::minimum $waves in $from $to]
+        set clf [frames::minimum $waves clf $from $to]
+        set after [expr {abs([frames::read $waves col [expr {$frame + 1}]] - $reference) \
+            / ($hg_mv_fc * 1e-3) * 1e-15 / $measure::electron_charge}]
+        if {$in < $overrange_floor} { incr errors }
+        if {$clf < $overrange_floor} { incr errors }
+        if {$after > $overrange_memory_e} { incr misses }
+        lappend lowest_in $in
+        lappend lowest_clf $clf
+        lappend memory $after
+        lappend lines [format "overrange: %g x full scale over %g ns, lowest IN %.3f V, lowest CLF %.3f V, next frame %.2f e-%s" \
+            $multiple $duration $in $clf $after [expr {$after > $overrange_memory_e ? " (more than $overrange_memory_e e-)" : ""}]]
+        incr frame 2
+    }
+    dict create errors $errors overrange_misses $misses overrange_in_v [measure::worst $lowest_in min] \
+        overrange_clf_v [measure::worst $lowest_clf min] overrange_memory_e [measure::worst $memory] lines $lines
 }
 
 # time at which the latch node first leaves its rest, or an empty string
@@ -248,8 +309,16 @@ proc cycle::main {} {
     }} $vdd $probes]
     set race [race_figures [search $simulate $race_start $race_window $race_step $race_resolution_fc $race_rounds] $figures]
 
-    foreach line [dict get $race lines] { puts $line }
-    dict set figures errors [expr {[dict get $figures errors] + [dict get $race errors]}]
+    variable overrange_probes
+    lassign [overrange_frames] charges durations
+    set over [overrange_figures [spice::frames overrange $charges $overrange_probes {} $durations] \
+        [dict get $figures hg_mv_fc]]
+
+    foreach line [concat [dict get $race lines] [dict get $over lines]] { puts $line }
+    dict set figures errors [expr {[dict get $figures errors] + [dict get $race errors] + [dict get $over errors]}]
+    foreach name {overrange_in_v overrange_clf_v overrange_memory_e overrange_misses} {
+        dict set figures $name [dict get $over $name]
+    }
     foreach name {race_frames race_worst_fc q_sw_fc} {
         dict set figures $name [dict get $race $name]
     }

@@ -85,6 +85,22 @@ proc frames::average {waves name t0 t1} {
     expr {[integral $waves $name $t0 $t1] / ($t1 - $t0)}
 }
 
+# lowest sample from t0 to t1, with both ends interpolated
+proc frames::minimum {waves name t0 t1} {
+    set times [dict get $waves time]
+    set values [dict get $waves $name]
+    if {$t0 < [lindex $times 0] || $t1 > [lindex $times end] || $t1 <= $t0} {
+        error "minimum of $name from $t0 to $t1 lies outside the run"
+    }
+    set lowest [expr {min([measure::interp $times $values $t0], [measure::interp $times $values $t1])}]
+    foreach t $times v $values {
+        if {$t <= $t0} continue
+        if {$t >= $t1} break
+        set lowest [expr {min($lowest, $v)}]
+    }
+    return $lowest
+}
+
 proc frames::report {figures} {
     dict for {name value} $figures {
         puts [format "%s = %.6g" $name $value]

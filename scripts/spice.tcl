@@ -15,20 +15,30 @@ proc spice::setting {name} {
     return $::env($name)
 }
 
-# detector current of one 2 ns pulse a frame, charges in fC
-proc spice::detector {charges} {
+# detector current of one pulse a frame, charges in fC; each frame's charge arrives over the
+# given duration in ns, 2 ns where none is given
+proc spice::detector {charges {durations {}}} {
     variable pulse_ns
     variable arrival_ns
+    if {[llength $durations] > [llength $charges]} {
+        error "[llength $durations] durations for [llength $charges] frames"
+    }
     set points {0 0}
     set frame 0
     foreach charge $charges {
         if {![string is double -strict $charge] || $charge < 0} {
             error "charge \"$charge\" of frame $frame is not a charge in fC"
         }
+        set duration [lindex $durations $frame]
+        if {$duration eq ""} {
+            set duration $pulse_ns
+        } elseif {![string is double -strict $duration] || $duration < 1} {
+            error "duration \"$duration\" of frame $frame is not a time of at least 1 ns"
+        }
         if {$charge > 0} {
             set start [expr {1e3 * $frame + $arrival_ns}]
-            set end [expr {$start + $pulse_ns}]
-            set current [expr {$charge * 1e-15 / ($pulse_ns * 1e-9)}]
+            set end [expr {$start + $duration}]
+            set current [expr {$charge * 1e-15 / ($duration * 1e-9)}]
             lappend points [format %.4fn $start] 0 [format %.4fn [expr {$start + 0.1}]] [format %.9g $current] \
                 [format %.4fn $end] [format %.9g $current] [format %.4fn [expr {$end + 0.1}]] 0
         }
@@ -104,9 +114,9 @@ proc spice::test_pulse {frames vdd} {
 }
 
 # frames of the given charges through the whole pixel, with the test pulse in tp_frames
-proc spice::frames {name charges vectors {tp_frames {}}} {
+proc spice::frames {name charges vectors {tp_frames {}} {durations {}}} {
     set stop [format %.0fn [expr {1e3 * [llength $charges]}]]
-    set lines [list ".include @ROOT@/benches/frame.sp" "vforce force 0 0" [detector $charges]]
+    set lines [list ".include @ROOT@/benches/frame.sp" "vforce force 0 0" [detector $charges $durations]]
     if {[llength $tp_frames]} {
         lappend lines {*}[test_pulse $tp_frames [frames::supply]]
     } else {

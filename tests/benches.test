@@ -387,3 +387,64 @@ test cycle-2.4 {an open search counts as an error} -body {
 } -result 1
 
 cleanupTests
+
+# frames of the over-range deck: two empty frames, then 10, 50 and 500 times full scale each
+# followed by an empty one; IN falls to the given lowest level in each over-range frame and
+# CLF stays 0.2 V above it, and each empty frame reads the given extra volts
+proc overrange_waves {lowest extra} {
+    synthetic 8 [list apply {{lowest extra t} {
+        set frame [expr {min(int($t / 1e-6), 7)}]
+        set local [expr {$t - $frame * 1e-6}]
+        set low [lindex $lowest [expr {($frame - 2) / 2}]]
+        set in [expr {$frame >= 2 && $frame % 2 == 0 && $local > 420e-9 && $local < 700e-9 ? $low : 0.7}]
+        dict create col [expr {$local < 880e-9 ? 0.3 : 1.0 + [lindex $extra $frame]}] gcol 3.3 \
+            in $in clf [expr {$in + 0.2}]
+    }} $lowest $extra]
+}
+
+test overrange-1.1 {charges and durations of the over-range deck} -body {
+    cycle::overrange_frames
+} -result {{0 0 219.0 0 1095.0 0 10950.0 0} {{} {} 20 {} 20 {} 200 {}}}
+
+test overrange-1.2 {lowest IN and CLF and the next frame in electrons} -body {
+    # 0.2 mV at 200 mV/fC is 1 aC, 6.24 electrons
+    set result [cycle::overrange_figures [overrange_waves {-0.1 -0.25 0.05} {0 0 0 0 0 0 0 0.2e-3}] 200]
+    pick $result {errors overrange_misses overrange_in_v overrange_clf_v overrange_memory_e}
+} -match percent -result {0 1 -0.25 -0.05 6.24}
+
+test overrange-1.3 {IN below -0.3 V is an error wherever it falls} -body {
+    pick [cycle::overrange_figures [overrange_waves {-0.35 0.0 0.0} {0 0 0 0 0 0 0 0}] 200] {errors overrange_in_v}
+} -result {1 -0.35}
+
+test overrange-1.4 {IN below -0.3 V in the last frame, and CLF too} -body {
+    pick [cycle::overrange_figures [overrange_waves {0.0 0.0 -0.6} {0 0 0 0 0 0 0 0}] 200] {errors overrange_in_v overrange_clf_v}
+} -match percent -result {2 -0.6 -0.4}
+
+test overrange-1.5 {the empty frame after the first over-range frame is compared too} -body {
+    pick [cycle::overrange_figures [overrange_waves {0.0 0.0 0.0} {0 0 0 -0.1e-3 0 0 0 0}] 200] {overrange_misses overrange_memory_e}
+} -match percent -result {1 3.12}
+
+test overrange-1.6 {a gain that is no gain is refused} -body {
+    cycle::overrange_figures [overrange_waves {0.0 0.0 0.0} {0 0 0 0 0 0 0 0}] oops
+} -returnCodes error -match glob -result {*not a gain*}
+
+test minimum-1.1 {lowest sample inside a window, ends interpolated} -body {
+    set waves [dict create time {0 1 2 3 4} v {5 3 4 1 2}]
+    list [frames::minimum $waves v 0.5 2.5] [frames::minimum $waves v 0 4]
+} -result {2.5 1}
+
+test minimum-1.2 {a window outside the run is refused} -body {
+    frames::minimum [dict create time {0 1} v {1 2}] v 0 3
+} -returnCodes error -match glob -result {*outside the run*}
+
+test detector-1.1 {a 2 ns pulse by default and a 20 ns pulse where given} -body {
+    spice::detector {0 1 10} {{} {} 20}
+} -result {idetector in charge pwl(0 0 1410.0000n 0 1410.1000n 5e-07 1412.0000n 5e-07 1412.1000n 0 2410.0000n 0 2410.1000n 5e-07 2430.0000n 5e-07 2430.1000n 0)}
+
+test detector-1.2 {a duration that is no time is refused} -body {
+    spice::detector {0 1} {{} 0.5}
+} -returnCodes error -match glob -result {*not a time*}
+
+test detector-1.3 {more durations than frames are refused} -body {
+    spice::detector {1} {2 2}
+} -returnCodes error -match glob -result {*2 durations for 1 frames*}

@@ -19,12 +19,18 @@ rsh sh_drive SH 1k
 rsel sel_drive SEL 1k
 .ends phases
 
-* column line with its bench sink and gain-bit pull-up
+* column line with its bench sink, and the gain-bit line precharged after each SEL
 .subckt column COL GCOL VDDF VSS
 ccol COL VSS 1p
 isink VDDF sink_gate 5u
 xsink_master sink_gate sink_gate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
 xsink COL sink_gate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 m=1
-rpullup VDDF GCOL 100k
+
+* GCOL precharge: on from 5 ns after SEL ends to 20 ns into the next frame, off during SEL,
+* so that the selected pixel's pull-down meets no pull-up; it is on at time zero, which gives
+* GCOL its level at the operating point
+vprecharge precharge_drive VSS pulse(0 {vdd} 20n 1n 1n {95*clock - 17n} {trigger})
+rprecharge precharge_drive precharge_gate 1k
+xprecharge GCOL precharge_gate VDDF VDDF sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 cgcol GCOL VSS 1p
 .ends column

@@ -38,7 +38,7 @@ N 520 -420 520 -390 {lab=S1}
 C {lab_pin.sym} 520 -390 0 1 {name=l9 lab=S1}
 N 520 -450 620 -450 {lab=VDD}
 C {lab_pin.sym} 620 -450 0 1 {name=l10 lab=VDD}
-T {4 uA, wide for 0.3 V of headroom} 460 -380 0 0 0.2 0.2 {}
+T {4 uA, wide for 0.3 V of headroom; gm/Id 6 per volt, 1.5 V above saturation at slow} 460 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -225 0 0 {name=M2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 520 -255 520 -285 {lab=S1}
 C {lab_pin.sym} 520 -285 0 1 {name=l11 lab=S1}
@@ -48,7 +48,7 @@ N 520 -195 520 -165 {lab=VSS}
 C {lab_pin.sym} 520 -165 0 1 {name=l13 lab=VSS}
 N 520 -225 620 -225 {lab=S1}
 C {lab_pin.sym} 620 -225 0 1 {name=l14 lab=S1}
-T {SF1, well tied to S1} 460 -155 0 0 0.2 0.2 {}
+T {SF1, well tied to S1; gm/Id 9.6 per volt at typ, moderate inversion} 460 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -450 0 0 {name=M4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1020 -480 1020 -510 {lab=S1}
 C {lab_pin.sym} 1020 -510 0 1 {name=l15 lab=S1}

@@ -21,7 +21,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=VBP}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=LOAD}
-T {load, long and narrow so its gm and noise stay low} 60 -410 0 0 0.2 0.2 {}
+T {load, long and narrow so its gm and noise stay low; 0.5 to 0.6 V into triode at every corner, so it passes 6.2 of the master's 8.5 uA} 60 -410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l5 lab=VCASP}
 C {lab_pin.sym} 20 -330 0 1 {name=l6 lab=LOAD}
@@ -37,7 +37,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l13 lab=IN}
 C {lab_pin.sym} 20 -130 0 1 {name=l14 lab=CASCODE}
 C {lab_pin.sym} 20 -100 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -70 0 1 {name=l16 lab=VSS}
-T {input, 8.5 uA in moderate inversion (gm/Id about 11 per volt), wide for flicker noise} 60 -110 0 0 0.2 0.2 {}
+T {input, wide for flicker noise; 6.2 uA in moderate inversion, gm/Id 20 per volt at typ and 18 at slow} 60 -110 0 0 0.2 0.2 {}
 T {feedback} 300 -480 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -400 0 0 {name=C1 model=cap_cmim w=1.5u l=1.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -430 0 0 {name=l17 lab=OUT}

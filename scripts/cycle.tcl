@@ -26,6 +26,11 @@ namespace eval cycle {
     variable range_fc 21.9
     variable band_pct 2
     variable memory_limit_e 20
+    # GCOL's precharge turns on 955 ns into each frame and must restore it within 20 ns after the
+    # largest low-gain frame
+    variable gcol_frame 5
+    variable gcol_precharge 955e-9
+    variable gcol_limit_ns 20
 
     # race search through the close of the decision window
     variable race_start {1.0 1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0}
@@ -141,12 +146,21 @@ proc cycle::figures {waves vdd} {
     # test pulse decoded with its own gain bit
     set tp [decode [lindex $col $tp_frame] [frames::bit $waves gcol $tp_frame $vdd] $empty $hg $lg]
 
+    # GCOL restored after a low-gain frame, to within 1% of the supply
+    variable gcol_frame
+    variable gcol_precharge
+    variable gcol_limit_ns
+    set from [expr {[frames::start $gcol_frame] + $gcol_precharge}]
+    set restored [measure::cross [dict get $waves time] [dict get $waves gcol] [expr {0.99 * $vdd}] rise $from]
+    set gcol_ns [expr {1e9 * ($restored - $from)}]
+    if {$gcol_ns > $gcol_limit_ns} { incr errors }
+
     # highest level of the held gain bit above the supply
     set gh_over [expr {1e3 * ([measure::worst [dict get $waves gh]] - $vdd)}]
 
     dict create errors $errors idd_ua $idd hg_mv_fc $hg lg_mv_fc $lg \
         pedestal_mv [expr {1e3 * $empty}] p_mv [expr {1e3 * [lindex $pedestal $reference]}] \
-        memory_e $memory residual_pct $residual tp_fc $tp gh_over_mv $gh_over
+        memory_e $memory residual_pct $residual tp_fc $tp gh_over_mv $gh_over gcol_restore_ns $gcol_ns
 }
 
 proc cycle::overrange_frames {} {

@@ -270,26 +270,35 @@ test loop-1.2 {a loop that never reaches unity fails} -body {
     loop::margin {{1e3 0.5 0} {1e4 0.2 0}}
 } -returnCodes error -match glob -result {*below 1 at the lowest frequency*}
 
-# frames of the cycle testbench with their gain bits and extra volts on each column value; OUT
+# frames of the cycle testbench with their gain bits and extra volts on each column value; GCOL
+# steps back to the supply at gcol_end into a low-gain frame; OUT
 # steps by 150 mV when reset opens at 100 ns and settles with a pole of tau_ns, the test pulse
 # frame carries 9.9 fC and GH peaks 100 mV above the supply
-proc cycle_waves {bits {extra {0 0 0 0 0 0 0 0 0}} {tau_ns 50}} {
+proc cycle_waves {bits {extra {0 0 0 0 0 0 0 0 0}} {tau_ns 50} {gcol_end 965e-9}} {
     set charges {0 0.5 0 10 0 21.9 0 0 9.9}
-    synthetic 9 [list apply {{charges bits extra tau t} {
+    synthetic 9 [list apply {{charges bits extra tau gcol_end t} {
         set frame [expr {min(int($t / 1e-6), 8)}]
         set local [expr {$t - $frame * 1e-6}]
         set bit [lindex $bits $frame]
         set gain [expr {$bit ? 37 : 180}]
         set out [expr {$local < 100e-9 ? 0.7 : 0.85 - 0.15 * exp(-($local - 100e-9) / ($tau * 1e-9))}]
         dict create col [expr {$local < 880e-9 ? 0.3 : 1.0 + 1e-3 * $gain * [lindex $charges $frame] + [lindex $extra $frame]}] \
-            gcol [expr {$bit && $local >= 880e-9 ? 0.0 : 3.3}] lg 0.0 \
+            gcol [expr {$bit && $local >= 880e-9 && $local < $gcol_end ? 0.0 : 3.3}] lg 0.0 \
             out $out supply -15e-6 latch 0.0 gh [expr {$local > 900e-9 && $local < 910e-9 ? 3.4 : 0.0}]
-    }} $charges $bits $extra $tau_ns]
+    }} $charges $bits $extra $tau_ns $gcol_end]
 }
 
 test cycle-1.1 {figures of a working pixel} -body {
     pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0 1}] 3.3] {errors hg_mv_fc lg_mv_fc p_mv idd_ua pedestal_mv tp_fc gh_over_mv}
 } -match percent -result {0 180 37 150 15 1000 9.9 100}
+
+test cycle-1.9 {GCOL restored 10 ns after its precharge turns on} -body {
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0 1}] 3.3] {errors gcol_restore_ns}
+} -match percent -result {0 10}
+
+test cycle-1.10 {GCOL restored 30 ns after its precharge turns on is an error} -body {
+    pick [cycle::figures [cycle_waves {0 0 0 1 0 1 0 0 1} {0 0 0 0 0 0 0 0 0} 50 985e-9] 3.3] {errors gcol_restore_ns}
+} -match percent -result {1 30}
 
 test cycle-1.2 {a missing gain bit counts one error} -body {
     dict get [cycle::figures [cycle_waves {0 0 0 0 0 1 0 0 1}] 3.3] errors

@@ -9,7 +9,7 @@ BENCHES := cycle gain noise linearity pedestal swpt settle loop
 CORNERS := typ slow slow_cold fast
 CORNER ?= typ
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := csa cds readout
+DRAWN := csa cds readout precharge
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MODEL := build/model/frames
 MODEL_SOURCES := model/pixel.sv model/frames_tb.sv rtl/sequencer.sv

@@ -63,6 +63,7 @@ device m6_gain sg13_hv_nmos {w 1 l 0.45 topc 0 botc 1}
 device m78_dummy sg13_hv_nmos {w 0.5 l 0.45 topc 0 botc 1}
 device m9_drive sg13_hv_pmos {w 0.6 l 0.45 topc 1 botc 0}
 device m10_drive sg13_hv_nmos {w 0.3 l 0.45 topc 1 botc 0}
+device m11_overflow sg13_hv_nmos {w 1 l 0.45 topc 1 botc 0}
 device c1_high cap_cmim {w 1.5 l 1.5 cap_surround 0}
 device c2_low cap_cmim {w 3.2 l 3.2}
 
@@ -81,6 +82,7 @@ set devices {
     M9  m9_drive    1.5  7.9 0.6 0.45 t
     M3  m3_load    10.6  7.9 1.0 6.0  t
     M4  m4_cascode 14.87 7.9 2.0 0.45 t
+    M11 m11_overflow 5.33 6.5 1.0 0.45 t
 }
 foreach {name cell x yb w l side} $devices {
     set dev($name) [list $x $yb $w $l $side]
@@ -124,11 +126,14 @@ box values 0.3um 0.58um 18.4um 0.74um
 sg13g2::hvsubconn_draw
 rect m1 0.2 0.45 18.5 0.85
 stack 8.75 0.65 1 4
-# NWell over the PMOS row, with its VDD tie rail
+# NWell over the PMOS row, with its VDD tie rail in two parts around the overflow device
 rect nwell 0.2 6.35 16.2 10.6
-rect hvnsc 0.9 7.07 15.5 7.23
-rect hvnsd 0.83 7.0 15.57 7.3
-rect m1 0.5 6.95 16.0 7.35
+rect hvnsc 0.9 7.07 3.45 7.23
+rect hvnsd 0.83 7.0 3.52 7.3
+rect hvnsc 7.21 7.07 15.5 7.23
+rect hvnsd 7.14 7.0 15.57 7.3
+rect m1 0.5 6.95 4.0 7.35
+rect m1 [column M11 1] 6.95 16.0 7.35
 
 # NMOS row
 # M1: fingers 1-4 are the input, 0 and 5 are dummies with gate, source and drain on VSS;
@@ -219,6 +224,22 @@ rect m2 1.4 3.75 1.6 7.0
 rect m3 1.4 3.75 1.6 7.0
 stack 1.5 4.0 2 4
 
+# overflow device M11, right above the IN bar with its source on M6's IN column
+# The NWell is notched to keep 0.62 um from its diffusion (NW.d1), and its drain splits the VDD
+# rail, so the rail's left part is joined again on Metal2 above the gate. VOF leaves upwards on
+# Metal3 under the VSS shield, away from IN and CLF.
+box values 4.145um 6.35um 6.515um 8.12um
+erase nwell
+column_wire [column M11 0] 6.3 6.6
+set y [gate_via M11]
+via 2 [gate M11] $y
+rect m3 [expr {[gate M11] - 0.1}] $y [expr {[gate M11] + 0.1}] 10.7
+foreach x {2.5 6.3} {
+    via 1 $x 7.15
+    rect m2 [expr {$x - 0.1}] 7.15 [expr {$x + 0.1}] 8.5
+}
+rect m2 2.4 8.3 6.4 8.5
+
 # NWell row
 # M3: left end VDD, right end LOAD; M4: left end LOAD, right end OUT; M9: right end VDD
 column_wire [column M3 0] 7.3 8.0
@@ -268,6 +289,7 @@ pin RST m3 [gate M5] 0.2
 pin VBP m1 [gate M3] 10.6
 pin VCASP m1 [gate M4] 10.6
 pin VCASN m2 [gate M2] 0.2
+pin VOF m3 [gate M11] 10.6
 pin VDD m1 8.0 6.98
 pin VSS m1 9.0 0.5
 

@@ -9,8 +9,9 @@ BENCHES := cycle gain noise linearity pedestal swpt settle loop
 CORNERS := typ slow slow_cold fast
 CORNER ?= typ
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := csa cds readout precharge
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+DRAWN := csa cds readout precharge comparator
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) build/layout/pixel.gds
+DRAWN_CONFIGS := $(DRAWN) pixel_drawn
 MODEL := build/model/frames
 MODEL_SOURCES := model/pixel.sv model/frames_tb.sv rtl/sequencer.sv
 MODEL_RUN ?= build/signoff/pixel
@@ -47,7 +48,7 @@ endif
 endif
 endif
 
-.PHONY: all netlists layout lvs pex typ corners crossings mc noise-check model model-transfer model-sequence sequencer flow datasheet test check clean
+.PHONY: all netlists layout lvs pex wires typ corners crossings mc noise-check model model-transfer model-sequence sequencer flow datasheet test check clean
 
 all: netlists
 
@@ -61,6 +62,9 @@ build/xschem/%.spice: cells/%.sch
 
 layout: $(LAYOUTS)
 
+# the tile reads the blocks' GDS files
+build/layout/pixel.gds: $(DRAWN:%=build/layout/%.gds)
+
 # each script draws its cell and writes CELL.gds in the folder it runs in
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -69,10 +73,15 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 lvs: netlists layout
-	@for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only drc,lvs || exit 1; done
+	@for config in $(DRAWN_CONFIGS); do signoff run signoff/$$config.toml --only drc,lvs || exit 1; done
 
 pex: netlists layout
 	@for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	signoff extract signoff/pixel_drawn.toml pixel
+
+# the wire loads between blocks that the model's block runs share, from the tile's extraction
+wires: pex
+	tclsh scripts/wires.tcl build/extracted cells/wires.sp
 
 typ: netlists layout
 	signoff sim $(CONFIG) cycle --corner typ

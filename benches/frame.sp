@@ -10,7 +10,7 @@ xfixture vddf 0 vbp vcasp vcasn vbn vbsf vpre vthr vref fixture vthr_block={vthr
 xoverflow_bias vddf 0 vof overflow_bias
 xphases rst bline cdsg sh sel 0 phases
 xcolumn col gcol vddf 0 column
-xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vof vdd 0 pixel_nodes
+xpix in col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vof vdd 0 pixel
 .param vthr_block=1.0
 
 * detector, with the charge current read through vcharge

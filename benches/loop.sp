@@ -14,7 +14,11 @@ xoverflow_bias vddf VSS vof overflow_bias
 xcolumn col gcol vddf VSS column
 vrst rst VSS 0
 vbline bline VSS 0
-vcdsg cdsg VSS {clamp}
+* an open clamp leaves A with no DC path, so in the released cases CDSG sits at the gate voltage of
+* a replica clamp passing 10 pA, which makes the clamp a resistor of a few GOhm
+ireplica vddf replica_gate 10p
+xreplica_clamp replica_gate replica_gate vref VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+ecdsg cdsg VSS vol='clamp > 0 ? clamp : v(replica_gate)'
 vsh sh VSS {vdd}
 vsel sel VSS 0
 vforce force VSS {force}
@@ -22,12 +26,11 @@ vtp tp VSS 0
 
 * the latch has two DC states, so in high gain the comparator's class-A load is turned fully on to leave only the unlatched one
 ebias vbn_case VSS vol='unlatched > 0 ? unlatched : v(vbn)'
-xpix IN OUT clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn_case vbsf vof VDD VSS pixel_nodes
+xpix IN col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn_case vbsf vof VDD VSS pixel
+vout xpix.out OUT 0
 cdetector IN VSS 70f
 rfeedback OUT IN 100g noisy=0
-rclf clf vpre 100g noisy=0
-* an open clamp leaves A inside cds with no DC path; a dotted name reaches the flattened node
-rhold xpix.xcds.a vref 100g noisy=0
+rclf xpix.clf vpre 100g noisy=0
 .ends loop_case
 
 xhigh_released in_hr out_hr vdd 0 loop_case unlatched={vdd}

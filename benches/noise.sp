@@ -23,12 +23,12 @@ vforce force 0 {force_level}
 * leave only the unlatched one
 ebias vbn_case 0 vol='unlatched > 0 ? unlatched : v(vbn)'
 
-xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn_case vbsf vof vdd 0 pixel_nodes
+xpix in col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn_case vbsf vof vdd 0 pixel
 cdetector in 0 {cdet}
 idetector 0 in dc 0 ac {detector_ac}
 
 * an open reset, pre-charge or clamp leaves IN, CLF or A with no DC path, so noiseless 100 GOhm
-* resistors set them; a dotted name reaches the node inside cds
-rfeedback out in 100g noisy=0
-rclf clf vpre 100g noisy=0
-rhold xpix.xcds.a vref 100g noisy=0
+* resistors set them; dotted names reach the pixel's nodes, and the testbench adds A's, whose name
+* depends on whether the pixel is the tile's extraction
+rfeedback xpix.out in 100g noisy=0
+rclf xpix.clf vpre 100g noisy=0

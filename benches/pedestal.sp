@@ -13,12 +13,12 @@ xphases_disabled rst_unused bline_disabled cdsg_unused sh_unused sel_unused 0 ph
 
 * pre-charging running
 xcolumn col gcol vddf 0 column
-xpix in out clf col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vof vdd 0 pixel_nodes
+xpix in col gcol rst bline cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vof vdd 0 pixel
 cdetector in 0 70f
 
 * pre-charging disabled: BLINE ends with RST
 xcolumn_disabled col_disabled gcol_disabled vddf 0 column
-xpix_disabled in_disabled out_disabled clf_disabled col_disabled gcol_disabled rst bline_disabled cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vof vdd 0 pixel_nodes
+xpix_disabled in_disabled col_disabled gcol_disabled rst bline_disabled cdsg sh sel force tp vthr vpre vref vbp vcasp vcasn vbn vbsf vof vdd 0 pixel
 cdetector_disabled in_disabled 0 70f
 
 vtp tp 0 0

@@ -39,11 +39,11 @@ namespace eval cycle {
     variable race_resolution_fc 2e-4
     variable race_rounds 24
     variable probes {
-        {col v(col)} {gcol v(gcol)} {lg v(xpix.lg)} {out v(out)} {supply i(vdd)}
-        {latch v(xpix.xcomparator.decision)}
+        {col v(col)} {gcol v(gcol)} {lg v(xpix.lg)} {out v(xpix.out)} {supply i(vdd)}
+        {latch "v([spice::inner xcomparator decision])"}
     }
     # nodes of a frame, kept in the first deck for the datasheet's waveforms
-    variable frame_probes {{a v(xpix.xcds.a)} {b v(xpix.b)} {gh v(xpix.xreadout.gh)}}
+    variable frame_probes {{a "v([spice::inner xcds a])"} {b v(xpix.b)} {gh "v([spice::inner xreadout gh])"}}
 
     # over range: multiples of full scale and the time a sensor takes to deliver them (ns), each
     # frame followed by an empty one, after two empty frames whose second is the reference. IN or
@@ -54,7 +54,7 @@ namespace eval cycle {
     variable overrange {10 20 50 20 500 200}
     variable overrange_floor -0.3
     variable overrange_memory_e 1
-    variable overrange_probes {{col v(col)} {gcol v(gcol)} {in v(in)} {clf v(clf)}}
+    variable overrange_probes {{col v(col)} {gcol v(gcol)} {in v(in)} {clf v(xpix.clf)}}
 }
 
 # the reset step's final value and what is left of it at the last point, from three equally
@@ -314,13 +314,14 @@ proc cycle::main {} {
     set vdd [frames::supply]
 
     variable tp_frame
-    set figures [figures [spice::frames cycle [charges] [concat $probes $frame_probes] $tp_frame] $vdd]
+    set nodes [subst $probes]
+    set figures [figures [spice::frames cycle [charges] [concat $nodes [subst $frame_probes]] $tp_frame] $vdd]
 
     variable round 0
     set simulate [list apply {{vdd probes charges} {
         set waves [spice::frames race_[incr ::cycle::round] $charges $probes]
         cycle::race_frames $waves $charges $vdd
-    }} $vdd $probes]
+    }} $vdd $nodes]
     set race [race_figures [search $simulate $race_start $race_window $race_step $race_resolution_fc $race_rounds] $figures]
 
     variable overrange_probes

@@ -29,22 +29,38 @@ namespace eval noise {
     }
 }
 
-# the csa of the netlist with a 0 V source in series with the gates of the input device (gate IN,
-# a terminal on CASCODE) and of the load (gate VBP, a terminal on LOAD), for transfers and sources;
-# input_transient is added to the input device's source, such as a trrandom term
+# 1 when the netlist's pixel is the tile's flat extraction; a netlist with no pixel is taken as blocks
+proc noise::flat {text} {
+    expr {[regexp -nocase -line {^\s*\.subckt\s+pixel\s} $text] ? [spice::flat_pixel $text] : 0}
+}
+
+# the netlist with a 0 V source in series with the gates of the input device (gate IN, a terminal
+# on the csa's CASCODE) and of the load (gate VBP, a terminal on the csa's LOAD), for transfers and
+# sources; these devices are in the csa, or in the pixel where it is the tile's flat extraction,
+# whose nets inside the csa are named xcsa_NET. input_transient is added to the input device's
+# source, such as a trrandom term
 proc noise::probe_netlist {text {input_transient ""}} {
+    if {[flat $text]} {
+        set cell pixel
+        set prefix xcsa_
+    } else {
+        set cell csa
+        set prefix ""
+    }
     set lines [split $text \n]
     set result {}
     set inside 0
+    set seen 0
     set found [dict create input 0 load 0]
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt" && [string tolower [lindex $words 1]] eq "csa"} {
+        if {$keyword eq ".subckt" && [string tolower [lindex $words 1]] eq $cell} {
             set inside 1
+            set seen 1
         } elseif {$inside && $keyword eq ".ends"} {
             if {![dict get $found input] || ![dict get $found load]} {
-                error "the csa holds no input device (gate IN, CASCODE) or no load (gate VBP, LOAD)"
+                error "the $cell holds no input device (gate IN, CASCODE) or no load (gate VBP, LOAD)"
             }
             lappend result [string trimright "vprobe_input input_gate IN dc 0 ac {probe_input} $input_transient"] \
                 "vprobe_load load_gate VBP dc 0 ac {probe_load}"
@@ -52,11 +68,11 @@ proc noise::probe_netlist {text {input_transient ""}} {
         } elseif {$inside && [string match -nocase x* $keyword] && [llength $words] > 5 \
                 && [string match -nocase {sg13_hv_[np]mos} [lindex $words 5]]} {
             lassign [lmap word [lrange $words 1 3] {string tolower $word}] drain gate source
-            if {$gate eq "in" && "cascode" in [list $drain $source]} {
+            if {$gate eq "in" && "${prefix}cascode" in [list $drain $source]} {
                 lset words 2 input_gate
                 dict incr found input
                 set line [join $words { }]
-            } elseif {$gate eq "vbp" && "load" in [list $drain $source]} {
+            } elseif {$gate eq "vbp" && "${prefix}load" in [list $drain $source]} {
                 lset words 2 load_gate
                 dict incr found load
                 set line [join $words { }]
@@ -65,16 +81,17 @@ proc noise::probe_netlist {text {input_transient ""}} {
         lappend result $line
     }
     if {$inside} {
-        error "the csa subcircuit has no .ends"
+        error "the $cell subcircuit has no .ends"
     }
-    if {![dict get $found input]} {
+    if {!$seen} {
         error "the netlist holds no csa subcircuit"
     }
     dict create text [join $result \n] input [dict get $found input] load [dict get $found load]
 }
 
-# devices of one subcircuit instance of the pixel, as ngspice names their noise vectors
-proc noise::devices {text cell instance} {
+# transistors of one subcircuit, as ngspice names their noise vectors under the given prefix
+# (n.xpix.xcsa for the csa in the pixel), each with its gate, drain and source
+proc noise::devices {text cell prefix} {
     set names {}
     set inside 0
     foreach line [split $text \n] {
@@ -87,7 +104,7 @@ proc noise::devices {text cell instance} {
         } elseif {$inside && [string match x* $keyword] && [llength $words] > 5} {
             set model [string tolower [lindex $words 5]]
             if {[string match {sg13_hv_[np]mos} $model]} {
-                lappend names [list n.xpix.$instance.$keyword.n$model \
+                lappend names [list $prefix.$keyword.n$model \
                     [string tolower [lindex $words 2]] [string tolower [lindex $words 1]] \
                     [string tolower [lindex $words 3]]]
             }
@@ -111,7 +128,12 @@ proc noise::circuit {configuration cdet {probes {}}} {
     dict for {name value} $parameters {
         append line " $name=$value"
     }
-    list ".include @ROOT@/benches/noise.sp" $line
+    list ".include @ROOT@/benches/noise.sp" $line "rhold [a_node] vref 100g noisy=0"
+}
+
+# A inside cds, and OUT of the pixel
+proc noise::a_node {} {
+    spice::inner xcds a
 }
 
 # one ngspice run on the probed netlist
@@ -141,7 +163,7 @@ proc noise::prepare {} {
 proc noise::out_to_b {signal} {
     variable gain_frequency
     lassign [at [dict get $signal detector_ac xpix.b] $gain_frequency] br bi
-    lassign [at [dict get $signal detector_ac out] $gain_frequency] or oi
+    lassign [at [dict get $signal detector_ac xpix.out] $gain_frequency] or oi
     set magnitude [expr {$or * $or + $oi * $oi}]
     list [expr {($br * $or + $bi * $oi) / $magnitude}] [expr {($bi * $or - $br * $oi) / $magnitude}]
 }
@@ -181,7 +203,7 @@ proc noise::transfers {name configuration cdet sources nodes} {
     return $result
 }
 
-# integrated output noise, V rms, at an output such as in or out,xpix.xcds.a: of every source, or
+# integrated output noise, V rms, at an output such as in or xpix.out,xpix.xcds_a: of every source, or
 # of one device's
 proc noise::integrated {name configuration cdet output {device ""}} {
     variable sweep
@@ -231,8 +253,8 @@ proc noise::spectra {name configuration cdet groups} {
 
 # the baseline sample that C_CDS stores, V(OUT) - V(A), from the transfers to both
 proc noise::stored {transfers} {
-    lassign [dict get $transfers out] frequencies out_re out_im
-    lassign [dict get $transfers xpix.xcds.a] - a_re a_im
+    lassign [dict get $transfers xpix.out] frequencies out_re out_im
+    lassign [dict get $transfers [a_node]] - a_re a_im
     list $frequencies [lmap o $out_re a $a_re {expr {$o - $a}}] [lmap o $out_im a $a_im {expr {$o - $a}}]
 }
 
@@ -289,7 +311,7 @@ proc noise::charge_gain {transfer} {
 # feedback and total input capacitance fitted to V(IN) and V(OUT) as in the loop testbench
 proc noise::capacitances {transfers} {
     lassign [dict get $transfers in] frequencies in_re in_im
-    lassign [dict get $transfers out] - out_re out_im
+    lassign [dict get $transfers xpix.out] - out_re out_im
     lassign [loop::gain $frequencies $in_re $in_im $out_re $out_im] - feedback total
     list $feedback $total
 }
@@ -320,8 +342,8 @@ proc noise::estimate {tag cdet residual {scale 1}} {
     variable groups
     variable baseline_time
 
-    set signal [transfers ${tag}_signal signal $cdet {detector_ac probe_input probe_load} {xpix.b out in xpix.xcds.a}]
-    set baseline [transfers ${tag}_baseline baseline $cdet {detector_ac probe_input probe_load} {out xpix.xcds.a}]
+    set signal [transfers ${tag}_signal signal $cdet {detector_ac probe_input probe_load} [list xpix.b xpix.out in [a_node]]]
+    set baseline [transfers ${tag}_baseline baseline $cdet {detector_ac probe_input probe_load} [list xpix.out [a_node]]]
     set spectra [spectra ${tag}_spectra signal $cdet $groups]
     set frequencies [dict get $spectra frequencies]
 
@@ -359,7 +381,7 @@ proc noise::estimate {tag cdet residual {scale 1}} {
 
     # kT/C of the clamp: its own noise on C_CDS at the baseline, referred to B
     variable clamp_device
-    set clamp [expr {([integrated ${tag}_clamp baseline $cdet out,xpix.xcds.a $clamp_device] * hypot(
+    set clamp [expr {([integrated ${tag}_clamp baseline $cdet xpix.out,[a_node] $clamp_device] * hypot(
         [lindex $out_to_b 0], [lindex $out_to_b 1])) ** 2}]
     dict set figures clamp [list $clamp $clamp]
 
@@ -367,7 +389,7 @@ proc noise::estimate {tag cdet residual {scale 1}} {
     lassign [capacitances [dict get $signal detector_ac]] c_h total
     set c_ground [expr {$total - $c_h}]
     set frozen [expr {$c_ground * [integrated ${tag}_reset reset $cdet in]}]
-    set tau [baseline_pole [dict get $baseline detector_ac out]]
+    set tau [baseline_pole [dict get $baseline detector_ac xpix.out]]
     set pole_residual [expr {100 * exp(-$baseline_time / $tau)}]
     if {$residual eq ""} {
         set residual [expr {$scale * $pole_residual}]
@@ -398,7 +420,7 @@ proc noise::low_gain {cdet high} {
     variable electron
     variable t_cds
     set kelvin [expr {[frames::temperature] + 273.15}]
-    set signal [transfers low_signal low $cdet {detector_ac} {xpix.b out in}]
+    set signal [transfers low_signal low $cdet {detector_ac} {xpix.b xpix.out in}]
     set spectra [spectra low_spectra low $cdet {}]
     set frequencies [dict get $spectra frequencies]
     set gain [charge_gain [dict get $signal detector_ac xpix.b]]
@@ -421,10 +443,49 @@ proc noise::low_gain {cdet high} {
         c_p_ff [expr {1e15 * $c_p}] clf_e [expr {sqrt($clf) / $electron}] gain_b_lg_mv_fc [expr {$gain * 1e-12}]
 }
 
-# noise groups of the budget, from the devices of the netlist
+# extracted wiring capacitance on one net of one subcircuit, in farads: the C elements that touch it
+proc noise::wiring {text cell net} {
+    set units {f 1e-15 p 1e-12 a 1e-18 n 1e-9 u 1e-6 {} 1}
+    set inside 0
+    set seen 0
+    set sum 0.0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq $cell}]
+            if {$inside} { set seen 1 }
+        } elseif {$keyword eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match c* $keyword] && [llength $words] >= 4
+                && $net in [string tolower [lrange $words 1 2]]} {
+            if {![regexp -nocase {^([-+0-9.eE]+)([fpaun]?)$} [lindex $words 3] - number unit]
+                    || ![string is double -strict $number]} {
+                error "capacitor \"[string trim $line]\" has no value in farads"
+            }
+            set sum [expr {$sum + $number * [dict get $units [string tolower $unit]]}]
+        }
+    }
+    if {!$seen} {
+        error "the netlist holds no $cell subcircuit"
+    }
+    return $sum
+}
+
+# noise groups of the budget, from the devices of the netlist: in the csa and cds subcircuits, or
+# in the tile's flat pixel, where a net inside a block is named after its instance (xcds_a)
 proc noise::budget_groups {text} {
     set groups [dict create]
-    set csa [devices $text csa xcsa]
+    if {[flat $text]} {
+        set all [devices $text pixel n.xpix]
+        set csa $all
+        set cds [lsearch -all -inline -regexp $all {xcds_}]
+        set names {cascode xcsa_cascode load xcsa_load a xcds_a}
+    } else {
+        set csa [devices $text csa n.xpix.xcsa]
+        set cds [devices $text cds n.xpix.xcds]
+        set names {cascode cascode load load a a}
+    }
     set roles {input_channel idid input_flicker flicker input_gate igig load_channel idid load_flicker flicker}
     foreach {group mechanism} $roles {
         set role [lindex [split $group _] 0]
@@ -432,8 +493,8 @@ proc noise::budget_groups {text} {
         foreach device $csa {
             lassign $device name gate drain source
             set terminals [list $drain $source]
-            if {($role eq "input" && $gate eq "in" && "cascode" in $terminals) ||
-                ($role eq "load" && $gate eq "vbp" && "load" in $terminals)} {
+            if {($role eq "input" && $gate eq "in" && [dict get $names cascode] in $terminals) ||
+                ($role eq "load" && $gate eq "vbp" && [dict get $names load] in $terminals)} {
                 lappend vectors ${name}_$mechanism
             }
         }
@@ -442,14 +503,16 @@ proc noise::budget_groups {text} {
         }
         dict set groups $group $vectors
     }
+    if {![llength $cds]} {
+        error "no transistor found in cds"
+    }
     variable mechanisms
-    set cds [devices $text cds xcds]
     dict set groups cds [concat {*}[lmap device $cds {
         lmap mechanism $mechanisms {format %s_%s [lindex $device 0] $mechanism}}]]
     variable clamp_device ""
     foreach device $cds {
         lassign $device name gate drain source
-        if {$gate eq "cdsg" && "a" in [list $drain $source]} {
+        if {$gate eq "cdsg" && [dict get $names a] in [list $drain $source]} {
             set clamp_device $name
         }
     }
@@ -463,10 +526,10 @@ proc noise::main {} {
     variable detector
     variable detectors
     variable row_estimate
-    prepare
+    set text [prepare]
 
     # the reset step left when the clamp opens, measured as the cycle testbench does
-    set residual [cycle::frame_residual [spice::frames baseline {0 0} {{out v(out)}}] 1]
+    set residual [cycle::frame_residual [spice::frames baseline {0 0} {{out v(xpix.out)}}] 1]
 
     set high [estimate hg $detector $residual]
     set low [low_gain $detector $high]
@@ -487,6 +550,11 @@ proc noise::main {} {
     dict set figures reset_charge_e [dict get $high frozen_e]
     dict set figures c_h_ff [expr {1e15 * [dict get $high c_h]}]
     dict set figures c_in_ff [expr {1e15 * [dict get $high c_total]}]
+    # IN's extracted wiring, where the pixel is the tile's extraction: the landing, its riser and
+    # the blocks' own wiring on IN
+    if {[flat $text]} {
+        dict set figures c_in_wiring_ff [expr {1e15 * [wiring $text pixel in]}]
+    }
     dict set figures gain_b_mv_fc [expr {[dict get $high gain] * 1e-12}]
     foreach name {enc_lg_no_precharge_e gain_b_lg_mv_fc c_l_ff c_p_ff clf_e} {
         dict set figures $name [dict get $low $name]

@@ -81,8 +81,8 @@ proc check::main {} {
     # estimates for the input device's white channel noise alone
     set text [noise::prepare]
     set cdet $::noise::detector
-    set signal [noise::transfers check_signal signal $cdet {detector_ac probe_input} {xpix.b out}]
-    set baseline [noise::transfers check_baseline baseline $cdet {probe_input} {out xpix.xcds.a}]
+    set signal [noise::transfers check_signal signal $cdet {detector_ac probe_input} {xpix.b xpix.out}]
+    set baseline [noise::transfers check_baseline baseline $cdet {probe_input} [list xpix.out [noise::a_node]]]
     set spectra [noise::spectra check_spectra signal $cdet [dict create input_channel \
         [dict get $::noise::groups input_channel]]]
     set density [density $spectra [dict get $signal probe_input xpix.b]]

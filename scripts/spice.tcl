@@ -47,6 +47,46 @@ proc spice::detector {charges {durations {}}} {
     return "idetector in charge pwl([join $points { }])"
 }
 
+# 1 when the netlist's pixel is the tile's flat extraction (its transistors directly inside it),
+# 0 when it is made of the block subcircuits
+proc spice::flat_pixel {text} {
+    set inside 0
+    set blocks 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq "pixel"}]
+        } elseif {$keyword eq ".ends"} {
+            if {$inside} {
+                if {$blocks} { return 0 }
+                error "the pixel subcircuit holds neither transistors nor blocks"
+            }
+        } elseif {$inside && [string match x* $keyword] && [llength $words] > 5} {
+            set model [string tolower [lindex $words 5]]
+            if {[string match {sg13_hv_[np]mos} $model]} { return 1 }
+        }
+        if {$inside && [string match x* $keyword] && [string tolower [lindex $words end]] in {csa cds comparator precharge readout}} {
+            set blocks 1
+        }
+    }
+    error "the netlist holds no pixel subcircuit"
+}
+
+# name of a net inside one block of the pixel instance xpix: the tile's extraction flattens
+# instance/net to instance_net; a netlist without the pixel leaves it to cells/pixel.sp, whose
+# blocks keep their hierarchy
+proc spice::inner {instance net} {
+    variable flat
+    if {![info exists flat]} {
+        set channel [open [setting SIGNOFF_NETLIST] r]
+        set text [read $channel]
+        close $channel
+        set flat [expr {[regexp -nocase -line {^\s*\.subckt\s+pixel\s} $text] ? [flat_pixel $text] : 0}]
+    }
+    expr {$flat ? "xpix.${instance}_$net" : "xpix.$instance.$net"}
+}
+
 # one ngspice run in the run folder, on signoff's netlist or another; any error in its log fails
 # the bench
 proc spice::run {name body {netlist ""}} {

@@ -21,6 +21,20 @@ X0 a CDSG VREF VSS sg13_hv_nmos w=0.3u l=0.45u
 X1 VSS a s1 s1 sg13_hv_pmos w=8u l=1u
 .ends}
 
+# the same devices as the tile's flat extraction writes them: nets inside a block carry its
+# instance name, and readout's own SHB must not count as cds's
+set tile_text {* pixel, extracted
+.subckt pixel IN COL GCOL RST BLINE CDSG SH SEL FORCE TP VTHR VPRE VREF VBP VCASP VCASN VBN VBSF VOF VDD VSS
+X0 VSS IN xcsa_cascode VSS sg13_hv_nmos w=4u l=0.6u
+X1 xcsa_load VBP VDD VDD sg13_hv_pmos w=1u l=6u
+X2 xcsa_cascode IN VSS VSS sg13_hv_nmos w=4u l=0.6u
+X3 OUT RST IN VSS sg13_hv_nmos w=0.3u l=0.45u
+X4 OUT IN cap_cmim l=1.5u w=1.5u
+X5 xcds_a CDSG VREF VSS sg13_hv_nmos w=0.3u l=0.45u
+X6 VSS xcds_a xcds_s1 xcds_s1 sg13_hv_pmos w=8u l=1u
+X7 xreadout_shb SH VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+.ends}
+
 # frequencies from 1 kHz to 1 GHz, n points a decade
 proc decades {n} {
     lmap k [lrepeat [expr {6 * $n + 1}] 0] {
@@ -86,9 +100,15 @@ test variances-1.4 {a zero signal transfer fails} -body {
     noise::variances {1 2} {1 1} {{1 2} {0 0} {0 0}} {{1 2} {0 0} {0 0}} {1 0} 410e-9
 } -returnCodes error -match glob -result {*transfer is zero*}
 
-test stored-1.1 {the stored sample is OUT less A} -body {
-    noise::stored [dict create out {{1 2} {1.0 2.0} {0.5 0.5}} xpix.xcds.a {{1 2} {0.25 0.5} {0.5 0.0}}]
-} -result {{1 2} {0.75 1.5} {0.0 0.5}}
+test stored-1.1 {the stored sample is OUT less A, with the blocks' A} -body {
+    set ::spice::flat 0
+    noise::stored [dict create xpix.out {{1 2} {1.0 2.0} {0.5 0.5}} xpix.xcds.a {{1 2} {0.25 0.5} {0.5 0.0}}]
+} -cleanup {unset ::spice::flat} -result {{1 2} {0.75 1.5} {0.0 0.5}}
+
+test stored-1.2 {the stored sample is OUT less A, with the tile's flat A} -body {
+    set ::spice::flat 1
+    noise::stored [dict create xpix.out {{1 2} {1.0 2.0} {0.5 0.5}} xpix.xcds_a {{1 2} {0.5 0.5} {0.5 0.0}}]
+} -cleanup {unset ::spice::flat} -result {{1 2} {0.5 1.5} {0.0 0.5}}
 
 test charge_gain-1.1 {an integrator on 4 fF gives 0.25 V/fC} -body {
     set ::decade_index 0
@@ -137,6 +157,54 @@ test budget_groups-1.1 {input and load mechanisms and every cds device, clamp fo
     list [dict get $groups input_channel] [dict get $groups load_flicker] \
         [llength [dict get $groups cds]] $noise::clamp_device
 } -result {{n.xpix.xcsa.x0.nsg13_hv_nmos_idid n.xpix.xcsa.x2.nsg13_hv_nmos_idid} n.xpix.xcsa.x1.nsg13_hv_pmos_flicker 30 n.xpix.xcds.x0.nsg13_hv_nmos}
+
+test probe_netlist-1.6 {the tile's flat pixel is probed in place} -body {
+    set probed [noise::probe_netlist $tile_text]
+    set text [dict get $probed text]
+    list [dict get $probed input] [dict get $probed load] [regexp -line {^X1 xcsa_load load_gate VDD} $text] \
+        [regexp -line {^vprobe_load load_gate VBP dc 0 ac \{probe_load\}$} $text]
+} -result {2 1 1 1}
+
+test probe_netlist-1.7 {a flat pixel whose csa nets lack the instance name has no input device} -body {
+    noise::probe_netlist [string map {xcsa_cascode cascode} $tile_text]
+} -returnCodes error -match glob -result {*the pixel holds no input device*}
+
+test budget_groups-1.3 {the flat pixel's groups: cds is the devices on cds's own nets} -body {
+    set groups [noise::budget_groups $tile_text]
+    list [dict get $groups input_channel] [dict get $groups load_channel] \
+        [llength [dict get $groups cds]] $noise::clamp_device
+} -result {{n.xpix.x0.nsg13_hv_nmos_idid n.xpix.x2.nsg13_hv_nmos_idid} n.xpix.x1.nsg13_hv_pmos_idid 30 n.xpix.x5.nsg13_hv_nmos}
+
+test wiring-1.1 {a capacitor after the pixel's .ends does not count} -body {
+    expr {1e15 * [noise::wiring "$tile_text
+C0 IN VSS 1f" pixel in]}
+} -result 0.0
+
+test wiring-1.2 {capacitors on IN in the pixel add up} -body {
+    set text [string map [list .ends "Cw0 IN VSS 1.5f\nCw1 OUT IN 250a\nCw2 OUT VSS 2f\n.ends"] $tile_text]
+    expr {1e15 * [noise::wiring $text pixel in]}
+} -match percent -result 1.75
+
+test wiring-1.3 {a netlist without the subcircuit fails} -body {
+    noise::wiring $csa_text pixel in
+} -returnCodes error -match glob -result {*no pixel subcircuit*}
+
+test wiring-1.4 {a capacitor with no value in farads fails} -body {
+    noise::wiring [string map [list .ends "Cw0 IN VSS big\n.ends"] $tile_text] pixel in
+} -returnCodes error -match glob -result {*no value in farads*}
+
+test flat_pixel-1.1 {blocks, a flat tile, and neither} -body {
+    list [spice::flat_pixel {.subckt pixel IN VDD VSS
+xcsa IN OUT VDD VSS csa
+.ends}] [spice::flat_pixel $tile_text] \
+        [catch {spice::flat_pixel {.subckt pixel IN
+R1 IN 0 1k
+.ends}} message] $message
+} -result {0 1 1 {the pixel subcircuit holds neither transistors nor blocks}}
+
+test flat_pixel-1.2 {a netlist with no pixel fails} -body {
+    spice::flat_pixel $csa_text
+} -returnCodes error -match glob -result {*no pixel subcircuit*}
 
 test budget_groups-1.2 {a cds without a clamp fails} -body {
     noise::budget_groups [string map {"X0 a CDSG VREF" "X0 a SH VREF"} $csa_text]

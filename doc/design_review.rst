@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it and worked concrete cases by hand. A second set of cases followed the first schematic pixel, found by reading its blocks and rerunning its testbenches with finer charge steps and at the crossings of the ranges. Each finding is kept below with the fix taken and the testbench or run that covers it.
 
-Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`` at the four corners of the configuration, with csa and cds simulated from their extracted layouts (capacitance only) and comparator, precharge and readout as schematics.
+Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`` at the four corners of the configuration, on the extraction of the whole tile. Rows R1 to R28 were written when csa and cds alone were drawn, and their figures stand for that netlist where they give no other.
 
 .. list-table::
    :header-rows: 1
@@ -122,8 +122,8 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
    * - R10
      - The extracted rows stand on a mixed netlist, and the whole pixel's area is unknown.
      - serious
-     - Not mended here. The comparator, precharge and readout layouts, the tile and its configuration are the next piece of work.
-     - On the pending list (the three layouts, the tile and its area).
+     - comparator, precharge and readout are drawn (``layout/comparator.tcl``, ``precharge.tcl``, ``readout.tcl``), each with a configuration of kind analog and its one row on the block alone. ``layout/pixel.tcl`` places the five blocks and wires them as one tile of 43.0 by 48.1 um (2068 um^2). ``signoff/pixel_drawn.toml`` holds the tile's DRC, LVS, area and hg_gain_drawn, and ``signoff/pixel.toml`` lists the tile with its layout, so every pixel testbench simulates the tile's extraction.
+     - ``signoff run`` on every configuration in ``signoff/``. signoff labels the pixel's rows met without "on the schematic".
    * - R11
      - The model fell back to typed-in defaults for parameters that a block run should give.
      - serious
@@ -182,18 +182,18 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
    * - R22
      - A bump pad cannot fit a 50 um tile, and a large landing adds up to 11 fF to IN.
      - serious
-     - Not mended here; it belongs to the tile's layout.
-     - On the pending list with the tile.
+     - The tile has no passivation opening. IN reaches TopMetal2 at a 2.0 by 2.0 um landing on the readout's C_inj tab, with only IN and VSS under it and a VSS TopMetal2 frame 2 um around it. The tile adds 1.9 fF to IN outside the blocks (11.25 fF of wiring on IN in all, from ``signoff extract signoff/pixel_drawn.toml pixel``).
+     - hg_enc and hg_gain on the extracted tile at every corner. The noise testbench prints c_in_wiring_ff, and ``cells/wires.sp`` gives what the tile adds.
    * - R23
      - One V_PRE replica serves a column whose pixels' VSS rises with the column's current.
      - serious
-     - Not mended here; the supply mesh belongs to the tile.
-     - On the pending list with the tile.
+     - The tile's VDD and VSS rails are 4.9 and 4.8 um of TopMetal2 a column, and a mesh with TopMetal1 across. At the kit's typical TopMetal2 sheet resistance the farthest of 48 pixels sees 1.65 mV on VDD and 1.69 mV on VSS (about 2.3 mV on TopMetal2 alone at its largest). The runs with the rails offset against the fixture are not done here.
+     - The computed drop in the tile's layout note. The rail-offset runs are on the pending list.
    * - R24
      - GCOL recovering into the next baseline couples into IN through any crossing.
      - serious
-     - Not mended here; the isolation and GCOL's restore belong to the tile.
-     - On the pending list with the tile.
+     - No line crosses or runs beside IN, CLF or A without VSS between in the tile. GCOL is a precharged line: the fixture's column PMOS is pulsed from 5 ns after SEL and is off during it. In the extraction IN has no coupling to GCOL, 5 aF to COL and at most 1 aF to each phase line.
+     - The cycle testbench's frame-memory case on the extracted tile at every corner, and its gcol_restore_ns, which counts more than 20 ns as an error.
    * - R25
      - The estimate left out the reset switch's frozen charge that the baseline does not finish settling (7.6% at typ).
      - serious
@@ -202,15 +202,80 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
    * - R26
      - The first cmp_latch bench repeated the crossing-time sweep of R7.
      - serious
-     - Not mended here; the comparator's own bench comes with its layout.
-     - On the pending list with the comparator's layout.
+     - The cmp_latch testbench bisects on the time at which the latch node moves, to 1 ns from 480 to 510 ns, with OUT driven through a poly resistor as a ramp and as the pixel's exponential approach, and counts a decision that does not complete, a crossing 30 ns before the close that leaves LG low, FORCE leaving LG low, LG set with neither, a latch that RST does not clear and LG between the rails.
+     - comparator_latch_drawn at every corner in ``signoff run signoff/comparator.toml``, with tcltest cases in ``tests/cmp_latch.test``.
    * - R27
      - The stretch levers cannot reach 20 electrons at 20 uA.
      - moderate
      - Three attempts are recorded (the settled baseline, the input device's area and the load, current and the noise bandwidth). The best figure is 32.3 electrons (two-phase) at slow.
      - hg_enc_stretch printed; the attempts in ``doc/attempts``.
    * - R28
-     - Dropping the wire estimates once the tile is drawn would take the wires between blocks from the model's block runs.
+     - Dropping the estimated wire loads once the tile is drawn would take the wires between blocks from the model's block runs.
      - moderate
-     - Not mended here; the wire include is taken from the tile's extraction when it is drawn.
-     - On the pending list with the tile.
+     - ``cells/wires.sp`` is generated by ``scripts/wires.tcl`` (``make wires``) from the tile's extraction less each block's own: each inter-block net's load outside its blocks and the couplings among IN, OUT, CLF, LG and B (IN to OUT gains 74 aF). The block runs include it with the drawn blocks.
+     - model_agreement at every corner on the extracted tile, and ``tests/wires.test``.
+   * - R29
+     - The README did not open with what the IP is, its diagram and its results, and the two commands a newcomer needs came late.
+     - moderate
+     - The README opens with the IP, its diagram and the table of results (limit, typ, worst with its corner, status and source for every row), then `make typ` and `make check` with what each prints and how long it takes. Blocks, tile, frame, sequencer and model follow.
+     - Reading the README.
+   * - R30
+     - A device comment claimed weak inversion where the operating point shows moderate inversion.
+     - minor
+     - The comments beside the main devices follow an operating-point run of the whole pixel at typ, slow and slow_cold. That run also found the csa's load in triode at every corner (6.2 uA instead of its master's 8.5 uA), which every row already includes.
+     - The table in the operating-point note. The datasheet's device table comes with the integrator's datasheet, on the pending list.
+   * - R31
+     - The forced-switch step over mismatch fell below 20 dB in 3 of 30 samples at slow.
+     - serious
+     - Not mended here.
+     - On the pending list (pedestal over mismatch).
+   * - R32
+     - The datasheet gives no power per pixel and per area.
+     - minor
+     - Not mended here.
+     - On the pending list with the integrator's datasheet.
+   * - R33
+     - A column cannot be read inside one frame, and a row after a full-scale row needs 220 ns to fall.
+     - serious
+     - Not mended here. On the tile the fall of COL after an over-range row reaches into the next frame's CDS window (below).
+     - On the pending list with the column.
+   * - R34
+     - The shared lines carry each pixel's signal into its neighbours through the fixture's weak masters.
+     - serious
+     - Not mended here. The over-range frames show the same mechanism on one pixel (R36).
+     - On the pending list with the column deck.
+   * - R35
+     - The sequencer idles with RST low, so every CSA integrates leakage to its ceiling between triggers.
+     - serious
+     - Not mended here.
+     - On the pending list with the column.
+   * - R36
+     - Far beyond full scale IN falls below ground, and the n+ junctions on IN and CLF inject into the substrate.
+     - serious
+     - An overflow device in csa (NMOS 1/0.45 um from VDD to IN, gate on the new bias line VOF, about 0.14 V above VBN) adds 0.86 fF and 0.42 pA at ss and 60 C to IN, and carries 61 uA with IN at -0.3 V at slow. The cycle testbench adds 10, 50 and 500 times full scale over 20, 20 and 200 ns: IN stays at -0.26 V or above at every corner on the extracted tile. The empty frame after them reads 5.6 to 13.7 e- from the reference, against 1 e-, through the fixture's bias lines and COL's fall reaching the next frame.
+     - The cycle testbench at every corner (overrange_in_v, overrange_clf_v, errors); overrange_memory_e and its misses on the pending list, and the overflow device's leakage at ff, 3.0 V and 60 C.
+   * - R37
+     - A resistive GCOL pull-up fast enough for 20 ns leaves the selected pixel's low too high.
+     - moderate
+     - GCOL is precharged by a column PMOS pulsed after each SEL and off during it.
+     - gcol_restore_ns in the cycle testbench at every corner; the column testbench comes with the column.
+   * - R38
+     - The isolation rule named lines only, and a neighbour's rail-to-rail nodes may couple to IN.
+     - moderate
+     - A VSS ring at the tile's boundary on Metal1 to TopMetal2, open only where the lines cross.
+     - The 3 by 3 extraction and its cycle run are on the pending list.
+   * - R39
+     - The references and biases ran as row lines.
+     - moderate
+     - Phases run horizontally; COL, GCOL, VPRE, VTHR, VREF and the biases, VOF included, vertically, each at the same position on both edges.
+     - The tile's line table in the layout note and the datasheet.
+   * - R40
+     - cds settles with 5 ns of margin at slow_cold, and the tile replaces B's estimate with its route.
+     - moderate
+     - readout sits against cds, B is 7 um of Metal2 and gains 0.58 fF in the tile.
+     - cds_settling on the extracted tile at slow and slow_cold.
+   * - R41
+     - The datasheet does not give the capacitance an integrator may add at IN.
+     - minor
+     - Not mended here.
+     - On the pending list with the integrator's datasheet.

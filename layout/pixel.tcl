@@ -142,6 +142,10 @@ foreach y [list 0 [expr {$height - 0.5}]] {
     box values 33.15um ${y}um 34.85um [expr {$y + 0.5}]um
     erase m4
 }
+# the openings cut the lines' ends too, so the lines are drawn again to the outline
+foreach {name y} $rows { rect m3 0 [expr {$y - 0.1}] $width [expr {$y + 0.1}] }
+foreach {name x} $left_columns { rect m2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height }
+foreach {name x} $right_columns { rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height }
 # TopMetal1: VSS along the bottom and top, up the sides above the VDD rail
 rect m6 0 0 $width 1.64
 rect m6 0 [expr {$height - 1.64}] $width $height

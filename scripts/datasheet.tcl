@@ -5,7 +5,12 @@ source [file join [file dirname [info script]] frames.tcl]
 
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable configurations {pixel csa cds}
+    variable configurations {pixel csa cds comparator precharge readout pixel_drawn}
+    # configurations that judge drawn blocks, and the cells of the tile in the order of its tables
+    variable drawn_configurations {csa cds comparator precharge readout pixel_drawn}
+    variable tile_cells {csa cds comparator precharge readout}
+    variable line_header {Line Direction Layer {Width (um)} {Left or bottom end (um)} {Right or top end (um)} {Short of the outline (um)}}
+    variable others_header {Port Layer Shape}
     variable t_cds 410e-9
     variable plot_bytes 110000
     variable render_bytes 200000
@@ -262,11 +267,11 @@ proc datasheet::source {kind figure netlist} {
         return schematic
     }
     switch -glob -- $figure {
-        model.* {return "model against extracted core"}
+        model.* {return "model against extracted tile"}
         seq_sim.unknown_outputs {return "RTL, Icarus"}
         seq_sim.* {return "RTL with the model on nominal parameters, Icarus"}
         seq_flow.* {return "routed sequencer, stock OpenROAD flow"}
-        default {return "extracted core"}
+        default {return "extracted tile"}
     }
 }
 
@@ -359,7 +364,7 @@ proc datasheet::results {name limits_path values_path report_path} {
             configuration $name typical [typical $entries] \
             worst [expr {$chosen eq {} ? "" : [dict get $chosen value]}] \
             corner [expr {$chosen eq {} ? "" : [dict get $chosen where]}] \
-            status $status source [source $kind [dict get $spec figure] $netlist] run $run]]
+            status $status source [source $kind [dict get $spec figure] $netlist] run $run entries $entries]]
     }
     dict create rows $rows corners [dict get $limits corners] verdict [dict get $report verdict] \
         report $report run [run_of $report_path]
@@ -793,6 +798,238 @@ proc datasheet::gain_bit_excursion {logs corners} {
     list $highest $at
 }
 
+# over-range frames of the cycle testbench, as printed in its "overrange:" lines
+proc datasheet::overrange_lines {path} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set pattern "^overrange: ($number) x full scale over ($number) ns, lowest IN ($number) V,\
+        lowest CLF ($number) V, next frame ($number) e-(?: \\(more than ($number) e-\\))?$"
+    set frames {}
+    set line_number 0
+    foreach line [split [read_text $path] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {![string match overrange:* $line]} {
+            continue
+        }
+        if {![regexp $pattern $line -> multiple duration in clf next limit]} {
+            fail "$path line $line_number: cannot read \"$line\""
+        }
+        set frame [dict create]
+        foreach name {multiple duration in clf next} {
+            dict set frame $name [number $path $line_number [set $name]]
+        }
+        if {[dict get $frame multiple] <= 0 || [dict get $frame duration] <= 0 || [dict get $frame next] < 0} {
+            fail "$path line $line_number: \"$line\" is not an over-range frame"
+        }
+        if {[dict get $frame multiple] in [lmap previous $frames {dict get $previous multiple}]} {
+            fail "$path line $line_number: [figure [dict get $frame multiple]] times full scale printed twice"
+        }
+        dict set frame miss [expr {$limit ne ""}]
+        lappend frames $frame
+    }
+    if {![llength $frames]} {
+        fail "$path: the bench printed no overrange line"
+    }
+    return $frames
+}
+
+# the over-range lines against the figures that the same run printed, which they must give
+proc datasheet::overrange_log {path} {
+    set figures [bench_output $path]
+    set frames [overrange_lines $path]
+    foreach name {overrange_in_v overrange_clf_v overrange_memory_e overrange_misses gcol_restore_ns} {
+        printed $path $figures $name
+    }
+    if {[dict get $figures gcol_restore_ns] <= 0} {
+        fail "$path: gcol_restore_ns is [figure [dict get $figures gcol_restore_ns]], not a time"
+    }
+    # the lines give volts to 1 mV and electrons to 0.01 e-
+    foreach {name key mode resolution} {overrange_in_v in min 5e-4 overrange_clf_v clf min 5e-4 overrange_memory_e next max 5e-3} {
+        set values [lmap frame $frames {dict get $frame $key}]
+        set extreme [tcl::mathfunc::$mode {*}$values]
+        if {abs($extreme - [dict get $figures $name]) > $resolution + 1e-9} {
+            fail "$path: the overrange lines give [figure $extreme], $name is [figure [dict get $figures $name]]"
+        }
+    }
+    set misses [llength [lsearch -all -exact [lmap frame $frames {dict get $frame miss}] 1]]
+    if {$misses != [dict get $figures overrange_misses]} {
+        fail "$path: $misses overrange lines are marked as misses, overrange_misses is [figure [dict get $figures overrange_misses]]"
+    }
+    dict create frames $frames figures $figures
+}
+
+proc datasheet::overrange_table {logs corners} {
+    set first ""
+    set rows {}
+    foreach corner $corners {
+        set frames [dict get $logs $corner frames]
+        set multiples [lmap frame $frames {dict get $frame multiple}]
+        if {$first eq ""} {
+            set first $multiples
+        } elseif {$multiples ne $first} {
+            fail "the cycle testbench ran over-range frames of [join $multiples {, }] times full scale at $corner, of [join $first {, }] at [lindex $corners 0]"
+        }
+        foreach frame $frames {
+            lappend rows [list $corner [figure [dict get $frame multiple]] [figure [dict get $frame duration]] \
+                [format %.3f [dict get $frame in]] [format %.3f [dict get $frame clf]] \
+                [format %.2f [dict get $frame next]] [expr {[dict get $frame miss] ? "yes" : "no"}]]
+        }
+    }
+    table {Corner {Charge (times full scale)} {Delivered over (ns)} {Lowest IN (V)} {Lowest CLF (V)} \
+        {Next frame (e-)} {Counted as a miss}} $rows
+}
+
+# the lowest or highest figure of any over-range frame, with its corner and multiple
+proc datasheet::overrange_extreme {logs corners key mode} {
+    set chosen ""
+    foreach corner $corners {
+        foreach frame [dict get $logs $corner frames] {
+            set value [dict get $frame $key]
+            if {$chosen eq "" || ($mode eq "min" ? $value < $chosen : $value > $chosen)} {
+                set chosen $value
+                set at $corner
+                set multiple [dict get $frame multiple]
+            }
+        }
+    }
+    if {$chosen eq ""} {
+        fail "no over-range frame at [join $corners {, }]"
+    }
+    list $chosen $at $multiple
+}
+
+# C_in fitted by the noise testbench and IN's extracted wiring in the tile
+proc datasheet::in_wiring_log {path} {
+    set figures [bench_output $path]
+    set result [dict create]
+    foreach name {c_in_ff c_in_wiring_ff} {
+        set value [printed $path $figures $name]
+        if {$value <= 0} {
+            fail "$path: $name is [figure $value], not a capacitance"
+        }
+        dict set result $name $value
+    }
+    if {[dict get $result c_in_wiring_ff] >= [dict get $result c_in_ff]} {
+        fail "$path: IN's wiring of [figure [dict get $result c_in_wiring_ff]] fF is not part of C_in, [figure [dict get $result c_in_ff]] fF"
+    }
+    return $result
+}
+
+proc datasheet::in_table {logs corners} {
+    table {Corner {C_in fitted, 70 fF of detector included (fF)} {IN's wiring in the tile (fF)}} [lmap corner $corners {
+        list $corner [format %.1f [dict get $logs $corner c_in_ff]] [format %.2f [dict get $logs $corner c_in_wiring_ff]]
+    }]
+}
+
+# elements of the wire-load include that touch IN, in fF, and the script that wrote it
+proc datasheet::wires_in {path} {
+    set text [read_text $path]
+    if {![regexp -line {^\*.*\mwritten by (\S+?)[.,;]?\s*$} $text -> generator]} {
+        fail "$path does not name the script that wrote it"
+    }
+    set units {f 1.0 p 1e3 a 1e-3 {} 1e15}
+    set inside 0
+    set found 0
+    set elements {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+wires(\s|$)} $line]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {!$inside || $line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+\S+\s+c\s*=\s*(\S+?)([fpa]?)$} $line -> name first second value unit]} {
+            fail "$path line $line_number: cannot read \"$line\""
+        }
+        set value [expr {[number $path $line_number $value] * [dict get $units [string tolower $unit]]}]
+        if {$value <= 0} {
+            fail "$path line $line_number: $name has no capacitance"
+        }
+        set first [string toupper $first]
+        set second [string toupper $second]
+        if {"IN" in [list $first $second]} {
+            lappend elements [list $name [expr {$first eq "IN" ? $second : $first}] $value]
+        }
+    }
+    if {!$found} {
+        fail "$path: no subcircuit wires"
+    }
+    if {![llength $elements]} {
+        fail "$path: no element on IN"
+    }
+    set total 0.0
+    foreach element $elements {
+        set total [expr {$total + [lindex $element 2]}]
+    }
+    dict create generator $generator elements $elements total $total
+}
+
+proc datasheet::wires_table {wires} {
+    set rows [lmap element [dict get $wires elements] {
+        lassign $element name other value
+        list "`$name`" $other [format %.4f $value]
+    }]
+    lappend rows [list total "" [format %.4f [dict get $wires total]]]
+    table {Element {From IN to} {Capacitance (fF)}} $rows
+}
+
+# rows of the drawn configurations at every corner, n/a where a row is not judged
+proc datasheet::drawn_table {rows configurations corners} {
+    set lines {}
+    foreach row $rows {
+        if {[dict get $row configuration] ni $configurations} {
+            continue
+        }
+        set at [dict create]
+        foreach entry [dict get $row entries] {
+            set where [dict get $entry where]
+            if {$where ni $corners} {
+                fail "[dict get $row name] has a figure at \"$where\", which is not a corner of [dict get $row configuration]"
+            }
+            if {[dict exists $at $where]} {
+                fail "[dict get $row name] has two figures at $where"
+            }
+            dict set at $where [dict get $entry value]
+        }
+        lappend lines [list [dict get $row configuration] [dict get $row name] [limit_text $row] \
+            {*}[lmap corner $corners {expr {[dict exists $at $corner] ? [figure [dict get $at $corner]] : "n/a"}}] \
+            [dict get $row status]]
+    }
+    if {![llength $lines]} {
+        fail "no row of the configurations [join $configurations {, }]"
+    }
+    table [concat Configuration Row Limit $corners Status] $lines
+}
+
+# every configuration with its verdict, the checks that passed and those that did not
+proc datasheet::verdict_table {verdicts} {
+    table {Configuration Verdict {Checks passed} {Checks not passed} Run} [lmap {name entry} $verdicts {
+        set report [dict get $entry report]
+        set passed {}
+        set other {}
+        dict for {check result} [dict get $report checks] {
+            if {![dict exists $result status]} {
+                fail "[dict get $entry run]: the check $check has no status"
+            }
+            switch -- [dict get $result status] {
+                pass {lappend passed $check}
+                n/a {}
+                default {lappend other "$check ([dict get $result status])"}
+            }
+        }
+        list $name [dict get $report verdict] [join $passed {, }] [join $other {, }] "`[dict get $entry run]`"
+    }]
+}
+
 proc datasheet::cycle {path} {
     variable cycle_vectors
     set first [lindex [split [read_text $path] \n] 0]
@@ -979,11 +1216,8 @@ proc datasheet::render {gds output} {
     }
     file delete $output
     set options [list -rd gds=$gds -rd png=$output]
-    if {[info exists ::env(PDK_ROOT)]} {
-        set properties [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]
-        if {[file isfile $properties]} {
-            lappend options -rd lyp=$properties
-        }
+    if {[layer_properties] ne ""} {
+        lappend options -rd lyp=[layer_properties]
     }
     if {[catch {exec klayout -zz -r [file join $root layout render.py] {*}$options 2>@1} message]} {
         fail "klayout failed on $gds: $message"
@@ -993,6 +1227,135 @@ proc datasheet::render {gds output} {
         fail "klayout gave no size for $gds"
     }
     list $width $height
+}
+
+proc datasheet::layer_properties {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        return ""
+    }
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]
+    expr {[file isfile $path] ? $path : ""}
+}
+
+# the line table that layout/lines.py prints from the tile's GDS
+proc datasheet::lines {gds {properties ""}} {
+    variable root
+    if {[auto_execok klayout] eq ""} {
+        fail "klayout is not installed"
+    }
+    if {![file isfile $gds]} {
+        fail "missing input $gds"
+    }
+    if {$properties eq ""} {
+        set properties [layer_properties]
+    }
+    if {$properties eq ""} {
+        fail "the kit's KLayout layer properties are missing, so the lines' layers cannot be named"
+    }
+    if {[catch {exec klayout -zz -r [file join $root layout lines.py] -rd gds=$gds -rd lyp=$properties 2>@1} message]} {
+        fail "klayout failed on the lines of $gds: $message"
+    }
+    return $message
+}
+
+proc datasheet::table_cells {line} {
+    set line [string trim $line]
+    if {[string index $line 0] ne "|" || [string index $line end] ne "|"} {
+        return ""
+    }
+    lmap cell [split [string range $line 1 end-1] |] {string trim $cell}
+}
+
+# the tables that lines.py printed: the lines, and the other ports if there are any
+proc datasheet::line_tables {path text} {
+    variable line_header
+    variable others_header
+    set blocks [regexp -all -inline {(?:[^\n]+\n?)+} [string map {\r {}} [string trim $text]]]
+    if {[llength $blocks] == 0 || [llength $blocks] > 2} {
+        fail "$path: lines.py printed [llength $blocks] tables, not the lines and the other ports"
+    }
+    set result [dict create lines {} table [string trim [lindex $blocks 0]] others ""]
+    set rows [split [string trim [lindex $blocks 0]] \n]
+    if {[table_cells [lindex $rows 0]] ne $line_header || [llength $rows] < 3} {
+        fail "$path: the line table does not begin with [join $line_header { | }] or has no line"
+    }
+    set number {-?[0-9]+(?:\.[0-9]+)?}
+    foreach row [lrange $rows 2 end] {
+        set cells [table_cells $row]
+        lassign $cells name direction layer width first second short
+        if {[llength $cells] != 7 || $name eq "" || $layer eq "" || $direction ni {horizontal vertical}
+                || ![regexp "^${number}(, ${number})?$" $width]
+                || ![regexp "^\[xy\] $number$" $first] || ![regexp "^\[xy\] $number$" $second]
+                || ![regexp "^(${number}), (${number})$" $short -> short_first short_second]} {
+            fail "$path: cannot read the line \"$row\""
+        }
+        dict lappend result lines [dict create name $name direction $direction layer $layer \
+            short [list $short_first $short_second]]
+    }
+    if {[llength $blocks] == 2} {
+        set rows [split [string trim [lindex $blocks 1]] \n]
+        if {[table_cells [lindex $rows 0]] ne $others_header || [llength $rows] < 3} {
+            fail "$path: the second table does not begin with [join $others_header { | }] or is empty"
+        }
+        foreach row [lrange $rows 2 end] {
+            if {[llength [table_cells $row]] != 3} {
+                fail "$path: cannot read the port \"$row\""
+            }
+        }
+        dict set result others [string trim [lindex $blocks 1]]
+    }
+    return $result
+}
+
+# whether the lines run to the outline, where tiles abut
+proc datasheet::line_ends {lines} {
+    set short {}
+    set met {}
+    foreach line $lines {
+        lassign [dict get $line short] first second
+        if {$first > 0.005 || $second > 0.005} {
+            lappend short [dict get $line name]
+        } else {
+            lappend met [dict get $line name]
+        }
+    }
+    if {![llength $short]} {
+        return "Every line meets the outline at both ends, so the lines of abutted tiles join."
+    }
+    if {![llength $met]} {
+        return "None of the [llength $short] lines reaches the outline. Each stops short of it by the figure in the last column, so abutted tiles leave their lines unjoined."
+    }
+    if {[llength $short] > [llength $met]} {
+        return "Only [names_text $met] [expr {[llength $met] > 1 ? "meet" : "meets"}] the outline at both ends. The other [llength $short] lines stop short of it by the figure in the last column, so abutted tiles leave them unjoined."
+    }
+    return "[names_text $short] [expr {[llength $short] > 1 ? "stop" : "stops"}] short of the outline by the figure in the last column, so abutted tiles leave [expr {[llength $short] > 1 ? "them" : "it"}] unjoined. [expr {[llength $met] > 1 ? "The other [llength $met] lines meet" : "The other line meets"}] the outline at both ends."
+}
+
+proc datasheet::names_text {names} {
+    if {[llength $names] < 2} {
+        return [join $names]
+    }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+# the area that a run gives for a cell against the outline of its GDS, which must agree
+proc datasheet::outline_area {name area width height} {
+    set drawn [expr {$width * $height}]
+    if {$area <= 0 || abs($area - $drawn) > 0.005 * $area} {
+        fail "$name: the run gives [figure $area] um^2, its GDS an outline of [format %.3f $width] by [format %.3f $height] um"
+    }
+    return $area
+}
+
+# the tile first, then each block with its share of the tile
+proc datasheet::area_table {cells areas outlines} {
+    set tile [dict get $areas pixel]
+    table {Cell {Area (um^2)} {Outline (um)} {Share of the tile (%)}} [lmap name [concat pixel $cells] {
+        lassign [dict get $outlines $name] width height
+        set area [dict get $areas $name]
+        list [expr {$name eq "pixel" ? "pixel (tile)" : $name}] [format %.1f $area] \
+            "[format %.2f $width] by [format %.2f $height]" [format %.1f [expr {100.0 * $area / $tile}]]
+    }]
 }
 
 # command line
@@ -1021,6 +1384,8 @@ proc datasheet::options {arguments} {
 proc datasheet::main {arguments} {
     variable root
     variable configurations
+    variable drawn_configurations
+    variable tile_cells
     variable t_cds
     variable cycle_frames
     set options [options $arguments]
@@ -1037,6 +1402,7 @@ proc datasheet::main {arguments} {
 
     # rows of the specification
     set rows {}
+    set verdicts {}
     foreach name $configurations {
         set spec_folder [file join $build signoff $name spec]
         set results [results $name [file join $root signoff $name.limits.toml] \
@@ -1045,7 +1411,7 @@ proc datasheet::main {arguments} {
             [no_corner_benches [file join $root signoff $name.toml]] $spec_folder]
         set report($name) [dict get $results report]
         dict set fields run.$name [dict get $results run]
-        dict set fields verdict.$name [dict get $results verdict]
+        dict set verdicts $name [dict create report $report($name) run [dict get $results run]]
         if {$name eq "pixel"} {
             set corners [dict get $results corners]
             dict set fields corners [corners_table $corners]
@@ -1061,6 +1427,9 @@ proc datasheet::main {arguments} {
         }
     }
     dict set fields results [results_table $rows]
+    dict set fields verdicts [verdict_table $verdicts]
+    set corner_names [lmap corner $corners {dict get $corner name}]
+    dict set fields drawn_rows [drawn_table $rows $drawn_configurations $corner_names]
 
     # test pulse decoded on transistors, and C_H from the model's csa run
     set pixel_spec [file join $build signoff pixel spec]
@@ -1079,7 +1448,6 @@ proc datasheet::main {arguments} {
     dict set fields run.parameters [run_of $parameters_path]
 
     # noise budget, detector capacitance and low gain at every corner
-    set corner_names [lmap corner $corners {dict get $corner name}]
     set noise_logs [corner_logs $pixel_spec noise $corner_names noise_log]
     set estimates [lsort -unique [dict values [dict map {corner figures} $noise_logs {
         row_estimate [file join $pixel_spec noise $corner command.log] $figures
@@ -1102,6 +1470,14 @@ proc datasheet::main {arguments} {
     dict set fields noise_low_gain [low_gain_table $noise_logs $corner_names]
     dict set fields run.noise_log [run_of [file join $pixel_spec noise typ command.log]]
 
+    # IN's capacitance: fitted, its wiring in the tile, and what the tile adds outside the blocks
+    dict set fields in_capacitance [in_table [corner_logs $pixel_spec noise $corner_names in_wiring_log] $corner_names]
+    set wires_path [file join $root cells wires.sp]
+    set wires [wires_in $wires_path]
+    dict set fields wires [wires_table $wires]
+    dict set fields wires.generator [dict get $wires generator]
+    dict set fields wires.in [format %.2f [dict get $wires total]]
+
     # baseline residual and the held gain bit, from the cycle testbench
     set cycle_logs [corner_logs $pixel_spec cycle $corner_names cycle_log]
     dict set fields baseline [baseline_table $cycle_logs $corner_names]
@@ -1112,15 +1488,22 @@ proc datasheet::main {arguments} {
     dict set fields residual.highest [percent $highest]
     dict set fields residual.corner $at
 
-    # area
-    set total 0.0
-    foreach name {csa cds} {
-        set path [file join $build signoff $name report.json]
-        set area($name) [report_figure $path $report($name) $name.area_um2]
-        set total [expr {$total + $area($name)}]
-        dict set fields area.$name [format %.0f $area($name)]
-    }
-    dict set fields area.core [format %.0f $total]
+    # over range and GCOL's restore, from the cycle testbench's own lines
+    set overrange_logs [corner_logs $pixel_spec cycle $corner_names overrange_log]
+    dict set fields overrange [overrange_table $overrange_logs $corner_names]
+    lassign [overrange_extreme $overrange_logs $corner_names in min] lowest at multiple
+    dict set fields overrange.in [format %.3f $lowest]
+    dict set fields overrange.in_corner $at
+    dict set fields overrange.in_multiple [figure $multiple]
+    lassign [overrange_extreme $overrange_logs $corner_names clf min] lowest at multiple
+    dict set fields overrange.clf [format %.3f $lowest]
+    dict set fields overrange.clf_corner $at
+    dict set fields overrange.clf_multiple [figure $multiple]
+    lassign [overrange_extreme $overrange_logs $corner_names next max] largest at multiple
+    dict set fields overrange.next [format %.2f $largest]
+    dict set fields overrange.next_corner $at
+    dict set fields overrange.next_multiple [figure $multiple]
+    dict set fields gcol [at_corners $pixel_spec cycle gcol_restore_ns ns $corner_names]
 
     # notes of the runs outside CI
     foreach note {crossings mismatch} {
@@ -1176,33 +1559,51 @@ proc datasheet::main {arguments} {
     dict set fields plots [relative [file dirname $output] $plots]
     set template [read_text [file join $root doc datasheet.in]]
 
-    # layout pictures
+    # tile and blocks: areas from the tile's run against the outlines of their GDS, pictures and lines
     file mkdir $plots $work
-    set area_rows {}
-    foreach name {csa cds} {
+    set tile_report_path [file join $build signoff pixel_drawn report.json]
+    set areas [dict create]
+    set outlines [dict create]
+    foreach name [concat pixel $tile_cells] {
         set gds [file join $build layout $name.gds]
-        lassign [render $gds [file join $plots layout_$name.png]] width height
+        set outline [render $gds [file join $plots layout_$name.png]]
+        dict set areas $name [outline_area $name \
+            [report_figure $tile_report_path $report(pixel_drawn) $name.area_um2] {*}$outline]
+        dict set outlines $name $outline
         dict set fields run.layout [run_of $gds]
-        lappend area_rows [list $name [format %.0f $area($name)] \
-            "[format %.1f $width] by [format %.1f $height]" \
-            "`[run_of [file join $build signoff $name report.json]]`"]
     }
-    dict set fields area [table {Block {Area (um^2)} {Outline (um)} Run} $area_rows]
+    dict set fields area [area_table $tile_cells $areas $outlines]
+    lassign [dict get $outlines pixel] width height
+    dict set fields tile.area [format %.1f [dict get $areas pixel]]
+    dict set fields tile.width [format %.2f $width]
+    dict set fields tile.height [format %.2f $height]
+    set blocks 0.0
+    foreach name $tile_cells {
+        set blocks [expr {$blocks + [dict get $areas $name]}]
+    }
+    dict set fields tile.blocks [format %.1f $blocks]
+    dict set fields tile.blocks_pct [format %.0f [expr {100.0 * $blocks / [dict get $areas pixel]}]]
+    set tile_gds [file join $build layout pixel.gds]
+    set line_tables [line_tables $tile_gds [lines $tile_gds]]
+    dict set fields lines [dict get $line_tables table]
+    dict set fields lines.ends [line_ends [dict get $line_tables lines]]
+    dict set fields lines.others [expr {[dict get $line_tables others] eq "" ? "" :
+        "The other ports labelled in the top cell are not lines:\n\n[dict get $line_tables others]"}]
 
     # plots
     gnuplot transfer.gp [file join $plots transfer.png] [dict create \
         core [write_rows [file join $work transfer_core.dat] $core_transfer] \
         model [write_rows [file join $work transfer_model.dat] $model_transfer] \
-        core_title "extracted core at $core_corner, [run_of $linearity_path]" \
+        core_title "extracted tile at $core_corner, [run_of $linearity_path]" \
         model_title "model at [dict get $transfer_from corner], [run_of $transfer_path] on\
             [dict get $fields parameters.transfer]"]
     gnuplot noise.gp [file join $plots noise.png] [dict create \
         data [write_rows [file join $work noise.dat] $spectrum] \
-        heading "High-gain noise at B in the signal phase, typ, extracted core, noise testbench of [run_of $noise_path] (.noise)"]
+        heading "High-gain noise at B in the signal phase, typ, extracted tile, noise testbench of [run_of $noise_path] (.noise)"]
     gnuplot enc.gp [file join $plots enc.png] [dict create \
         data [write_rows [file join $work enc.dat] [detector_rows $noise_logs $budget_corners]] \
-        heading "High-gain ENC against the detector, extracted core, noise testbench of [dict get $fields run.noise_log] (.noise estimates)"]
-    set settings [dict create heading "One frame in each gain, typ, extracted core, [run_of $cycle_path]"]
+        heading "High-gain ENC against the detector, extracted tile, noise testbench of [dict get $fields run.noise_log] (.noise estimates)"]
+    set settings [dict create heading "One frame in each gain, typ, extracted tile, [run_of $cycle_path]"]
     foreach label {high low} {
         dict set settings $label [write_rows [file join $work cycle_$label.dat] $frame_data($label)]
     }

@@ -18,23 +18,83 @@ The design carries the published 150 nm pixel ("Design of ePixM, a fully-deplete
                             CDSG -/ VREF           C_B
 ```
 
+## Results
+
+Every row below comes from CI's `make check` on a clean clone: `signoff run` on each configuration in `signoff/` at typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 60 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with wcs passives at slow and bcs at fast. The pixel's rows simulate the extraction of the whole drawn tile (capacitance only), which holds the five blocks and every wire between them; signoff labels them met on the extracted layout. Noise is an estimate from .noise weighted by the CDS function, because ngspice has no periodic noise analysis. Every configuration ends `SIGNOFF PASS`.
+
+| Row | Limit | typ | Worst (corner) | Status | Source |
+|---|---|---|---|---|---|
+| pixel_cycle_typ, pixel_cycle (errors) | 0 | 0 | 0 at every corner | met | extracted tile |
+| supply_current (uA, SEL window) | at most 20 | 17.24 | typ only | met | extracted tile |
+| hg_gain (mV/fC at COL) | 140 to 230 | 196.4 | 216.4 (fast); 179.5 at slow | met | extracted tile |
+| hg_enc (e-, two-phase estimate) | at most 40 | 31.3 | 32.8 (slow) | met | extracted tile |
+| lg_range (fC) | at least 21.9 | 34.9 | 32.1 (slow) | met | extracted tile |
+| lg_inl (% of 21.9 fC) | at most 2 | 0.85 | 1.05 (fast) | met | extracted tile |
+| pedestal_step (dB) | at least 20 | 33.0 | 29.9 (fast) | met | extracted tile |
+| switching_spread (sigma/mean, 30 samples) | at most 0.05 | slow only | 0.017 (slow) | met | extracted tile |
+| cds_settling (ns) | at most 200 | slow corners only | 181.0 (slow) | met | extracted tile |
+| csa_stability (deg) | at least 45 | 80.2 | 79.3 (fast) | met | extracted tile |
+| model_agreement (%) | at most 3 | 0.37 | 0.90 (fast) | met | model against extracted tile |
+| seq_bench, seq_reset (failures, unknown outputs) | 0 | no corner | 0 | met | sequencer RTL, Icarus |
+| seq_routed (violations) | 0 | no corner | 0 | met | routed sequencer, stock flow |
+| seq_slack (ns) | at least 0 | no corner | 0.142 (hold, fast Liberty corner) | met | routed sequencer, stock flow |
+| hg_enc_stretch (e-) | at most 20 | 31.3 | 32.8 (slow) | missed, stretch | extracted tile |
+| lg_enc_stretch (e-) | at most 150 | 96.2 | 101.8 (slow) | met, stretch | extracted tile |
+| csa_loop_drawn (deg) | at least 45 | 89.8 | 89.4 (fast) | met | extracted csa |
+| cds_settling_drawn (ns) | at most 200 | slow corners only | 199.2 (slow_cold) | met | extracted cds |
+| comparator_latch_drawn (errors) | 0 | 0 | 0 at every corner | met | extracted comparator |
+| pedestal_step_drawn (dB) | at least 20 | 35.8 | 31.1 (fast) | met | extracted precharge and csa |
+| column_settling_drawn (ns) | at most 70 | 45.1 | 50.5 (slow) | met | extracted readout |
+| hg_gain_drawn (mV/fC) | 140 to 230 | 196.4 | 216.4 (fast) | met | extracted tile |
+
+The four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L, in the netlist and the tile alike, fails pedestal_step (-2.0 dB at slow_cold), OUT routed along IN in the csa layout fails hg_gain on the tile (129.1 mV/fC at slow), SF1's current source biased from VBP fails model_agreement (51.5% at slow), and BLINE falling at clock 45 fails seq_bench.
+
+What is not met stands in `signoff/pending`, which `make check` prints: the missed stretch row, the pedestal step over mismatch (not yet run on the tile), the empty frame after an over-range frame (5.6 to 21.3 e- against 1 e-), the overflow device's leakage at the fast and hot crossing, the readout's PD node dipping below ground, and the work of the column and the integrator's datasheet. `doc/datasheet.md` has every table behind these rows.
+
+## Getting started
+
+The project needs `signoff`, the sign-off tool installed on these machines, with ngspice, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, gnuplot and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs tcllib and gnuplot from Debian's packages where they are missing. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+| Command | What it prints | Time on 8 cores |
+|---|---|---|
+| `make typ` | the netlists and layouts, then the cycle testbench at typ on the extracted tile: errors, supply current, high- and low-gain gain, pedestal, switching point, frame memory, baseline residual, test pulse, GCOL restore, the race frames and the over-range frames, and the rows pixel_cycle_typ and supply_current | about 6 minutes |
+| `make check` | the tcltest cases (`N passed, N failed`), `signoff run` on every configuration with its checks and a last line `SIGNOFF PASS` for each, the model records, the datasheet, and the pending list | about 24 minutes |
+
+## The tile
+
+`layout/pixel.tcl` places the five drawn blocks and wires them as one tile of 43.0 by 48.1 um (2068 um^2, from `signoff run signoff/pixel_drawn.toml`). This is the smallest pitch the script reaches so far; the separate channels of the row lines and the left column lines, and the comparator's own column, set it. The blocks take 961 um^2 of it (csa 201, cds 415, comparator 216, readout 122, precharge 7).
+
+![The tile](doc/plots/layout_pixel.png)
+
+Phases run horizontally and the column's lines vertically, each at the same position on both edges so that tiles abut. Every line is 0.2 um wide. The table is the one that `layout/lines.py` reads back from the tile's GDS for the datasheet.
+
+| Lines | Direction | Layer | Position from the lower-left corner (um) |
+|---|---|---|---|
+| RST, BLINE, CDSG, SH, SEL, FORCE, TP | horizontal | Metal3 | y 0.9, 1.4, 1.9, 2.4, 2.9, 3.4, 3.9 |
+| COL, GCOL, VREF, VBP, VCASP, VCASN, VBSF, VOF | vertical | Metal2 | x 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5 |
+| VPRE, VTHR, VBN | vertical | Metal4 | x 33.5, 34.0, 34.5 |
+| VDD | vertical | TopMetal2 | x 33.5 to 38.4 |
+| VSS | ring | Metal1 to TopMetal2 | at the outline, 2.4 um of TopMetal2 on each side |
+
+VDD and VSS run vertically on TopMetal2, 4.9 and 4.8 um a column, with TopMetal1 across. Fed from the column's foot, the farthest of 48 pixels drawing 13 uA each sees 1.65 mV of drop on VDD and 1.69 mV on VSS at the kit's typical TopMetal2 sheet resistance. A VSS ring on every metal at the outline, open only where the lines cross it, shields IN, CLF and A from a neighbour. readout sits against cds, so B is 7 um of Metal2. IN reaches TopMetal2 at a 2.0 by 2.0 um landing on the readout's C_inj tab, labelled IN, with only IN and VSS under it and a VSS frame around it, and no passivation opening: the bump's opening belongs to the die. The extraction gives IN 11.25 fF of wiring, of which the tile adds 1.92 fF outside the blocks, and the noise testbench fits C_in = 123.0 fF at typ with the 70 fF detector. `doc/notes/pixel-layout.md` has the floor plan, the couplings and the failures met.
+
 ## Blocks
 
 | Block | Source | Contents |
 |---|---|---|
-| csa | `cells/csa.sch`, drawn in `layout/csa.tcl` | NMOS input (16/0.6 um, 8.5 uA), NMOS and PMOS cascodes, PMOS load, C_H (3.6 fF), C_L (16 fF), reset switch, gain switch with half-width dummies |
-| comparator | `cells/comparator.sch` | NMOS pair against VTHR, class-A output, M_FB latch and FORCE on their own current source, RST clear, buffered LG |
-| precharge | `cells/precharge.sch` | minimum switch from CLF to VPRE driven by BLINE |
+| csa | `cells/csa.sch`, drawn in `layout/csa.tcl` | NMOS input (16/0.6 um), NMOS and PMOS cascodes, PMOS load, C_H (3.6 fF), C_L (16 fF), reset switch, gain switch with half-width dummies, and the overflow device M11 from VDD to IN on VOF |
+| comparator | `cells/comparator.sch`, drawn in `layout/comparator.tcl` | NMOS pair against VTHR, common-centroid with dummies, class-A output, M_FB latch and FORCE on their own current source, RST clear, buffered LG |
+| precharge | `cells/precharge.sch`, drawn in `layout/precharge.tcl` | minimum switch from CLF to VPRE driven by BLINE |
 | cds | `cells/cds.sch`, drawn in `layout/cds.tcl` | C_CDS (150 fF), clamp to VREF, PMOS follower SF1 (4 uA) in its own well, CMOS S/H, C_B (100 fF), and the noise band: 86 fF from OUT to BAND, which switches to VSS during reset and the signal phase and floats through the baseline |
-| readout | `cells/readout.sch` | NMOS follower SF2 and select switch to COL, buffered LG sampled onto GH with SH, GCOL pull-down, C_inj (3 fF) |
-| pixel | `cells/pixel.sp` | SPICE top that joins the blocks |
-| wires | `cells/wires.sp` | estimated loads of the wires between blocks, shared by the pixel and the block testbenches |
+| readout | `cells/readout.sch`, drawn in `layout/readout.tcl` | NMOS follower SF2 and select switch to COL, buffered LG sampled onto GH with SH, GCOL pull-down, C_inj (3 fF) |
+| pixel | `cells/pixel.sp`, drawn in `layout/pixel.tcl` | the tile: the five blocks, whose wires come from its extraction |
+| wires | `cells/wires.sp`, written by `scripts/wires.tcl` | the loads and couplings that the tile adds between blocks, from its extraction, shared by the model's block runs and the blocks' own testbenches (`make wires` after `make pex`) |
 
-The pixel's ports are IN, COL, GCOL, RST, BLINE, CDSG, SH, SEL, FORCE, TP, VTHR, VPRE, VREF, VBP, VCASP, VCASN, VBN, VBSF, VDD and VSS. `pixel_nodes` in the same file is the same circuit with OUT and CLF brought out, for testbenches that probe or hold them. Biases come from the column periphery, which `benches/fixture.sp` stands in for: ideal currents into diode-connected masters, a replica csa held in reset for V_PRE, and V_THR = V_PRE + 0.7 V.
+The pixel's ports are IN, COL, GCOL, RST, BLINE, CDSG, SH, SEL, FORCE, TP, VTHR, VPRE, VREF, VBP, VCASP, VCASN, VBN, VBSF, VOF, VDD and VSS. Testbenches reach OUT, CLF, LG and B as nets of the tile (`xpix.out`) and nets inside a block by the extraction's flattened names (`xpix.xcds_a`). Biases come from the column periphery, which `benches/fixture.sp` stands in for: ideal currents into diode-connected masters, a replica csa held in reset for V_PRE, V_THR = V_PRE + 0.7 V, and VOF from its own master about 0.14 V above VBN. The column subcircuit in `benches/phases.sp` has the 1 pF column with its 5 uA sink and a PMOS that precharges GCOL from 5 ns after SEL until 20 ns into the next frame, off during SEL.
 
 The 86 fF of the noise band sets the high-gain noise bandwidth in the signal phase. During the baseline it would slow the CSA's settling of the reset step, together with C_CDS, so its bottom plate floats from the end of reset until the clamp opens, and the reset step settles to within 1% before the baseline is stored. BAND returns to VSS through a switch on CDSG inverted, whose inverter trips near the NMOS threshold, so only after the clamp is off.
 
-The core (csa and cds) is drawn from the kit's device generators. Its area, from the extraction in `signoff run signoff/csa.toml` and `signoff run signoff/cds.toml`, is 201 um^2 for csa and 415 um^2 for cds. The whole pixel's area waits for the other three layouts.
+Far beyond full scale the feedback saturates and IN would fall below ground, where the n+ junctions on IN and CLF inject electrons into the substrate. M11 keeps IN at -0.26 V or above for 10, 50 and 500 times full scale delivered over 20, 20 and 200 ns at every corner of the extracted tile, and adds 0.86 fF and 0.42 pA at ss and 60 C to IN (`doc/notes/overflow-device.md`). The operating point of the main devices is in `doc/notes/operating-point.md`: the input device is in moderate inversion (gm/Id 20 per volt at typ), and the csa's load runs in triode, so the CSA draws 6.2 uA.
 
 ## Frame
 
@@ -107,89 +167,9 @@ Four values are constants of the model, fixed design values that no block run me
 | TAU_COL | COL's settling while selected | 5 ns |
 | COL_FALL | COL's fall between selects, through the column's 5 uA sink into 1 pF | 5 mV/ns |
 
-Each block run is an ngspice deck in `benches/` (`model_csa.sp`, `model_cds.sp`, `model_readout.sp`) that includes the same wire loads as the pixel and the extracted layout of csa and cds. Each block is loaded by its next stage and driven by its real source or a stand-in: the csa sees the pre-charge switch on CLF and the cds stage on OUT, the cds stage is driven through the poly resistor of its settling testbench and loaded by the readout, and the readout's B is set at the levels that the cds run held. The cds run reads B where the column is read, so g_sf1 holds the S/H step and the kick of SEL through SF2 onto C_B. `make model` builds the model and its frame testbench (`model/frames_tb.sv`, which drives it through the sequencer) in Verilator into `build/model/frames`, and runs the model testbench at one corner.
+Each block run is an ngspice deck in `benches/` (`model_csa.sp`, `model_cds.sp`, `model_readout.sp`) that includes the wire loads that the tile adds between blocks (`cells/wires.sp`, from the tile's extraction) and the extracted layouts of the blocks. Each block is loaded by its next stage and driven by its real source or a stand-in: the csa sees the pre-charge switch on CLF and the cds stage on OUT, the cds stage is driven through the poly resistor of its settling testbench and loaded by the readout, and the readout's B is set at the levels that the cds run held. The cds run reads B where the column is read, so g_sf1 holds the S/H step and the kick of SEL through SF2 onto C_B. `make model` builds the model and its frame testbench (`model/frames_tb.sv`, which drives it through the sequencer) in Verilator into `build/model/frames`, and runs the model testbench at one corner.
 
 The model has no comparator offset or delay, and no output ceiling. Its switching point is therefore that of the threshold alone, and its transfer curve runs linearly to 30 fC, so neither is a figure of the pixel.
-
-## Results
-
-Rows of the specification, from the run `signoff run signoff/pixel.toml` (CI's run) at the corners of the configuration: typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 60 C), slow_cold (ss, 3.0 V, -20 C) and fast (ff, 3.6 V, -20 C), with wcs passives at slow and bcs at fast. csa and cds are simulated from their extracted layouts (capacitance only), and comparator, precharge and readout from their schematics with the estimated wire loads. Every figure below therefore comes from this mixed netlist ("extracted core"). Noise is an estimate from .noise, because ngspice has no periodic noise analysis (see the noise testbench below).
-
-| Row | Limit | typ | Worst over corners | Source |
-|---|---|---|---|---|
-| pixel_cycle_typ, pixel_cycle (errors) | 0 | 0 | 0 at every corner | extracted core |
-| supply_current (uA, end of the SEL window) | at most 20 | 17.2 | typical only | extracted core |
-| hg_gain (mV/fC at COL) | 140 to 230 | 201.5 | 183.8 (slow) to 222.5 (fast) | extracted core |
-| hg_enc (electrons, two-phase estimate) | at most 40 | 30.6 | 32.3 (slow) | extracted core |
-| lg_range (fC) | at least 21.9 | 36.0 | 31.0 (slow) | extracted core |
-| lg_inl (% of the 21.9 fC range) | at most 2 | 0.30 | 0.50 (fast) | extracted core |
-| pedestal_step (dB) | at least 20 | 36.5 | 29.7 (slow_cold) | extracted core |
-| switching_spread (sigma/mean, 30 samples) | at most 0.05 | slow only | 0.010 (slow) | extracted core |
-| cds_settling (ns) | at most 200 | slow corners only | 177.2 (slow) | extracted core |
-| csa_stability (degrees) | at least 45 | 87.0 | 86.3 (fast) | extracted core |
-| hg_enc_stretch (electrons) | at most 20 | 30.6 | 32.3 (slow), not met (stretch) | extracted core |
-| lg_enc_stretch (electrons) | at most 150 | 97.1 | 103.1 (slow) | extracted core |
-| model_agreement (% of the pixel's high-gain gain) | at most 3 | 0.51 | 0.85 (fast) | model against extracted core |
-| seq_bench (failures) | 0 | n/a | 0, no corner | sequencer RTL with the model on nominal parameters, Icarus |
-| seq_reset (unknown outputs) | 0 | n/a | 0, no corner | sequencer RTL, Icarus |
-| seq_routed (violations) | 0 | n/a | 0, no corner | routed sequencer, stock flow |
-| seq_slack (ns) | at least 0 | n/a | 0.142, hold at the fast Liberty corner; setup 4.68 at slow | routed sequencer, stock flow |
-
-The sequencer's four rows come from benches that no corner of the pixel bears on. The RTL runs with ideal delays, and the flow times its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. signoff files these rows under typ, but they have no typical figure, and seq_slack's worst is the hold slack at the fast Liberty corner.
-
-pedestal_step is met at every corner of the run. Over mismatch it was last run on the earlier core, before the noise band moved into cds: in the 30 mismatch samples at slow of `make mc` (outside CI, csa and cds extracted), 4 samples fell below 20 dB, the worst at 18.6 dB. signoff does not judge the pedestal over mismatch, and the miss is on the pending list.
-
-The noise testbench of the same run prints both estimates and the budget behind them (electrons at 70 fF):
-
-| Corner | Static | Two-phase | Input channel | Induced gate | Input 1/f | Load | cds | Clamp kT/C | Reset term | Residual (%) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 32.4 | 30.6 | 22.2 | 11.9 | 11.6 | 7.9 | 9.1 | 1.7 | 0.45 | 0.34 |
-| slow | 34.0 | 32.3 | 23.2 | 12.5 | 12.5 | 8.3 | 9.6 | 1.9 | 0.87 | 0.63 |
-| slow_cold | 29.4 | 27.9 | 20.1 | 10.5 | 11.2 | 7.0 | 8.3 | 1.6 | 0.25 | 0.21 |
-| fast | 29.7 | 27.9 | 20.5 | 10.7 | 10.4 | 7.1 | 8.2 | 1.5 | 0.16 | 0.13 |
-
-The input device's and load's columns are two-phase figures. hg_enc takes the two-phase estimate, which a seeded transient of the input device's channel noise over 441 frames at typ checked (22.2 electrons, 95% interval 20.8 to 23.8, against 22.2 two-phase and 23.8 static for that source, in `make noise-check`; see the notes on the noise check). With pre-charging disabled the low-gain estimate would be 531 electrons at typ and 562 at slow, against 97 and 103 with it, because the reset switch's frozen charge then reaches the output C_L/C_H times over.
-
-The cycle testbench also prints the figures behind its error count, in the same run:
-
-| Corner | Race frames | Latch moves (ns) | Worst decoded error of the search (fC) | Frame memory (electrons) | Switching point of a 2 ns charge (fC) | p (mV) | Residual (%) | Test pulse (fC) | GH above VDD (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 38 | 480.0 to 504.3 | 0.04 | 0.8 | 2.41 | 199 | 0.34 | 10.02 | 162 |
-| slow | 38 | 480.4 to 504.7 | 0.06 | 1.0 | 3.01 | 145 | 0.63 | 9.95 | 128 |
-| slow_cold | 37 | 480.1 to 504.2 | 0.04 | 0.2 | 2.83 | 142 | 0.21 | 9.95 | 124 |
-| fast | 41 | 480.3 to 503.3 | 0.04 | 0.6 | 1.86 | 261 | 0.13 | 9.91 | 196 |
-
-A frame of the search counts as an error beyond 0.438 fC (2% of 21.9 fC), frame memory beyond 20 electrons, and a residual of the reset step beyond 1%. The test pulse is the last frame's, decoded with its own gain bit. signoff labels these rows "met on the schematic", because comparator, precharge and readout are still schematics in the same netlist.
-
-The drawn blocks are also judged alone: `signoff run signoff/csa.toml` gives csa_loop_drawn (89.3 to 90.2 degrees over the four corners, worst at fast) and `signoff run signoff/cds.toml` gives cds_settling_drawn (187.2 ns at slow and 195.0 ns at slow_cold), each with zero DRC errors and an LVS match.
-
-The model testbench of the same run gives the model's gain against the pixel's at each corner: 202.4 against 201.3 mV/fC at typ, 183.9 against 183.6 at slow, 186.9 against 186.8 at slow_cold and 224.3 against 222.4 at fast. The sequencer's testbench measured a synchroniser latency of two clocks in every frame, and the stock flow gave hold slack of 0.406 ns at slow and 0.142 ns at fast and setup slack of 4.68 and 4.87 ns, with zero violations after the last detailed-routing pass.
-
-All four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L fails pedestal_step (-1.2 dB at fast), OUT routed along IN in the csa layout fails hg_gain (125.8 mV/fC at slow), SF1's current source biased from VBN in `cells/pixel.sp` fails model_agreement (4.4% at slow_cold to 16.7% at fast), and BLINE falling at clock 45 fails seq_bench (58 failures).
-
-`make datasheet` collects these results, the model records and plots into `doc/datasheet.md`.
-
-## Use
-
-The project needs `signoff`, the sign-off tool installed on these machines, together with ngspice, xschem, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, tclsh with tcllib, gnuplot and the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs tcllib and gnuplot from Debian's packages where they are missing. Only a run whose last line is `SIGNOFF PASS` is signed off. `signoff run` ends `SIGNOFF PASS` on every configuration today. The pending list still holds the layouts of comparator, precharge and readout, the whole tile and its area, the pedestal step over mismatch, which signoff does not judge, and the missed high-gain ENC stretch row.
-
-| Command | What it does |
-|---|---|
-| `make typ` | cycle at typ: errors, gain, pedestal, switching point, supply current, frame memory and the race frames |
-| `make check` | netlists, layouts, the model, tcltest cases and `signoff run` on every configuration in `signoff/` (every testbench at its corners, switching_spread over 30 mismatch samples at slow, and the planted faults), then the model records, the datasheet and the pending list (what CI runs) |
-| `make corners CORNER=slow VDD=3.0 TEMP=60` | cycle, gain, noise, linearity, pedestal, swpt, settle and loop at one corner without mismatch, with optional supply and temperature. It leaves out model, seq_sim and seq_flow, and switching_spread, which needs the mismatch samples and runs only in `make mc` and `signoff run` |
-| `make crossings` | the same eight testbenches at the four crossings of the ranges, from `signoff/crossings/pixel.toml`, without mismatch |
-| `make mc` | swpt, pedestal and cycle over 30 mismatch samples at slow, which gives switching_spread and the pedestal and cycle over mismatch |
-| `make noise-check` | the noise_check testbench at typ, from `signoff/noise_check/pixel.toml`: the two-phase estimate of the input device's channel noise against a seeded transient of that source alone over 441 frames, outside CI |
-| `make layout` | csa and cds drawn by Magic into `build/layout/` |
-| `make lvs` | DRC and LVS of the drawn blocks through `signoff` |
-| `make pex` | the extracted netlists of the drawn blocks through `signoff`, in `build/extracted/` |
-| `make model CORNER=slow` | the model built in Verilator, then the model testbench at the corner: its csa, cds and readout block runs, the model's and the whole pixel's frames, and model_agreement |
-| `make model-transfer`, `make model-sequence` | the model's transfer curve from 0 to 30 fC and a sequence of 10,000 frames from a fixed seed, into `build/model/`, with the parameters of the last whole run at typ (or `MODEL_RUN=build/signoff/pixel.sim.model` after `make model`). Each record and CSV begins with the corner and the file of its parameters |
-| `make sequencer` | seq_sim's two testbenches in Icarus outside signoff: the sequencer's testbench with the model on nominal parameters, and the reset test |
-| `make flow` | seq_flow outside signoff: the sequencer through the stock flow, its routing violations, and its slack at the slow and fast corners |
-| `make datasheet` | `doc/datasheet.md` and its plots from the results that `make check` and the model records left in `build/` |
-| `make test` | the tcltest cases of the measurement code, after building the model's Verilator binary, which the model's cases run |
 
 ## Testbenches
 
@@ -197,15 +177,18 @@ Each frame testbench is an ngspice deck in `benches/` with a Tcl script in `scri
 
 | Testbench | Figures | Method |
 |---|---|---|
-| cycle | errors, idd_ua, hg_mv_fc, lg_mv_fc, pedestal_mv, p_mv, memory_e, residual_pct, tp_fc, gh_over_mv, race_frames, race_worst_fc, q_sw_fc | nine frames from power-up (empty, 0.5 fC, empty, 10 fC, empty, 21.9 fC, empty, empty, and a test pulse as the sequencer drives TP), then race frames: bisection on the charge until the frames whose latch node leaves rest between 480 and 510 ns are at most 1 ns apart. Errors count wrong gain bits read on GCOL, gains outside their windows, a latch not cleared by reset, a column below 0.25 V, an empty frame more than 20 electrons from the empty frame after an empty one, more than 1% of the reset step left when the clamp opens (a single pole fitted to OUT at 189, 289 and 389 ns of an empty frame), a frame of the search that its gain bit does not decode within 2% of 21.9 fC, and a search that does not close |
+| cycle | errors, idd_ua, hg_mv_fc, lg_mv_fc, pedestal_mv, p_mv, memory_e, residual_pct, tp_fc, gh_over_mv, gcol_restore_ns, race_frames, race_worst_fc, q_sw_fc, overrange_in_v, overrange_clf_v, overrange_memory_e, overrange_misses | nine frames from power-up (empty, 0.5 fC, empty, 10 fC, empty, 21.9 fC, empty, empty, and a test pulse as the sequencer drives TP), then race frames: bisection on the charge until the frames whose latch node leaves rest between 480 and 510 ns are at most 1 ns apart. Errors count wrong gain bits read on GCOL, gains outside their windows, a latch not cleared by reset, a column below 0.25 V, an empty frame more than 20 electrons from the empty frame after an empty one, more than 1% of the reset step left when the clamp opens (a single pole fitted to OUT at 189, 289 and 389 ns of an empty frame), a frame of the search that its gain bit does not decode within 2% of 21.9 fC, a search that does not close, GCOL not restored within 20 ns after a low-gain frame, and IN or CLF below -0.3 V in over-range frames: 10, 50 and 500 times 21.9 fC over 20, 20 and 200 ns after two empty frames, each followed by an empty frame whose departure from the reference beyond 1 e- is counted in overrange_misses, apart from the errors |
 | gain | hg_mv_fc | slope of COL over frames of 0.2 to 1.0 fC; a frame with its gain bit set fails the testbench |
-| noise | enc_e, enc_lg_e, enc_static_e, enc_two_phase_e, the budget, residual_pct, reset_charge_e, enc_lg_no_precharge_e, and both estimates from 30 to 150 fF | the pixel held static in the signal phase, the baseline and reset. Static estimate: .noise at B weighted by 4 sin^2(pi f T_CDS). Two-phase estimate for the input device and the load: a 0 V source in series with each gate gives their transfers, the signal sample through the signal-phase transfer to B and the baseline sample V(OUT) - V(A) through the baseline-phase transfer times the gain from OUT to B, 410 ns earlier, with their phases; the rest statically weighted. Both add the clamp's kT/C (.noise of the clamp alone in the baseline) and the reset term, the frozen charge on IN (.noise of IN in reset on the capacitance to ground) times the residual measured as in cycle. IN, CLF and A are held by noiseless 100 GOhm resistors, A through its flattened name. Low gain adds the charge sampled on CLF, with C_L and C_P fitted to the AC response |
+| noise | enc_e, enc_lg_e, enc_static_e, enc_two_phase_e, the budget, residual_pct, reset_charge_e, enc_lg_no_precharge_e, and both estimates from 30 to 150 fF, c_in_ff and c_in_wiring_ff | the pixel held static in the signal phase, the baseline and reset. Static estimate: .noise at B weighted by 4 sin^2(pi f T_CDS). Two-phase estimate for the input device and the load: a 0 V source in series with each gate gives their transfers, the signal sample through the signal-phase transfer to B and the baseline sample V(OUT) - V(A) through the baseline-phase transfer times the gain from OUT to B, 410 ns earlier, with their phases; the rest statically weighted. Both add the clamp's kT/C (.noise of the clamp alone in the baseline) and the reset term, the frozen charge on IN (.noise of IN in reset on the capacitance to ground) times the residual measured as in cycle. IN, CLF and A are held by noiseless 100 GOhm resistors, A through its name in the tile's extraction. c_in_wiring_ff is the extracted wiring on IN. Low gain adds the charge sampled on CLF, with C_L and C_P fitted to the AC response |
 | linearity | range_fc, inl_pct | frames from 0.25 to 30 fC, the switching point bracketed to 0.01 fC, frames every 0.01 fC through the first 0.3 fC above it, and charges beyond 30 fC until a frame leaves the band. Each frame is decoded with its own gain bit against slopes fitted through one empty frame's pedestal. INL is the worst decoded error up to 21.9 fC in percent of it, and the range ends below the first frame outside 2% of 21.9 fC |
 | pedestal | suppression_db | two pixels, pre-charging running and disabled, FORCE at 500 ns in two frames in a row, steps against unforced frames |
 | swpt | q_sw_fc | 1.3 fC, then a slow ramp to 3.0 fC with VTHR fixed; charge at the flip |
 | settle | time_ns | 21.9 fC after an empty frame, 0.25 fC after 21.9 fC and 1.5 fC after 0.25 fC: time from the charge at 410 ns until B stays within 0.5% of its step, and time from SH closing until B stays within 0.5% of its return to the baseline after 21.9 fC |
 | loop | pm_deg | closed-loop AC in both gains with the CDS clamped and released; a capacitive feedback network fitted to V(IN) and V(OUT) gives the loop gain |
 | csa_loop | pm_deg | the loop testbench on csa alone, with the next stages' inputs as kit devices at OUT |
+| cmp_latch | errors | comparator alone, OUT driven through a poly resistor as a ramp and as the pixel's exponential approach, LG loaded by the csa's gain switch and the readout: bisection until the latch node's movement times are 1 ns apart from 480 to 510 ns, a crossing before RST, FORCE, and power-up with the latch set |
+| pc_step | suppression_db | the pedestal testbench's method on the drawn csa and pre-charge switch, LG driven through a kit inverter, steps on OUT |
+| col_settle | time_ns | readout alone into 1 pF and the 5 uA sink, B held at 1.0 and 2.4 V: time from SEL until COL stays within 0.5% |
 | cds_settle | time_ns | cds alone driven through a poly resistor standing for the CSA's output resistance, B loaded by the readout's input |
 | noise_check | transient_e, its 95% interval, two_phase_e, static_e | outside CI: a trrandom source in series with the input device's gate, sized from the white level of its channel noise in .noise, over 9 run folders of 50 frames with fixed seeds and one ngspice thread each; the held value of B in every frame but the first of each folder, against both estimates for that source alone |
 | model | gain_error_pct, model_mv_fc, pixel_mv_fc | the csa, cds and readout runs give the model's parameters (printed), the model runs the frames of the gain testbench through the sequencer, and the whole pixel runs the same frames; the error is in percent of the pixel's gain. A failed simulation fails the testbench |
@@ -214,6 +197,26 @@ Each frame testbench is an ngspice deck in `benches/` with a Tcl script in `scri
 
 The switching point of the cycle and linearity testbenches is that of a 2 ns charge and includes the comparator's delay, so it reads above the swpt figure.
 
+## Use
+
+| Command | What it does |
+|---|---|
+| `make typ`, `make check` | as in Getting started; `make check` is what CI runs |
+| `make corners CORNER=slow VDD=3.0 TEMP=60` | cycle, gain, noise, linearity, pedestal, swpt, settle and loop at one corner without mismatch, with optional supply and temperature. It leaves out model, seq_sim and seq_flow, and switching_spread, which needs the mismatch samples and runs only in `make mc` and `signoff run` |
+| `make crossings` | the same eight testbenches at the four crossings of the ranges, from `signoff/crossings/pixel.toml`, without mismatch |
+| `make mc` | swpt, pedestal and cycle over 30 mismatch samples at slow, which gives switching_spread and the pedestal and cycle over mismatch |
+| `make noise-check` | the noise_check testbench at typ, from `signoff/noise_check/pixel.toml`: the two-phase estimate of the input device's channel noise against a seeded transient of that source alone over 441 frames, outside CI |
+| `make layout` | the five blocks and the tile drawn by Magic into `build/layout/` |
+| `make lvs` | DRC and LVS of the drawn blocks and the tile through `signoff` |
+| `make pex` | the extracted netlists of the drawn blocks and the tile through `signoff`, in `build/extracted/` |
+| `make wires` | `cells/wires.sp` written anew from the extractions of `make pex` |
+| `make model CORNER=slow` | the model built in Verilator, then the model testbench at the corner: its csa, cds and readout block runs, the model's and the whole pixel's frames, and model_agreement |
+| `make model-transfer`, `make model-sequence` | the model's transfer curve from 0 to 30 fC and a sequence of 10,000 frames from a fixed seed, into `build/model/`, with the parameters of the last whole run at typ (or `MODEL_RUN=build/signoff/pixel.sim.model` after `make model`). Each record and CSV begins with the corner and the file of its parameters |
+| `make sequencer` | seq_sim's two testbenches in Icarus outside signoff: the sequencer's testbench with the model on nominal parameters, and the reset test |
+| `make flow` | seq_flow outside signoff: the sequencer through the stock flow, its routing violations, and its slack at the slow and fast corners |
+| `make datasheet` | `doc/datasheet.md` and its plots from the results that `make check` and the model records left in `build/` |
+| `make test` | the tcltest cases of the measurement code, after building the model's Verilator binary, which the model's cases run |
+
 ## Folders
 
-`cells/` schematics, the SPICE top and the wire loads, `layout/` Magic scripts of the drawn blocks and the layout render for the datasheet, `benches/` decks and the fixture, `scripts/` Tcl measurements and the datasheet generator, `model/` the real-number model and its frame testbench, `rtl/` the sequencer and its testbenches, `flow/` the stock-flow script, `tests/` tcltest cases (`cases/` inputs written here, `faults/` planted faults), `signoff/` configurations, limits, crossings and pending list, `doc/` the datasheet (generated by `scripts/datasheet.tcl` from `doc/datasheet.in`, with its plots in `doc/plots/`), design review and notes.
+`cells/` schematics, the SPICE top and the wire loads, `layout/` Magic scripts of the drawn blocks and the tile, the layout render and the tile's line table for the datasheet, `benches/` decks and the fixture, `scripts/` Tcl measurements and the datasheet generator, `model/` the real-number model and its frame testbench, `rtl/` the sequencer and its testbenches, `flow/` the stock-flow script, `tests/` tcltest cases (`cases/` inputs written here, `faults/` planted faults), `signoff/` configurations, limits, crossings and pending list, `doc/` the datasheet (generated by `scripts/datasheet.tcl` from `doc/datasheet.in`, with its plots in `doc/plots/`), design review and notes.

@@ -44,6 +44,7 @@ The pixel is built in IHP SG13G2 from sg13_hv devices. It runs from 3.0 to 3.6 V
 | VCASP, VCASN | bias | CSA cascodes |
 | VBN | bias | comparator current |
 | VBSF | bias | SF1 current (4 uA) |
+| VOF | bias | gate of the overflow device on IN, from a diode-connected master in the column |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
 Biases and VTHR come from the column periphery. The testbenches stand in for it with ideal currents into diode-connected masters and a replica CSA held in reset.
@@ -59,27 +60,29 @@ A frame is 96 clocks of the 10 ns sequencer clock. The testbenches start a frame
 | signal | 39 to 80 | 390 to 800 | SH until 800; the charge arrives at 410 to 412; VTHR raised by 1.0 V from 500 until the next RST |
 | hold and readout | 80 to 96 | 800 to 960 | B and GH held; SEL from 870 to 950 |
 
-FORCE, when the gain is forced, is asserted from 500 to 900 ns. TP, when a test pulse is wanted, rises with the frame while RST holds the CSA and falls at 410 ns, which injects C_inj VDD of signal charge. The cycle testbench's test-pulse frame, decoded with its own gain bit on the extracted core, reads 10.02 fC at typ, 9.949 fC at slow, 9.946 fC at slow_cold and 9.907 fC at fast (`signoff run signoff/pixel.toml`). T_CDS, from CDSG falling to SH opening, is 410 ns. SH closes at 150 ns while the clamp still holds A, so B gives up the last frame's value before the baseline is taken. VTHR is raised at 500 ns so that no decision comes too late for B to settle. A decision that has started by then completes and stays latched until RST. With pre-charging disabled, BLINE ends with RST, so C_L is reset with C_H but not held while the CDS stores the baseline. This is the conventional scheme, and the pedestal row measures against it.
+FORCE, when the gain is forced, is asserted from 500 to 900 ns. TP, when a test pulse is wanted, rises with the frame while RST holds the CSA and falls at 410 ns, which injects C_inj VDD of signal charge. The cycle testbench's test-pulse frame, decoded with its own gain bit on the extracted tile, reads 11.32 fC at typ, 11.13 fC at slow, 11.12 fC at slow_cold and 11.34 fC at fast (`signoff run signoff/pixel.toml`). T_CDS, from CDSG falling to SH opening, is 410 ns. SH closes at 150 ns while the clamp still holds A, so B gives up the last frame's value before the baseline is taken. VTHR is raised at 500 ns so that no decision comes too late for B to settle. A decision that has started by then completes and stays latched until RST. With pre-charging disabled, BLINE ends with RST, so C_L is reset with C_H but not held while the CDS stores the baseline. This is the conventional scheme, and the pedestal row measures against it.
 
 The frame is made by the sequencer (`rtl/sequencer.sv`) from a 100 MHz clock and an asynchronous trigger, which passes a two-stage synchroniser, so a frame starts two clocks after the trigger's edge is sampled. A trigger during a frame is ignored and counted. The pre-charging, forced-gain and test-pulse settings are taken at the start of each frame, and after reset every output is low except the close of the decision window, as between frames.
 
 ![Waveforms of frames 2 and 4](plots/cycle.png)
 
-Figure 1. OUT, A, B, COL, LG and GH in frame 2 (0.5 fC, high gain) and frame 4 (10 fC, switched to low gain) of the cycle testbench at typ, extracted core, from `signoff run signoff/pixel.toml`. Dotted lines mark 100, 390, 410, 500, 800, 870 and 950 ns.
+Figure 1. OUT, A, B, COL, LG and GH in frame 2 (0.5 fC, high gain) and frame 4 (10 fC, switched to low gain) of the cycle testbench at typ, extracted tile, from `signoff run signoff/pixel.toml`. Dotted lines mark 100, 390, 410, 500, 800, 870 and 950 ns.
 
 ## Devices and feedback
 
 The design carries the published 150 nm pixel ("Design of ePixM, a fully-depleted monolithic CMOS active pixel sensor for soft X-ray experiments at LCLS-II", sections 4 and 5) into SG13G2. The 1.2 V core devices of the kit cannot hold the low-gain swing, because at 21.9 fC the CSA output rises 1.08 V above its reset level (below) and the followers need their own headroom above it. Every analog device is therefore an sg13_hv device at 3.0 to 3.6 V. SF1 is a PMOS follower in its own n-well and SF2 an NMOS follower, because two NMOS followers in series do not fit at 3.0 V.
 
-C_H is drawn as 3.6 fF of cap_cmim and acts as 4.11 fF with its parasitics, or 243 mV/fC at the CSA output. C_L is drawn as 16 fF and acts as 16.1 fF, so 21.9 fC moves the CSA output by 1.08 V in low gain. Both come from the OUT slopes of the model's csa block run at typ, on the extracted csa, in `signoff run signoff/pixel.toml`. The high-gain conversion gain at COL is 201.5 mV/fC at typ and 222.5 mV/fC at fast (extracted core, `signoff run signoff/pixel.toml`).
+C_H is drawn as 3.6 fF of cap_cmim and acts as 4.21 fF with its parasitics, or 238 mV/fC at the CSA output. C_L is drawn as 16 fF and acts as 16.1 fF, so 21.9 fC moves the CSA output by 1.08 V in low gain. Both come from the OUT slopes of the model's csa block run at typ, on the extracted csa, in `signoff run signoff/pixel.toml`. The high-gain conversion gain at COL is 196.4 mV/fC at typ and 216.4 mV/fC at fast (extracted tile, `signoff run signoff/pixel.toml`).
 
-C_CDS is 150 fF of cap_cmim from OUT to A. While the clamp holds A it loads OUT and sets the baseline pole, and at 150 fF the reset step has settled to within 0.627% of the pedestal (at slow) by the time the clamp opens, as the cycle testbench of `signoff run signoff/pixel.toml` gives on the extracted core (Baseline residual and held gain bit, below). The high-gain noise bandwidth is set by 86 fF of cap_cmim in cds from OUT to its bottom plate BAND. Two NMOS switches, one on RST and one on the inverse of CDSG, tie BAND to VSS, so BAND floats from the end of reset until the clamp opens. The baseline therefore settles without the 86 fF, and the signal phase has the full noise band.
+C_CDS is 150 fF of cap_cmim from OUT to A. While the clamp holds A it loads OUT and sets the baseline pole, and at 150 fF the reset step has settled to within 0.648% of the pedestal (at slow) by the time the clamp opens, as the cycle testbench of `signoff run signoff/pixel.toml` gives on the extracted tile (Baseline residual and held gain bit, below). The high-gain noise bandwidth is set by 86 fF of cap_cmim in cds from OUT to its bottom plate BAND. Two NMOS switches, one on RST and one on the inverse of CDSG, tie BAND to VSS, so BAND floats from the end of reset until the clamp opens. The baseline therefore settles without the 86 fF, and the signal phase has the full noise band.
 
 The published pixel sits in a deep n-well with a deep p-well on a high-resistivity substrate ("Design of ePixM", section 3). SG13G2 has neither the deep p-well nor a high-resistivity substrate, so the sensor is not part of this IP. The testbenches model it as 70 fF at IN with a charge source that delivers a frame's charge in 2 ns from 410 ns.
 
 ## Results
 
-Every row of the specification is judged by `signoff run` on its configuration, as CI runs it in `make check`. The pixel's configuration simulates csa and cds from their extracted layouts (capacitance only) and comparator, precharge and readout from their schematics with estimated wire loads. Its transistor rows are labelled extracted core. model_agreement compares the model with the extracted core, seq_bench comes from the RTL with the model on nominal parameters in Icarus, seq_reset from the RTL alone, and seq_routed and seq_slack come from the routed sequencer in the kit's stock OpenROAD flow. The csa and cds configurations judge those blocks alone on their extracted layouts, after DRC and LVS.
+Every row of the specification is judged by `signoff run` on its configuration, as CI runs it in `make check`. The pixel's configuration runs every testbench on the extraction of the whole tile (capacitance only), which contains the five blocks and the wires between them, and its transistor rows are labelled extracted tile. model_agreement compares the model with the extracted tile, seq_bench comes from the RTL with the model on nominal parameters in Icarus, seq_reset from the RTL alone, and seq_routed and seq_slack come from the routed sequencer in the kit's stock OpenROAD flow.
+
+The configurations csa, cds, comparator, precharge and readout each judge one drawn block on its own extraction, after DRC and LVS, with the wire loads of `cells/wires.sp` in place of the tile. The precharge testbench takes the extracted csa whose C_L the switch holds, and the comparator's testbench takes the csa's netlist for the fixture's V_PRE replica. pixel_drawn checks DRC and LVS of the tile and of every block in it, and runs the gain testbench on the extracted tile.
 
 Every configuration has the same corners:
 
@@ -94,28 +97,55 @@ Typical is the figure at typ, and n/a marks a row that is not judged there. The 
 
 | Row | Description | Limit | Typical | Worst corner | Worst | Status | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| pixel_cycle_typ | whole pixel through reset, baseline and signal, both gains, at typical | at most 0 errors | 0 | typ | 0 | met | extracted core | `signoff run signoff/pixel.toml` |
-| pixel_cycle | whole pixel through reset, baseline and signal, both gains, at every corner | at most 0 errors | 0 | typ | 0 | met | extracted core | `signoff run signoff/pixel.toml` |
-| supply_current | supply current of the whole pixel, column driver selected | at most 20 uA | 17.21 | typ | 17.21 | met | extracted core | `signoff run signoff/pixel.toml` |
-| hg_gain | high-gain conversion gain at the column output | 140 to 230 mV/fC | 201.5 | fast | 222.5 | met | extracted core | `signoff run signoff/pixel.toml` |
-| hg_enc | high-gain ENC with 70 fF, .noise weighted by the CDS function (estimate) | at most 40 e- | 30.57 | slow | 32.25 | met | extracted core | `signoff run signoff/pixel.toml` |
-| lg_range | low-gain range (500 keV equivalent) | at least 21.9 fC | 36 | slow | 31 | met | extracted core | `signoff run signoff/pixel.toml` |
-| lg_inl | INL across the switch, in percent of the 21.9 fC range | at most 2 % | 0.2999 | fast | 0.5043 | met | extracted core | `signoff run signoff/pixel.toml` |
-| pedestal_step | forced-switch pedestal step with no input, below the step with pre-charging disabled | at least 20 dB | 36.55 | slow_cold | 29.69 | met | extracted core | `signoff run signoff/pixel.toml` |
-| switching_spread | switching point 3-sigma spread within 15% of nominal (sigma/mean 0.05) | at most 0.05 sigma/mean | n/a | slow, sigma/mean of 30 samples | 0.01018 | met | extracted core | `signoff run signoff/pixel.toml` |
-| cds_settling | CDS output within 0.5% of final after S/H | at most 200 ns | n/a | slow | 177.2 | met | extracted core | `signoff run signoff/pixel.toml` |
-| csa_stability | CSA loop phase margin, worst of both gains and both CDS phases | at least 45 deg | 87.02 | fast | 86.33 | met | extracted core | `signoff run signoff/pixel.toml` |
-| model_agreement | real-number model against transistors on high-gain conversion gain | at most 3 % | 0.514 | fast | 0.8463 | met | model against extracted core | `signoff run signoff/pixel.toml` |
+| pixel_cycle_typ | whole pixel through reset, baseline and signal, both gains, at typical | at most 0 errors | 0 | typ | 0 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| pixel_cycle | whole pixel through reset, baseline and signal, both gains, at every corner | at most 0 errors | 0 | typ | 0 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| supply_current | supply current of the whole pixel, column driver selected | at most 20 uA | 17.24 | typ | 17.24 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| hg_gain | high-gain conversion gain at the column output | 140 to 230 mV/fC | 196.4 | fast | 216.4 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| hg_enc | high-gain ENC with 70 fF, .noise weighted by the CDS function (estimate) | at most 40 e- | 31.33 | slow | 32.81 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| lg_range | low-gain range (500 keV equivalent) | at least 21.9 fC | 34.88 | slow | 32.06 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| lg_inl | INL across the switch, in percent of the 21.9 fC range | at most 2 % | 0.8532 | fast | 1.048 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| pedestal_step | forced-switch pedestal step with no input, below the step with pre-charging disabled | at least 20 dB | 32.97 | fast | 29.87 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| switching_spread | switching point 3-sigma spread within 15% of nominal (sigma/mean 0.05) | at most 0.05 sigma/mean | n/a | slow, sigma/mean of 30 samples | 0.0172 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| cds_settling | CDS output within 0.5% of final after S/H | at most 200 ns | n/a | slow | 181 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| csa_stability | CSA loop phase margin, worst of both gains and both CDS phases | at least 45 deg | 80.25 | fast | 79.31 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| model_agreement | real-number model against transistors on high-gain conversion gain | at most 3 % | 0.3677 | fast | 0.9039 | met | model against extracted tile | `signoff run signoff/pixel.toml` |
 | seq_bench | sequencer self-checking bench around the pixel model | at most 0 failures | n/a | no corner | 0 | met | RTL with the model on nominal parameters, Icarus | `signoff run signoff/pixel.toml` |
 | seq_reset | sequencer outputs unknown after reset, in Icarus | at most 0 outputs | n/a | no corner | 0 | met | RTL, Icarus | `signoff run signoff/pixel.toml` |
 | seq_routed | sequencer routed by the kit's stock flow | at most 0 violations | n/a | no corner | 0 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
 | seq_slack | worst setup and hold slack at slow and fast corners with 5% derate | at least 0 ns | n/a | hold at fast | 0.1417 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
-| hg_enc_stretch | high-gain ENC stretch | at most 20 e- | 30.57 | slow | 32.25 | missed (stretch) | extracted core | `signoff run signoff/pixel.toml` |
-| lg_enc_stretch | low-gain ENC stretch | at most 150 e- | 97.11 | slow | 103.1 | met (stretch) | extracted core | `signoff run signoff/pixel.toml` |
-| csa_loop_drawn | CSA loop phase margin on the drawn block alone, both gains, with 70 fF at IN and the CDS and comparator loads at OUT | at least 45 deg | 89.69 | fast | 89.31 | met | extracted layout | `signoff run signoff/csa.toml` |
-| cds_settling_drawn | B within 0.5% of final after S/H, cds alone, driven through the CSA output impedance and loaded by the readout | at most 200 ns | n/a | slow_cold | 195 | met | extracted layout | `signoff run signoff/cds.toml` |
+| hg_enc_stretch | high-gain ENC stretch | at most 20 e- | 31.33 | slow | 32.81 | missed (stretch) | extracted tile | `signoff run signoff/pixel.toml` |
+| lg_enc_stretch | low-gain ENC stretch | at most 150 e- | 96.18 | slow | 101.8 | met (stretch) | extracted tile | `signoff run signoff/pixel.toml` |
+| csa_loop_drawn | CSA loop phase margin on the drawn block alone, both gains, with 70 fF at IN and the CDS and comparator loads at OUT | at least 45 deg | 89.81 | fast | 89.35 | met | extracted layout | `signoff run signoff/csa.toml` |
+| cds_settling_drawn | B within 0.5% of final after S/H, cds alone, driven through the CSA output impedance and loaded by the readout | at most 200 ns | n/a | slow_cold | 199.2 | met | extracted layout | `signoff run signoff/cds.toml` |
+| comparator_latch_drawn | comparator alone, drawn: the latch-node movement time bisected to 1 ns through the close of the decision window; a decision that moves LG completes and holds until RST whatever V_THR does, a crossing well before the close sets LG, RST clears it, FORCE sets it, LG is never set with neither, and never rests between the rails | at most 0 errors | 0 | typ | 0 | met | extracted layout | `signoff run signoff/comparator.toml` |
+| pedestal_step_drawn | forced switch with no input, csa and pre-charge switch drawn: the step with pre-charging at least 20 dB below the step with pre-charging disabled at BLINE | at least 20 dB | 35.76 | fast | 31.07 | met | extracted layout | `signoff run signoff/precharge.toml` |
+| column_settling_drawn | readout alone, drawn: COL within 0.5% of its final value after SEL rises, into 1 pF with the 5 uA bench sink, B at the bottom and the top of its range; the column is read 70 ns after SEL rises | at most 70 ns | 45.07 | slow | 50.5 | met | extracted layout | `signoff run signoff/readout.toml` |
+| hg_gain_drawn | high-gain conversion gain at the column output, whole pixel drawn and extracted with its wiring | 140 to 230 mV/fC | 196.4 | fast | 216.4 | met | extracted layout | `signoff run signoff/pixel_drawn.toml` |
 
-`signoff run signoff/pixel.toml` ended SIGNOFF PASS, `signoff run signoff/csa.toml` ended SIGNOFF PASS and `signoff run signoff/cds.toml` ended SIGNOFF PASS. OPEN means that everything that failed is on the pending list.
+Each configuration ended with the verdict below. OPEN means that everything that failed is on the pending list, and a check marked n/a is not listed.
+
+| Configuration | Verdict | Checks passed | Checks not passed | Run |
+|---|---|---|---|---|
+| pixel | PASS | lock, spec, faults |  | `signoff run signoff/pixel.toml` |
+| csa | PASS | lock, drc, lvs, pex, spec |  | `signoff run signoff/csa.toml` |
+| cds | PASS | lock, drc, lvs, pex, spec |  | `signoff run signoff/cds.toml` |
+| comparator | PASS | lock, drc, lvs, pex, spec |  | `signoff run signoff/comparator.toml` |
+| precharge | PASS | lock, drc, lvs, pex, spec |  | `signoff run signoff/precharge.toml` |
+| readout | PASS | lock, drc, lvs, pex, spec |  | `signoff run signoff/readout.toml` |
+| pixel_drawn | PASS | lock, drc, lvs, pex, spec |  | `signoff run signoff/pixel_drawn.toml` |
+
+### Drawn blocks
+
+Each drawn block has a row of its own, judged on its extraction alone with the loads of its next stage, and hg_gain_drawn judges the gain on the whole extracted tile. The table gives each row at every corner, and n/a where the row is not judged.
+
+| Configuration | Row | Limit | typ | slow | slow_cold | fast | Status |
+|---|---|---|---|---|---|---|---|
+| csa | csa_loop_drawn | at least 45 deg | 89.81 | 90.17 | 89.83 | 89.35 | met |
+| cds | cds_settling_drawn | at most 200 ns | n/a | 191.2 | 199.2 | n/a | met |
+| comparator | comparator_latch_drawn | at most 0 errors | 0 | 0 | 0 | 0 | met |
+| precharge | pedestal_step_drawn | at least 20 dB | 35.76 | 42.31 | 40.96 | 31.07 | met |
+| readout | column_settling_drawn | at most 70 ns | 45.07 | 50.5 | 41.69 | 37.99 | met |
+| pixel_drawn | hg_gain_drawn | 140 to 230 mV/fC | 196.4 | 179.5 | 182.5 | 216.4 | met |
 
 ### Noise
 
@@ -123,97 +153,192 @@ ngspice has no periodic noise analysis, and its devices are silent in transient,
 
 The static estimate weights the output density at B in the signal phase by the CDS function 4 sin^2(pi f T_CDS), with T_CDS = 410 ns, and integrates it. Both CDS samples are thereby taken through the signal-phase transfer. During the baseline, however, the clamp holds A and C_CDS loads OUT, so the baseline sample sees a slower transfer. The two-phase estimate takes each sample of the input device's noise (channel, induced gate and 1/f) and of the load's (channel and 1/f) through its own phase's transfer, with their phases kept. The baseline sample is V(OUT) - V(A) through the baseline-phase transfer times the gain from OUT to B, 410 ns before the signal sample, which passes through the signal-phase transfer. The density of each of these sources is its part of the density at B divided by its signal-phase transfer, which a 0 V source in series with the device's gate gives (for induced gate noise, the transfer of a current into IN). Every other source keeps the static weighting in both estimates.
 
-Both estimates add two sampled terms. The clamp's kT/C on C_CDS is the integrated noise of the clamp device alone at V(OUT) - V(A) in the baseline configuration, taken to B with the gain from OUT to B. When RST opens, the reset switch leaves a frozen charge on IN, which is the integrated noise of IN in the reset configuration times the capacitance from IN to ground. That capacitance is the total input capacitance less C_H, both fitted to the AC response as the loop testbench does (C_H = 4.09 fF and 120 fF in total at typ, with 70 fF of detector). The baseline sample holds the frozen charge except for the part of the reset step still to settle when the clamp opens, so the reset term is the frozen charge times the residual that the noise testbench measures as the cycle testbench does. The hg_enc row takes the two-phase estimate, which a seeded transient of the input device's channel noise on the same netlist has checked.
+Both estimates add two sampled terms. The clamp's kT/C on C_CDS is the integrated noise of the clamp device alone at V(OUT) - V(A) in the baseline configuration, taken to B with the gain from OUT to B. When RST opens, the reset switch leaves a frozen charge on IN, which is the integrated noise of IN in the reset configuration times the capacitance from IN to ground. That capacitance is the total input capacitance less C_H, both fitted to the AC response as the loop testbench does (C_H = 4.26 fF and 123 fF in total at typ, with 70 fF of detector). The baseline sample holds the frozen charge except for the part of the reset step still to settle when the clamp opens, so the reset term is the frozen charge times the residual that the noise testbench measures as the cycle testbench does. The hg_enc row takes the two-phase estimate, which a seeded transient of the input device's channel noise on the same netlist has checked.
 
 ![Noise density at B](plots/noise.png)
 
-Figure 2. Output noise density at B in the signal phase in high gain, and the same density weighted by the CDS function, at typ, extracted core, from the noise testbench of `signoff run signoff/pixel.toml`. Integrated, referred to IN and with the clamp's kT/C and the reset term added, the weighted density gives the static estimate, 32.4 electrons at typ.
+Figure 2. Output noise density at B in the signal phase in high gain, and the same density weighted by the CDS function, at typ, extracted tile, from the noise testbench of `signoff run signoff/pixel.toml`. Integrated, referred to IN and with the clamp's kT/C and the reset term added, the weighted density gives the static estimate, 33.2 electrons at typ.
 
-The budget below is in electrons at IN, from the noise testbench of `signoff run signoff/pixel.toml` on the extracted core (csa and cds extracted, comparator, precharge and readout schematics). Its terms add in quadrature to the totals. The cds devices, the other devices, the clamp and the reset term take the same figure in both estimates.
+The budget below is in electrons at IN, from the noise testbench of `signoff run signoff/pixel.toml` on the extracted tile. Its terms add in quadrature to the totals. The cds devices, the other devices, the clamp and the reset term take the same figure in both estimates.
 
 | Source | Mechanism | Static at typ (e-) | Two-phase at typ (e-) | Static at slow (e-) | Two-phase at slow (e-) |
 |---|---|---|---|---|---|
-| input device | channel | 23.8 | 22.2 | 24.8 | 23.2 |
-| input device | induced gate | 12.8 | 11.9 | 13.4 | 12.5 |
-| input device | 1/f | 11.9 | 11.6 | 12.9 | 12.5 |
-| load | channel | 8.4 | 7.9 | 8.8 | 8.3 |
-| load | 1/f | 1.2 | 1.1 | 1.3 | 1.3 |
-| cds devices | SF1, its current source, the S/H and the rest of cds | 9.1 | 9.1 | 9.6 | 9.6 |
-| other devices | every other source | 4.4 | 4.4 | 4.6 | 4.6 |
-| clamp | kT/C on C_CDS | 1.7 | 1.7 | 1.9 | 1.9 |
-| reset switch | frozen charge times the residual | 0.4 | 0.4 | 0.9 | 0.9 |
-| total | in quadrature | 32.4 | 30.6 | 34.0 | 32.3 |
+| input device | channel | 24.3 | 22.6 | 25.1 | 23.5 |
+| input device | induced gate | 13.0 | 12.1 | 13.6 | 12.7 |
+| input device | 1/f | 12.1 | 11.8 | 13.0 | 12.7 |
+| load | channel | 8.6 | 8.0 | 9.0 | 8.4 |
+| load | 1/f | 1.2 | 1.2 | 1.3 | 1.3 |
+| cds devices | SF1, its current source, the S/H and the rest of cds | 9.7 | 9.7 | 10.1 | 10.1 |
+| other devices | every other source | 4.7 | 4.7 | 4.8 | 4.8 |
+| clamp | kT/C on C_CDS | 1.9 | 1.9 | 2.0 | 2.0 |
+| reset switch | frozen charge times the residual | 0.5 | 0.5 | 0.9 | 0.9 |
+| total | in quadrature | 33.2 | 31.3 | 34.6 | 32.8 |
 
-The estimates grow with the detector's capacitance as below, from the same run and extracted core. The baseline pole moves with the detector, and the transient residual is measured at 70 fF only, so at each capacitance the reset term takes the residual of the baseline's AC pole, scaled by the ratio of the transient's residual to the pole's at 70 fF. The residual column gives that figure.
+The estimates grow with the detector's capacitance as below, from the same run on the extracted tile. The baseline pole moves with the detector, and the transient residual is measured at 70 fF only, so at each capacitance the reset term takes the residual of the baseline's AC pole, scaled by the ratio of the transient's residual to the pole's at 70 fF. The residual column gives that figure.
 
 | Detector (fF) | Static at typ (e-) | Two-phase at typ (e-) | Residual at typ (%) | Static at slow (e-) | Two-phase at slow (e-) | Residual at slow (%) |
 |---|---|---|---|---|---|---|
-| 30 | 25.2 | 24.1 | 0.0200 | 26.4 | 25.4 | 0.0604 |
-| 50 | 29.0 | 27.5 | 0.102 | 30.3 | 28.9 | 0.250 |
-| 70 | 32.4 | 30.6 | 0.337 | 34.0 | 32.3 | 0.628 |
-| 90 | 35.7 | 33.5 | 0.721 | 37.5 | 35.4 | 1.24 |
-| 110 | 38.8 | 36.3 | 1.26 | 40.9 | 38.5 | 2.23 |
-| 130 | 41.8 | 39.0 | 2.07 | 44.2 | 41.4 | 3.17 |
-| 150 | 44.7 | 41.7 | 2.97 | 47.4 | 44.5 | 4.36 |
+| 30 | 26.0 | 24.9 | 0.0244 | 27.0 | 26.0 | 0.0623 |
+| 50 | 29.7 | 28.2 | 0.125 | 30.9 | 29.5 | 0.258 |
+| 70 | 33.2 | 31.3 | 0.358 | 34.6 | 32.8 | 0.647 |
+| 90 | 36.4 | 34.3 | 0.781 | 38.1 | 36.0 | 1.27 |
+| 110 | 39.6 | 37.1 | 1.38 | 41.4 | 39.0 | 2.10 |
+| 130 | 42.6 | 39.9 | 2.30 | 44.7 | 42.0 | 3.27 |
+| 150 | 45.7 | 42.7 | 3.32 | 48.1 | 45.1 | 4.50 |
 
 ![ENC against the detector capacitance](plots/enc.png)
 
-Figure 3. High-gain ENC, static and two-phase, against the detector capacitance at typ and slow, extracted core, from the noise testbench of `signoff run signoff/pixel.toml`. The vertical line marks 70 fF, at which the hg_enc row is judged, and the horizontal line its limit of 40 electrons.
+Figure 3. High-gain ENC, static and two-phase, against the detector capacitance at typ and slow, extracted tile, from the noise testbench of `signoff run signoff/pixel.toml`. The vertical line marks 70 fF, at which the hg_enc row is judged, and the horizontal line its limit of 40 electrons.
 
-The low-gain estimate is static, with the gain switch forced. It adds the kT/C sampled on C_L and its plate CLF when the pre-charge switch opens, the clamp's kT/C and the reset term. With pre-charging disabled, C_L is reset with C_H, and the frozen reset charge reaches the output C_L/C_H times over. Pre-charging holds CLF at V_PRE while the CDS stores the baseline, so that charge is part of the baseline and cancels. At typ this lowers the low-gain ENC from 531.4 to 97.1 electrons. The figures below come from the noise testbench of `signoff run signoff/pixel.toml` at every corner, on the extracted core.
+The low-gain estimate is static, with the gain switch forced. It adds the kT/C sampled on C_L and its plate CLF when the pre-charge switch opens, the clamp's kT/C and the reset term. With pre-charging disabled, C_L is reset with C_H, and the frozen reset charge reaches the output C_L/C_H times over. Pre-charging holds CLF at V_PRE while the CDS stores the baseline, so that charge is part of the baseline and cancels. At typ this lowers the low-gain ENC from 519.4 to 96.2 electrons. The figures below come from the noise testbench of `signoff run signoff/pixel.toml` at every corner, on the extracted tile.
 
 | Corner | Pre-charging enabled (e-) | Pre-charging disabled (e-) | Frozen reset charge (e-) | kT/C on C_L and CLF (e-) | C_L (fF) | C_H (fF) |
 |---|---|---|---|---|---|---|
-| typ | 97.1 | 531.4 | 132.8 | 64.3 | 16.1 | 4.09 |
-| slow | 103.1 | 562.1 | 138.7 | 69.7 | 17.6 | 4.42 |
-| slow_cold | 89.7 | 491.9 | 120.4 | 60.8 | 17.6 | 4.39 |
-| fast | 87.6 | 484.9 | 122.9 | 57.0 | 14.5 | 3.75 |
+| typ | 96.2 | 519.4 | 135.4 | 62.2 | 16.1 | 4.26 |
+| slow | 101.8 | 553.9 | 140.7 | 67.2 | 17.6 | 4.55 |
+| slow_cold | 88.4 | 485.6 | 121.2 | 58.6 | 17.6 | 4.47 |
+| fast | 86.8 | 476.3 | 124.7 | 55.4 | 14.5 | 3.87 |
+
+### Input capacitance
+
+The noise testbench fits C_in to the AC response at IN, with the 70 fF of the detector, and sums the extracted capacitance on IN in the tile, which takes in the landing pad, its riser and the blocks' own wiring on IN. Both come from `signoff run signoff/pixel.toml`.
+
+| Corner | C_in fitted, 70 fF of detector included (fF) | IN's wiring in the tile (fF) |
+|---|---|---|
+| typ | 123.0 | 11.25 |
+| slow | 122.1 | 11.25 |
+| slow_cold | 121.1 | 11.25 |
+| fast | 123.1 | 11.25 |
+
+Of that wiring, 1.92 fF lies outside the blocks. These are the IN elements of `cells/wires.sp`, which `scripts/wires.tcl` writes from the tile's extraction less the blocks' own extractions. The block configurations and the model's block runs include it in place of the tile.
+
+| Element | From IN to | Capacitance (fF) |
+|---|---|---|
+| `xload_in` | VSS | 1.8291 |
+| `xcouple_in_out` | OUT | 0.0744 |
+| `xcouple_in_b` | B | 0.0045 |
+| `xcouple_in_lg` | LG | 0.0083 |
+| total |  | 1.9163 |
 
 ### Baseline residual and held gain bit
 
-The reset step settles within the baseline. The cycle testbench extrapolates OUT's remaining movement at 390 ns, when the clamp opens, from an empty frame's OUT at 189, 289 and 389 ns with a single pole, and gives it as a fraction of the pedestal p. It also records the highest level of the held gain bit GH above VDD over the run. The table comes from the cycle testbench of `signoff run signoff/pixel.toml` on the extracted core.
+The reset step settles within the baseline. The cycle testbench extrapolates OUT's remaining movement at 390 ns, when the clamp opens, from an empty frame's OUT at 189, 289 and 389 ns with a single pole, and gives it as a fraction of the pedestal p. It also records the highest level of the held gain bit GH above VDD over the run. The table comes from the cycle testbench of `signoff run signoff/pixel.toml` on the extracted tile.
 
 | Corner | p (mV) | Residual at 390 ns (% of p) | GH above VDD (mV) |
 |---|---|---|---|
-| typ | 198.8 | 0.337 | 162.5 |
-| slow | 145.0 | 0.627 | 128.3 |
-| slow_cold | 142.3 | 0.208 | 123.6 |
-| fast | 260.9 | 0.131 | 195.6 |
+| typ | 198.6 | 0.359 | 96.2 |
+| slow | 145.0 | 0.648 | 71.4 |
+| slow_cold | 142.1 | 0.218 | 69.8 |
+| fast | 262.1 | 0.147 | 121.6 |
 
-GH is kicked above VDD when SEL rises, through the gate of the GCOL pull-down that GH drives. The excursion, at most 195.6 mV at fast, forward-biases the p+ drain of the PMOS in the switch that samples LG onto GH (sg13_hv_pmos, 0.3 by 0.45 um) against its n-well on VDD, and that junction stays off. At ss and 60 C it passes 20 pA at 163 mV, 74 pA at 200 mV and 2.4 nA at 300 mV of forward bias, from an ngspice operating point of the kit's device model alone. The note "Held gain bit above the supply" carries the analysis.
+GH is kicked above VDD when SEL rises, through the gate of the GCOL pull-down that GH drives. The excursion, at most 121.6 mV at fast, forward-biases the p+ drain of the PMOS in the switch that samples LG onto GH (sg13_hv_pmos, 0.3 by 0.45 um) against its n-well on VDD, and that junction stays off. At ss and 60 C it passes 20 pA at 163 mV, 74 pA at 200 mV and 2.4 nA at 300 mV of forward bias, from an ngspice operating point of the kit's device model alone. The note "Held gain bit above the supply" carries the analysis.
+
+GCOL is precharged from 955 ns into each frame, after the SEL window. The cycle testbench measures the time from then until GCOL is within 1% of VDD after its largest low-gain frame (21.9 fC), and counts more than 20 ns as an error. It reads 7.598 ns at typ, 10.91 ns at slow, 9.484 ns at slow_cold and 5.275 ns at fast (`signoff run signoff/pixel.toml`).
+
+### Over range
+
+Far beyond full scale the feedback capacitors saturate and the rest of the charge lands on IN, which then falls below ground. There the n+ junctions of the switches on IN and CLF would forward-bias and inject electrons into the substrate, where the neighbours' IN, CLF and A collect them. The overflow device in the csa, an NMOS from VDD to IN with its gate on VOF, holds IN up. ngspice does not model the injection, so the testbench counts IN or CLF below -0.3 V as an error. The cycle testbench runs two empty frames and then the over-range frames below, each delivered over the time given and followed by an empty frame. It prints the lowest V(IN) and V(CLF) of each over-range frame, and how far the empty frame after it reads from the empty frame after an empty one. A departure of more than 1 e- counts as a miss in overrange_misses, apart from the errors.
+
+| Corner | Charge (times full scale) | Delivered over (ns) | Lowest IN (V) | Lowest CLF (V) | Next frame (e-) | Counted as a miss |
+|---|---|---|---|---|---|---|
+| typ | 10 | 20 | 0.095 | 0.483 | 13.66 | yes |
+| typ | 50 | 20 | -0.192 | 0.474 | 13.71 | yes |
+| typ | 500 | 200 | -0.193 | -0.193 | 13.72 | yes |
+| slow | 10 | 20 | 0.057 | 0.509 | 9.76 | yes |
+| slow | 50 | 20 | -0.263 | 0.503 | 9.54 | yes |
+| slow | 500 | 200 | -0.264 | -0.264 | 9.23 | yes |
+| slow_cold | 10 | 20 | 0.090 | 0.505 | 5.82 | yes |
+| slow_cold | 50 | 20 | -0.182 | 0.501 | 5.62 | yes |
+| slow_cold | 500 | 200 | -0.183 | -0.183 | 5.64 | yes |
+| fast | 10 | 20 | 0.141 | 0.445 | 18.52 | yes |
+| fast | 50 | 20 | -0.108 | 0.432 | 19.66 | yes |
+| fast | 500 | 200 | -0.109 | -0.109 | 21.33 | yes |
+
+IN falls lowest to -0.264 V (500 times full scale at slow) and CLF to -0.264 V (500 times full scale at slow). The largest departure of the next frame is 21.33 e- (500 times full scale at fast). The table is printed by the cycle testbench of `signoff run signoff/pixel.toml` on the extracted tile, at every corner.
 
 ### Transfer curve
 
-Each frame of the linearity testbench is decoded with its own gain bit against slopes fitted through one empty frame's pedestal. The range ends below the first frame outside 2% of 21.9 fC, and INL is the worst decoded error up to 21.9 fC in percent of 21.9 fC. Figure 4 compares the frames of the extracted core with the model's transfer curve.
+Each frame of the linearity testbench is decoded with its own gain bit against slopes fitted through one empty frame's pedestal. The range ends below the first frame outside 2% of 21.9 fC, and INL is the worst decoded error up to 21.9 fC in percent of 21.9 fC. Figure 4 compares the frames of the extracted tile with the model's transfer curve.
 
 ![Transfer curve](plots/transfer.png)
 
-Figure 4. COL and decoded error against charge at typ: extracted core from `signoff run signoff/pixel.toml`, and model from `make model-transfer` on the parameters of `signoff run signoff/pixel.toml`.
+Figure 4. COL and decoded error against charge at typ: extracted tile from `signoff run signoff/pixel.toml`, and model from `make model-transfer` on the parameters of `signoff run signoff/pixel.toml`.
 
-## Area
+## Layout
 
-The core (csa and cds) is drawn in Magic from the kit's device generators. The areas below come from the extractions, and the outlines from the layouts that `make layout` writes. The core takes 616 um^2. The whole pixel's area waits for the comparator, precharge and readout layouts.
+The pixel is drawn as one tile of 43.00 by 48.10 um (2068.3 um^2), with its lower-left corner at the origin. The outline is the pitch, and tiles abut at it. The five blocks are drawn in Magic from the kit's device generators and placed in the tile by coordinates, and the tile's own wires, lines, rails and ring are drawn in its top cell. The blocks take 961.3 um^2, 46% of the tile. The areas come from `signoff run signoff/pixel_drawn.toml` and the outlines from the layouts that `make layout` writes, and the two agree.
 
-| Block | Area (um^2) | Outline (um) | Run |
+| Cell | Area (um^2) | Outline (um) | Share of the tile (%) |
 |---|---|---|---|
-| csa | 201 | 18.8 by 10.7 | `signoff run signoff/csa.toml` |
-| cds | 415 | 22.6 by 18.4 | `signoff run signoff/cds.toml` |
+| pixel (tile) | 2068.3 | 43.00 by 48.10 | 100.0 |
+| csa | 200.9 | 18.78 by 10.70 | 9.7 |
+| cds | 414.9 | 22.55 by 18.40 | 20.1 |
+| comparator | 215.8 | 23.08 by 9.35 | 10.4 |
+| precharge | 7.3 | 2.48 by 2.93 | 0.4 |
+| readout | 122.3 | 13.90 by 8.80 | 5.9 |
+
+![Pixel tile layout](plots/layout_pixel.png)
+
+Figure 5. The pixel tile as drawn, from `make layout`.
+
+The row lines, the column lines and the VDD rail run across the tile. The table below is printed by `layout/lines.py` from the port labels in the tile's top cell and the shapes under them. Each position is the centre of the line where it ends, from the lower-left corner. Only VDD meets the outline at both ends. The other 18 lines stop short of it by the figure in the last column, so abutted tiles leave them unjoined.
+
+| Line | Direction | Layer | Width (um) | Left or bottom end (um) | Right or top end (um) | Short of the outline (um) |
+|---|---|---|---|---|---|---|
+| RST | horizontal | Metal3 | 0.20 | y 0.90 | y 0.90 | 0.50, 0.50 |
+| BLINE | horizontal | Metal3 | 0.20 | y 1.40 | y 1.40 | 0.50, 0.50 |
+| CDSG | horizontal | Metal3 | 0.20 | y 1.90 | y 1.90 | 0.50, 0.50 |
+| SH | horizontal | Metal3 | 0.20 | y 2.40 | y 2.40 | 0.50, 0.50 |
+| SEL | horizontal | Metal3 | 0.20 | y 2.90 | y 2.90 | 0.50, 0.50 |
+| FORCE | horizontal | Metal3 | 0.20 | y 3.40 | y 3.40 | 0.50, 0.50 |
+| TP | horizontal | Metal3 | 0.20 | y 3.90 | y 3.90 | 0.50, 0.50 |
+| COL | vertical | Metal2 | 0.20 | x 1.00 | x 1.00 | 0.50, 0.50 |
+| GCOL | vertical | Metal2 | 0.20 | x 1.50 | x 1.50 | 0.50, 0.50 |
+| VREF | vertical | Metal2 | 0.20 | x 2.00 | x 2.00 | 0.50, 0.50 |
+| VBP | vertical | Metal2 | 0.20 | x 2.50 | x 2.50 | 0.50, 0.50 |
+| VCASP | vertical | Metal2 | 0.20 | x 3.00 | x 3.00 | 0.50, 0.50 |
+| VCASN | vertical | Metal2 | 0.20 | x 3.50 | x 3.50 | 0.50, 0.50 |
+| VBSF | vertical | Metal2 | 0.20 | x 4.00 | x 4.00 | 0.50, 0.50 |
+| VOF | vertical | Metal2 | 0.20 | x 4.50 | x 4.50 | 0.50, 0.50 |
+| VPRE | vertical | Metal4 | 0.20 | x 33.50 | x 33.50 | 0.50, 0.50 |
+| VTHR | vertical | Metal4 | 0.20 | x 34.00 | x 34.00 | 0.50, 0.50 |
+| VBN | vertical | Metal4 | 0.20 | x 34.50 | x 34.50 | 0.50, 0.50 |
+| VDD | vertical | TopMetal2 | 4.90 | x 35.95 | x 35.95 | 0.00, 0.00 |
+
+The other ports labelled in the top cell are not lines:
+
+| Port | Layer | Shape |
+|---|---|---|
+| IN | TopMetal2 | pad of 2.00 by 2.00 um at x 16.70 to 18.70, y 16.45 to 18.45 |
+| VSS | TopMetal2 | meets the left, bottom and top edges |
 
 ![csa layout](plots/layout_csa.png)
 
-Figure 5. csa as drawn, from `make layout`.
+Figure 6. csa as drawn, from `make layout`.
 
 ![cds layout](plots/layout_cds.png)
 
-Figure 6. cds as drawn, from `make layout`.
+Figure 7. cds as drawn, from `make layout`.
+
+![comparator layout](plots/layout_comparator.png)
+
+Figure 8. comparator as drawn, from `make layout`.
+
+![precharge layout](plots/layout_precharge.png)
+
+Figure 9. precharge as drawn, from `make layout`.
+
+![readout layout](plots/layout_readout.png)
+
+Figure 10. readout as drawn, from `make layout`.
 
 ## Supply current
 
-The pixel draws 17.21 uA at typ with the column driver selected (extracted core, `signoff run signoff/pixel.toml`). The figure is the pixel supply averaged from 915 to 945 ns, late in the SEL window, and the largest of the eight frames of the cycle testbench. The fixture has its own supply.
+The pixel draws 17.24 uA at typ with the column driver selected (extracted tile, `signoff run signoff/pixel.toml`). The figure is the pixel supply averaged from 915 to 945 ns, late in the SEL window, and the largest over the frames of the cycle testbench. The fixture has its own supply.
 
 ## Crossings of the ranges
 
-The specification's ranges allow four crossings that the configuration's corners do not hold. Every pixel testbench was run once at each of them, outside CI, with `make crossings` (`signoff sim signoff/crossings/pixel.toml` with every testbench and no mismatch), on the extracted core. The table is that run's record.
+The specification's ranges allow four crossings that the configuration's corners do not hold. Every pixel testbench was run once at each of them, outside CI, with `make crossings` (`signoff sim signoff/crossings/pixel.toml` with every testbench and no mismatch), on the earlier core with only csa and cds drawn, before the noise band moved into cds. The table is that run's record, and it has not been run again on the tile.
 
 | Row | ss, 3.6 V, -20 C | ff, 3.0 V, 60 C | ss with bcs, 3.0 V, 60 C | ff with wcs, 3.6 V, -20 C |
 |---|---|---|---|---|
@@ -234,7 +359,7 @@ lg_inl is in percent of the 21.9 fC range, as in the results.
 
 ## Mismatch
 
-The switching-point spread is judged in CI over 30 fixed-seed mismatch samples at slow. The pedestal and cycle testbenches were run over the same samples outside CI, on the extracted core. The swpt and pedestal rows below come from `make mc` (`signoff sim signoff/pixel.toml swpt pedestal cycle --corner slow --samples 30`). The cycle row comes from `signoff sim signoff/pixel.toml cycle --corner slow --samples 30`, run again because one sample of the first run stopped with a time-step failure.
+The switching-point spread is judged in CI over 30 fixed-seed mismatch samples at slow. The pedestal and cycle testbenches were run over the same samples outside CI, on the earlier core with only csa and cds drawn, and not again on the tile. The swpt and pedestal rows below come from `make mc` (`signoff sim signoff/pixel.toml swpt pedestal cycle --corner slow --samples 30`). The cycle row comes from `signoff sim signoff/pixel.toml cycle --corner slow --samples 30`, run again because one sample of the first run stopped with a time-step failure.
 
 | Testbench | Result over 30 samples |
 |---|---|
@@ -257,10 +382,10 @@ The transfer curve from 0 to 30 fC, every 0.05 fC and every 0.001 fC through 0.0
 | frames | 703 |
 | signal_frames | 701 |
 | errors | 0 |
-| q_sw_fc | 2.1435 |
-| inl_pct | 0.0313887 |
-| worst_error_fc | 0.00687412 |
-| worst_charge_fc | 2.146 |
+| q_sw_fc | 2.2075 |
+| inl_pct | 0.0283667 |
+| worst_error_fc | 0.00621231 |
+| worst_charge_fc | 2.213 |
 
 The worst error lies just above the switching point. The little of the pedestal that is still settling when BLINE falls leaves the pre-charge of C_L slightly short of the level that the charge on C_H will give, so low-gain frames near the switch read slightly low.
 
@@ -273,10 +398,10 @@ The long frame sequence, 10,000 frames with charges drawn from a fixed seed (emp
 | frames | 10000 |
 | signal_frames | 7028 |
 | errors | 0 |
-| inl_pct | 0.0312518 |
-| worst_error_fc | 0.00684414 |
-| worst_charge_fc | 2.1469 |
-| memory_e | 1.4894e-10 |
+| inl_pct | 0.0283275 |
+| worst_error_fc | 0.00620373 |
+| worst_charge_fc | 2.2142 |
+| memory_e | 1.75902e-10 |
 | memory_frames | 95 |
 | seed | 20261221 |
 
@@ -286,10 +411,13 @@ The rows and parts below are on the pending list and are not met or not built ye
 
 | Item | Reason |
 |---|---|
-| `layout-comparator` | not drawn yet; its cmp_latch testbench, with the bisection on the latch node through the close of the decision window, comes with it |
-| `layout-precharge` | not drawn yet; its pc_step testbench on the drawn csa and pre-charge switch comes with it |
-| `layout-readout` | not drawn yet; its col_settle testbench into the 1 pF column comes with it |
-| `layout-pixel` | the whole tile and its configuration with hg_gain_drawn are not drawn yet, so its pitch, supply mesh, IN landing, line isolation, pin table with extracted loads and the wire include from its extraction are still to come |
-| `area-pixel` | the whole pixel's area waits for the comparator, precharge and readout layouts and the tile |
 | `pedestal-mismatch` | 4 of 30 mismatch samples at slow fell below 20 dB (worst 18.6 dB) in make mc on the earlier core, from the column replica's V_PRE offset; not run again since the baseline was settled |
 | `stretch-hg-enc` | the high-gain ENC stretch row is missed at slow with 34.0 e- (static) and 32.3 e- (two-phase) against 20 e-; three recorded attempts show it out of reach within 20 uA and the settling time |
+| `overrange-memory` | the empty frame after 10, 50 and 500 times full scale reads up to 13.7 e- (typ) and 5.6 to 5.8 e- (slow_cold) from the empty frame after an empty one on the extracted tile, against 1 e-, because the fixture's bias lines recover through the next frame's CDS window and COL still falls into it; counted in the cycle testbench's overrange_misses, left for the column's drivers and the COL pull-down |
+| `overflow-leakage-ff-hot` | the overflow device leaks about 45 pA into IN at ff, 3.0 V, 60 C in an operating-point run, against 1 pA, because V_IN falls to 0.59 V there while VOF's master tracks a longer device; that crossing is outside CI and its leakage is not yet in a testbench |
+| `readout-pd-below-ground` | the node between the readout's two GCOL pull-down devices falls 0.19 V below ground when GH falls after a low-gain frame, so its junction forward-biases briefly; found in an all-node run of the over-range deck at typ, not yet mended |
+| `column-deck` | the column deck with a victim tile under 47 aggressors on the fixture's shared lines, and the sizing of the column's drivers, are not built yet |
+| `column-read` | reading the rows back to back, COL pulled low before each SEL, B's longest hold and the sequencer's read mode are not built yet |
+| `idle-reset` | the sequencer still idles with RST low between triggers; keeping RST, BLINE and CDSG asserted through the idle is not built yet |
+| `neighbour-3x3` | the 2 by 2 abutment DRC, the 3 by 3 extraction with eight full-scale neighbours and the rail-offset runs of the pedestal and settle testbenches are not run yet |
+| `integrator-datasheet` | the pin table, bias ranges, per-corner table, power per pixel and area, device table and the capacitance an integrator may add at IN are not in the datasheet yet |

@@ -10,16 +10,16 @@ At the fast and hot crossing (ff, 3.0 V, 60 C), which no corner of CI covers, V_
 
 The cycle testbench runs two empty frames, then 10, 50 and 500 times 21.9 fC delivered over 20, 20 and 200 ns, each followed by an empty frame. It prints the lowest V(IN) and V(CLF) of each over-range frame and how far the empty frame after it reads from the empty frame after an empty one.
 
-| Corner | Lowest IN, 10x (V) | 50x (V) | 500x (V) | Next frame after 500x (e-) |
+| Corner | Lowest IN, 10x (V) | 50x (V) | 500x (V) | Next frame after 10x, 50x, 500x (e-) |
 |---|---|---|---|---|
-| typ | 0.095 | -0.192 | -0.193 | 1.25 |
-| slow | 0.057 | -0.263 | -0.264 | 1.44 |
-| slow_cold | 0.090 | -0.182 | -0.183 | 1.70 |
-| fast | 0.141 | -0.108 | -0.109 | 0.84 |
+| typ | 0.095 | -0.192 | -0.193 | 13.7, 13.7, 13.7 |
+| slow | 0.057 | -0.263 | -0.264 | 9.8, 9.5, 9.2 |
+| slow_cold | 0.090 | -0.182 | -0.183 | 5.8, 5.6, 5.6 |
+| fast | 0.141 | -0.108 | -0.109 | 18.5, 19.7, 21.3 |
 
-These come from `signoff sim signoff/pixel.toml cycle --corner CORNER --schematic` (every block as a schematic) before the csa's layout had M11. CLF follows IN only in the 200 ns delivery, once the gain switch has closed.
+These come from the cycle testbench of `signoff run signoff/pixel.toml` on the extracted tile. CLF follows IN only in the 200 ns delivery, once the gain switch has closed. Before the tile, with every block as a schematic (`signoff sim signoff/pixel.toml cycle --corner CORNER --schematic`), the lowest IN was the same to 1 mV.
 
-The empty frame after an over-range frame reads 0.3 to 1.7 e- from the reference, more than the 1 e- asked for at typ, slow and slow_cold. Rerunning the typ deck with reltol at 1e-5 and 1e-6 gave the same difference, so it is not the simulator's tolerance. The fixture's bias lines carry it: OUT's 2.6 V fall at the next reset kicks VCASN, VCASP, VBP, VBN and VBSF through the devices' overlap capacitance, and their 1 uA to 8.5 uA masters on 10 pF are still recovering through the CDS window (VBN 126 uV, VBSF 152 uV and VCASN 65 uV off at 389 ns of the next frame at typ). Making the VBP master ten times stronger removed its part, and the rest belongs to the sizing of the column's drivers. The miss is counted in the testbench's `overrange_misses`, apart from its errors, and stands on the pending list.
+The empty frame after an over-range frame reads 5.6 to 21.3 e- from the reference on the tile, against the 1 e- asked for, and about as far after 10 times full scale as after 500 times. On the schematic it read 0.3 to 1.7 e-. Rerunning the schematic's deck at typ with reltol at 1e-5 and 1e-6 gave the same difference, so it is not the simulator's tolerance. Two mechanisms carry it. The fixture's bias lines are kicked when OUT falls 2.6 V at the next reset, through the devices' overlap capacitance, and their 1 uA to 8.5 uA masters on 10 pF are still recovering through the CDS window (VBN 126 uV, VBSF 152 uV and VCASN 65 uV off at 389 ns of the next frame at typ on the schematic; a VBP master ten times stronger removed its part). On the tile, COL, which an over-range row leaves above 2 V, still falls through the 5 uA sink at 5 mV/ns into the next frame's CDS window, and couples into IN (4.7 aF) and the other nodes. Both belong to the column's drivers and its COL pull-down. The miss is counted in the testbench's `overrange_misses`, apart from its errors, and stands on the pending list.
 
 ## Layout
 

@@ -91,6 +91,7 @@ The tile adds 1.9 fF to IN, within the 3 fF of wiring budgeted, which is about 0
 | DRC | M5.f, 0.6 um beside the cds's wide OUT plate | VSS wall moved to x 4.85 to 5.05 |
 | DRC | TopMetal1 notches between ring via pads and the ring | pads inside the ring's width, TopVia2 off the top corner |
 | LVS | a comparator device reached VSS only through the substrate: the Metal1 strap stopped 0.18 um short of the comparator's rail | strap extended into the rail |
+| line table | the ring's openings, cut after the lines were drawn, also cut 0.5 um off the lines' ends, so 18 of 19 lines stopped short of the outline and abutted tiles would not have joined them (found by `layout/lines.py` for the datasheet) | the lines drawn again to the outline after the openings |
 | extraction | two floating VSS ring pieces (Metal2 left side, Metal4 right side) split off by the line openings | via stacks on both ring sides |
 | extraction | 47 aF from IN to LG, where the gap's lines passed under the end of the readout's INJ pin | VSS Metal3 bar closing the INJ walls, LG moved out of the landing's side |
 | extraction, pedestal and INL | CLF coupled 72 aF to LG against 23 aF in the csa alone, where LG dropped past C_L to the csa's pin and where CLF's stack and stub faced LG; Magic couples facing edges out to 8 um unless a wire stands between. LG's rising edge put about 0.16 fC on CLF, which reached IN when the gain switch closed: the forced-switch step with pre-charging rose from 1.0 to 9.1 mV at typ (23.7 dB), and the constant low-gain offset took lg_inl to 1.66% at typ and lg_range to 24.3 fC | LG routed away from C_L, VSS Metal3 walls around the pre-charge switch and CLF's stack, VSS Metal4 over LG's remaining drop: CLF to LG is 30 aF, the step 3.0 mV (33.0 dB) and lg_inl 0.85% at typ |

@@ -65,6 +65,9 @@ layout: $(LAYOUTS)
 # the tile reads the blocks' GDS files
 build/layout/pixel.gds: $(DRAWN:%=build/layout/%.gds)
 
+# helpers that csa and readout share
+build/layout/csa.gds build/layout/readout.gds: layout/draw.tcl
+
 # each script draws its cell and writes CELL.gds in the folder it runs in
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

@@ -29,12 +29,12 @@ Every row below comes from CI's `make check` on a clean clone: `signoff run` on 
 | hg_gain (mV/fC at COL) | 140 to 230 | 196.4 | 216.4 (fast); 179.5 at slow | met | extracted tile |
 | hg_enc (e-, two-phase estimate) | at most 40 | 31.3 | 32.8 (slow) | met | extracted tile |
 | lg_range (fC) | at least 21.9 | 34.9 | 32.1 (slow) | met | extracted tile |
-| lg_inl (% of 21.9 fC) | at most 2 | 0.85 | 1.05 (fast) | met | extracted tile |
+| lg_inl (% of 21.9 fC) | at most 2 | 0.85 | 1.06 (fast) | met | extracted tile |
 | pedestal_step (dB) | at least 20 | 33.0 | 29.9 (fast) | met | extracted tile |
 | switching_spread (sigma/mean, 30 samples) | at most 0.05 | slow only | 0.017 (slow) | met | extracted tile |
 | cds_settling (ns) | at most 200 | slow corners only | 181.0 (slow) | met | extracted tile |
 | csa_stability (deg) | at least 45 | 80.2 | 79.3 (fast) | met | extracted tile |
-| model_agreement (%) | at most 3 | 0.37 | 0.90 (fast) | met | model against extracted tile |
+| model_agreement (%) | at most 3 | 0.35 | 0.91 (fast) | met | model against extracted tile |
 | seq_bench, seq_reset (failures, unknown outputs) | 0 | no corner | 0 | met | sequencer RTL, Icarus |
 | seq_routed (violations) | 0 | no corner | 0 | met | routed sequencer, stock flow |
 | seq_slack (ns) | at least 0 | no corner | 0.142 (hold, fast Liberty corner) | met | routed sequencer, stock flow |
@@ -49,7 +49,7 @@ Every row below comes from CI's `make check` on a clean clone: `signoff run` on 
 
 The four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L, in the netlist and the tile alike, fails pedestal_step (-2.0 dB at slow_cold), OUT routed along IN in the csa layout fails hg_gain on the tile (129.1 mV/fC at slow), SF1's current source biased from VBP fails model_agreement (51.5% at slow), and BLINE falling at clock 45 fails seq_bench.
 
-What is not met stands in `signoff/pending`, which `make check` prints: the missed stretch row, the pedestal step over mismatch (not yet run on the tile), the empty frame after an over-range frame (5.6 to 21.3 e- against 1 e-), the overflow device's leakage at the fast and hot crossing, the readout's PD node dipping below ground, and the work of the column and the integrator's datasheet. `doc/datasheet.md` has every table behind these rows.
+What is not met stands in `signoff/pending`, which `make check` prints: the missed stretch row, the pedestal step over mismatch (not yet run on the tile), the empty frame after an over-range frame (5.0 to 20.4 e- against 1 e-), the overflow device's leakage at the fast and hot crossing, the readout's PD node dipping below ground, and the work of the column and the integrator's datasheet. `doc/datasheet.md` has every table behind these rows.
 
 ## Getting started
 
@@ -58,7 +58,7 @@ The project needs `signoff`, the sign-off tool installed on these machines, with
 | Command | What it prints | Time on 8 cores |
 |---|---|---|
 | `make typ` | the netlists and layouts, then the cycle testbench at typ on the extracted tile: errors, supply current, high- and low-gain gain, pedestal, switching point, frame memory, baseline residual, test pulse, GCOL restore, the race frames and the over-range frames, and the rows pixel_cycle_typ and supply_current | about 6 minutes |
-| `make check` | the tcltest cases (`N passed, N failed`), `signoff run` on every configuration with its checks and a last line `SIGNOFF PASS` for each, the model records, the datasheet, and the pending list | about 24 minutes |
+| `make check` | the tcltest cases (`N passed, N failed`), `signoff run` on every configuration with its checks and a last line `SIGNOFF PASS` for each, the model records, the datasheet, and the pending list | about 26 minutes |
 
 ## The tile
 

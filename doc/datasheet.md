@@ -102,13 +102,13 @@ Typical is the figure at typ, and n/a marks a row that is not judged there. The 
 | supply_current | supply current of the whole pixel, column driver selected | at most 20 uA | 17.24 | typ | 17.24 | met | extracted tile | `signoff run signoff/pixel.toml` |
 | hg_gain | high-gain conversion gain at the column output | 140 to 230 mV/fC | 196.4 | fast | 216.4 | met | extracted tile | `signoff run signoff/pixel.toml` |
 | hg_enc | high-gain ENC with 70 fF, .noise weighted by the CDS function (estimate) | at most 40 e- | 31.33 | slow | 32.81 | met | extracted tile | `signoff run signoff/pixel.toml` |
-| lg_range | low-gain range (500 keV equivalent) | at least 21.9 fC | 34.88 | slow | 32.06 | met | extracted tile | `signoff run signoff/pixel.toml` |
-| lg_inl | INL across the switch, in percent of the 21.9 fC range | at most 2 % | 0.8532 | fast | 1.048 | met | extracted tile | `signoff run signoff/pixel.toml` |
-| pedestal_step | forced-switch pedestal step with no input, below the step with pre-charging disabled | at least 20 dB | 32.97 | fast | 29.87 | met | extracted tile | `signoff run signoff/pixel.toml` |
-| switching_spread | switching point 3-sigma spread within 15% of nominal (sigma/mean 0.05) | at most 0.05 sigma/mean | n/a | slow, sigma/mean of 30 samples | 0.0172 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| lg_range | low-gain range (500 keV equivalent) | at least 21.9 fC | 34.88 | slow | 32.12 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| lg_inl | INL across the switch, in percent of the 21.9 fC range | at most 2 % | 0.8527 | fast | 1.064 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| pedestal_step | forced-switch pedestal step with no input, below the step with pre-charging disabled | at least 20 dB | 32.99 | fast | 29.88 | met | extracted tile | `signoff run signoff/pixel.toml` |
+| switching_spread | switching point 3-sigma spread within 15% of nominal (sigma/mean 0.05) | at most 0.05 sigma/mean | n/a | slow, sigma/mean of 30 samples | 0.01721 | met | extracted tile | `signoff run signoff/pixel.toml` |
 | cds_settling | CDS output within 0.5% of final after S/H | at most 200 ns | n/a | slow | 181 | met | extracted tile | `signoff run signoff/pixel.toml` |
 | csa_stability | CSA loop phase margin, worst of both gains and both CDS phases | at least 45 deg | 80.25 | fast | 79.31 | met | extracted tile | `signoff run signoff/pixel.toml` |
-| model_agreement | real-number model against transistors on high-gain conversion gain | at most 3 % | 0.3677 | fast | 0.9039 | met | model against extracted tile | `signoff run signoff/pixel.toml` |
+| model_agreement | real-number model against transistors on high-gain conversion gain | at most 3 % | 0.3525 | fast | 0.9144 | met | model against extracted tile | `signoff run signoff/pixel.toml` |
 | seq_bench | sequencer self-checking bench around the pixel model | at most 0 failures | n/a | no corner | 0 | met | RTL with the model on nominal parameters, Icarus | `signoff run signoff/pixel.toml` |
 | seq_reset | sequencer outputs unknown after reset, in Icarus | at most 0 outputs | n/a | no corner | 0 | met | RTL, Icarus | `signoff run signoff/pixel.toml` |
 | seq_routed | sequencer routed by the kit's stock flow | at most 0 violations | n/a | no corner | 0 | met | routed sequencer, stock OpenROAD flow | `signoff run signoff/pixel.toml` |
@@ -226,14 +226,14 @@ The reset step settles within the baseline. The cycle testbench extrapolates OUT
 
 | Corner | p (mV) | Residual at 390 ns (% of p) | GH above VDD (mV) |
 |---|---|---|---|
-| typ | 198.6 | 0.359 | 96.2 |
-| slow | 145.0 | 0.648 | 71.4 |
-| slow_cold | 142.1 | 0.218 | 69.8 |
-| fast | 262.1 | 0.147 | 121.6 |
+| typ | 198.6 | 0.359 | 96.3 |
+| slow | 144.7 | 0.648 | 71.5 |
+| slow_cold | 142.0 | 0.218 | 69.8 |
+| fast | 261.9 | 0.147 | 121.6 |
 
 GH is kicked above VDD when SEL rises, through the gate of the GCOL pull-down that GH drives. The excursion, at most 121.6 mV at fast, forward-biases the p+ drain of the PMOS in the switch that samples LG onto GH (sg13_hv_pmos, 0.3 by 0.45 um) against its n-well on VDD, and that junction stays off. At ss and 60 C it passes 20 pA at 163 mV, 74 pA at 200 mV and 2.4 nA at 300 mV of forward bias, from an ngspice operating point of the kit's device model alone. The note "Held gain bit above the supply" carries the analysis.
 
-GCOL is precharged from 955 ns into each frame, after the SEL window. The cycle testbench measures the time from then until GCOL is within 1% of VDD after its largest low-gain frame (21.9 fC), and counts more than 20 ns as an error. It reads 7.598 ns at typ, 10.91 ns at slow, 9.484 ns at slow_cold and 5.275 ns at fast (`signoff run signoff/pixel.toml`).
+GCOL is precharged from 955 ns into each frame, after the SEL window. The cycle testbench measures the time from then until GCOL is within 1% of VDD after its largest low-gain frame (21.9 fC), and counts more than 20 ns as an error. It reads 7.603 ns at typ, 10.92 ns at slow, 9.487 ns at slow_cold and 5.268 ns at fast (`signoff run signoff/pixel.toml`).
 
 ### Over range
 
@@ -241,20 +241,20 @@ Far beyond full scale the feedback capacitors saturate and the rest of the charg
 
 | Corner | Charge (times full scale) | Delivered over (ns) | Lowest IN (V) | Lowest CLF (V) | Next frame (e-) | Counted as a miss |
 |---|---|---|---|---|---|---|
-| typ | 10 | 20 | 0.095 | 0.483 | 13.66 | yes |
-| typ | 50 | 20 | -0.192 | 0.474 | 13.71 | yes |
-| typ | 500 | 200 | -0.193 | -0.193 | 13.72 | yes |
-| slow | 10 | 20 | 0.057 | 0.509 | 9.76 | yes |
-| slow | 50 | 20 | -0.263 | 0.503 | 9.54 | yes |
-| slow | 500 | 200 | -0.264 | -0.264 | 9.23 | yes |
-| slow_cold | 10 | 20 | 0.090 | 0.505 | 5.82 | yes |
-| slow_cold | 50 | 20 | -0.182 | 0.501 | 5.62 | yes |
-| slow_cold | 500 | 200 | -0.183 | -0.183 | 5.64 | yes |
-| fast | 10 | 20 | 0.141 | 0.445 | 18.52 | yes |
-| fast | 50 | 20 | -0.108 | 0.432 | 19.66 | yes |
-| fast | 500 | 200 | -0.109 | -0.109 | 21.33 | yes |
+| typ | 10 | 20 | 0.095 | 0.483 | 14.00 | yes |
+| typ | 50 | 20 | -0.192 | 0.474 | 14.01 | yes |
+| typ | 500 | 200 | -0.193 | -0.193 | 14.21 | yes |
+| slow | 10 | 20 | 0.057 | 0.509 | 9.75 | yes |
+| slow | 50 | 20 | -0.263 | 0.503 | 9.50 | yes |
+| slow | 500 | 200 | -0.264 | -0.264 | 9.27 | yes |
+| slow_cold | 10 | 20 | 0.090 | 0.505 | 5.45 | yes |
+| slow_cold | 50 | 20 | -0.182 | 0.501 | 5.15 | yes |
+| slow_cold | 500 | 200 | -0.183 | -0.183 | 5.03 | yes |
+| fast | 10 | 20 | 0.141 | 0.445 | 18.08 | yes |
+| fast | 50 | 20 | -0.108 | 0.432 | 18.85 | yes |
+| fast | 500 | 200 | -0.109 | -0.109 | 20.42 | yes |
 
-IN falls lowest to -0.264 V (500 times full scale at slow) and CLF to -0.264 V (500 times full scale at slow). The largest departure of the next frame is 21.33 e- (500 times full scale at fast). The table is printed by the cycle testbench of `signoff run signoff/pixel.toml` on the extracted tile, at every corner.
+IN falls lowest to -0.264 V (500 times full scale at slow) and CLF to -0.264 V (500 times full scale at slow). The largest departure of the next frame is 20.42 e- (500 times full scale at fast). The table is printed by the cycle testbench of `signoff run signoff/pixel.toml` on the extracted tile, at every corner.
 
 ### Transfer curve
 
@@ -281,28 +281,28 @@ The pixel is drawn as one tile of 43.00 by 48.10 um (2068.3 um^2), with its lowe
 
 Figure 5. The pixel tile as drawn, from `make layout`.
 
-The row lines, the column lines and the VDD rail run across the tile. The table below is printed by `layout/lines.py` from the port labels in the tile's top cell and the shapes under them. Each position is the centre of the line where it ends, from the lower-left corner. Only VDD meets the outline at both ends. The other 18 lines stop short of it by the figure in the last column, so abutted tiles leave them unjoined.
+The row lines, the column lines and the VDD rail run across the tile. The table below is printed by `layout/lines.py` from the port labels in the tile's top cell and the shapes under them. Each position is the centre of the line where it ends, from the lower-left corner. Every line meets the outline at both ends, so the lines of abutted tiles join.
 
 | Line | Direction | Layer | Width (um) | Left or bottom end (um) | Right or top end (um) | Short of the outline (um) |
 |---|---|---|---|---|---|---|
-| RST | horizontal | Metal3 | 0.20 | y 0.90 | y 0.90 | 0.50, 0.50 |
-| BLINE | horizontal | Metal3 | 0.20 | y 1.40 | y 1.40 | 0.50, 0.50 |
-| CDSG | horizontal | Metal3 | 0.20 | y 1.90 | y 1.90 | 0.50, 0.50 |
-| SH | horizontal | Metal3 | 0.20 | y 2.40 | y 2.40 | 0.50, 0.50 |
-| SEL | horizontal | Metal3 | 0.20 | y 2.90 | y 2.90 | 0.50, 0.50 |
-| FORCE | horizontal | Metal3 | 0.20 | y 3.40 | y 3.40 | 0.50, 0.50 |
-| TP | horizontal | Metal3 | 0.20 | y 3.90 | y 3.90 | 0.50, 0.50 |
-| COL | vertical | Metal2 | 0.20 | x 1.00 | x 1.00 | 0.50, 0.50 |
-| GCOL | vertical | Metal2 | 0.20 | x 1.50 | x 1.50 | 0.50, 0.50 |
-| VREF | vertical | Metal2 | 0.20 | x 2.00 | x 2.00 | 0.50, 0.50 |
-| VBP | vertical | Metal2 | 0.20 | x 2.50 | x 2.50 | 0.50, 0.50 |
-| VCASP | vertical | Metal2 | 0.20 | x 3.00 | x 3.00 | 0.50, 0.50 |
-| VCASN | vertical | Metal2 | 0.20 | x 3.50 | x 3.50 | 0.50, 0.50 |
-| VBSF | vertical | Metal2 | 0.20 | x 4.00 | x 4.00 | 0.50, 0.50 |
-| VOF | vertical | Metal2 | 0.20 | x 4.50 | x 4.50 | 0.50, 0.50 |
-| VPRE | vertical | Metal4 | 0.20 | x 33.50 | x 33.50 | 0.50, 0.50 |
-| VTHR | vertical | Metal4 | 0.20 | x 34.00 | x 34.00 | 0.50, 0.50 |
-| VBN | vertical | Metal4 | 0.20 | x 34.50 | x 34.50 | 0.50, 0.50 |
+| RST | horizontal | Metal3 | 0.20 | y 0.90 | y 0.90 | 0.00, 0.00 |
+| BLINE | horizontal | Metal3 | 0.20 | y 1.40 | y 1.40 | 0.00, 0.00 |
+| CDSG | horizontal | Metal3 | 0.20 | y 1.90 | y 1.90 | 0.00, 0.00 |
+| SH | horizontal | Metal3 | 0.20 | y 2.40 | y 2.40 | 0.00, 0.00 |
+| SEL | horizontal | Metal3 | 0.20 | y 2.90 | y 2.90 | 0.00, 0.00 |
+| FORCE | horizontal | Metal3 | 0.20 | y 3.40 | y 3.40 | 0.00, 0.00 |
+| TP | horizontal | Metal3 | 0.20 | y 3.90 | y 3.90 | 0.00, 0.00 |
+| COL | vertical | Metal2 | 0.20 | x 1.00 | x 1.00 | 0.00, 0.00 |
+| GCOL | vertical | Metal2 | 0.20 | x 1.50 | x 1.50 | 0.00, 0.00 |
+| VREF | vertical | Metal2 | 0.20 | x 2.00 | x 2.00 | 0.00, 0.00 |
+| VBP | vertical | Metal2 | 0.20 | x 2.50 | x 2.50 | 0.00, 0.00 |
+| VCASP | vertical | Metal2 | 0.20 | x 3.00 | x 3.00 | 0.00, 0.00 |
+| VCASN | vertical | Metal2 | 0.20 | x 3.50 | x 3.50 | 0.00, 0.00 |
+| VBSF | vertical | Metal2 | 0.20 | x 4.00 | x 4.00 | 0.00, 0.00 |
+| VOF | vertical | Metal2 | 0.20 | x 4.50 | x 4.50 | 0.00, 0.00 |
+| VPRE | vertical | Metal4 | 0.20 | x 33.50 | x 33.50 | 0.00, 0.00 |
+| VTHR | vertical | Metal4 | 0.20 | x 34.00 | x 34.00 | 0.00, 0.00 |
+| VBN | vertical | Metal4 | 0.20 | x 34.50 | x 34.50 | 0.00, 0.00 |
 | VDD | vertical | TopMetal2 | 4.90 | x 35.95 | x 35.95 | 0.00, 0.00 |
 
 The other ports labelled in the top cell are not lines:
@@ -411,9 +411,9 @@ The rows and parts below are on the pending list and are not met or not built ye
 
 | Item | Reason |
 |---|---|
-| `pedestal-mismatch` | 4 of 30 mismatch samples at slow fell below 20 dB (worst 18.6 dB) in make mc on the earlier core, from the column replica's V_PRE offset; not run again since the baseline was settled |
-| `stretch-hg-enc` | the high-gain ENC stretch row is missed at slow with 34.0 e- (static) and 32.3 e- (two-phase) against 20 e-; three recorded attempts show it out of reach within 20 uA and the settling time |
-| `overrange-memory` | the empty frame after 10, 50 and 500 times full scale reads up to 13.7 e- (typ) and 5.6 to 5.8 e- (slow_cold) from the empty frame after an empty one on the extracted tile, against 1 e-, because the fixture's bias lines recover through the next frame's CDS window and COL still falls into it; counted in the cycle testbench's overrange_misses, left for the column's drivers and the COL pull-down |
+| `pedestal-mismatch` | 4 of 30 mismatch samples at slow fell below 20 dB (worst 18.6 dB) in make mc on the earlier core, from the column replica's V_PRE offset; make mc has not been run on the tile, whose nominal step at slow is 36.9 dB and at fast 29.9 dB |
+| `stretch-hg-enc` | the high-gain ENC stretch row is missed at slow on the extracted tile with 34.6 e- (static) and 32.8 e- (two-phase) against 20 e-; three recorded attempts show it out of reach within 20 uA and the settling time |
+| `overrange-memory` | the empty frame after 10, 50 and 500 times full scale reads 13.7 e- (typ), 9.8 e- (slow), 5.8 e- (slow_cold) and 21.3 e- (fast) from the empty frame after an empty one on the extracted tile, against 1 e-, because the fixture's bias lines recover through the next frame's CDS window and COL still falls into it; counted in the cycle testbench's overrange_misses, left for the column's drivers and the COL pull-down |
 | `overflow-leakage-ff-hot` | the overflow device leaks about 45 pA into IN at ff, 3.0 V, 60 C in an operating-point run, against 1 pA, because V_IN falls to 0.59 V there while VOF's master tracks a longer device; that crossing is outside CI and its leakage is not yet in a testbench |
 | `readout-pd-below-ground` | the node between the readout's two GCOL pull-down devices falls 0.19 V below ground when GH falls after a low-gain frame, so its junction forward-biases briefly; found in an all-node run of the over-range deck at typ, not yet mended |
 | `column-deck` | the column deck with a victim tile under 47 aggressors on the fixture's shared lines, and the sizing of the column's drivers, are not built yet |

@@ -12,14 +12,14 @@ The cycle testbench runs two empty frames, then 10, 50 and 500 times 21.9 fC del
 
 | Corner | Lowest IN, 10x (V) | 50x (V) | 500x (V) | Next frame after 10x, 50x, 500x (e-) |
 |---|---|---|---|---|
-| typ | 0.095 | -0.192 | -0.193 | 13.7, 13.7, 13.7 |
-| slow | 0.057 | -0.263 | -0.264 | 9.8, 9.5, 9.2 |
-| slow_cold | 0.090 | -0.182 | -0.183 | 5.8, 5.6, 5.6 |
-| fast | 0.141 | -0.108 | -0.109 | 18.5, 19.7, 21.3 |
+| typ | 0.095 | -0.192 | -0.193 | 14.0, 14.0, 14.2 |
+| slow | 0.057 | -0.263 | -0.264 | 9.8, 9.5, 9.3 |
+| slow_cold | 0.090 | -0.182 | -0.183 | 5.5, 5.2, 5.0 |
+| fast | 0.141 | -0.108 | -0.109 | 18.1, 18.9, 20.4 |
 
 These come from the cycle testbench of `signoff run signoff/pixel.toml` on the extracted tile. CLF follows IN only in the 200 ns delivery, once the gain switch has closed. Before the tile, with every block as a schematic (`signoff sim signoff/pixel.toml cycle --corner CORNER --schematic`), the lowest IN was the same to 1 mV.
 
-The empty frame after an over-range frame reads 5.6 to 21.3 e- from the reference on the tile, against the 1 e- asked for, and about as far after 10 times full scale as after 500 times. On the schematic it read 0.3 to 1.7 e-. Rerunning the schematic's deck at typ with reltol at 1e-5 and 1e-6 gave the same difference, so it is not the simulator's tolerance. Two mechanisms carry it. The fixture's bias lines are kicked when OUT falls 2.6 V at the next reset, through the devices' overlap capacitance, and their 1 uA to 8.5 uA masters on 10 pF are still recovering through the CDS window (VBN 126 uV, VBSF 152 uV and VCASN 65 uV off at 389 ns of the next frame at typ on the schematic; a VBP master ten times stronger removed its part). On the tile, COL, which an over-range row leaves above 2 V, still falls through the 5 uA sink at 5 mV/ns into the next frame's CDS window, and couples into IN (4.7 aF) and the other nodes. Both belong to the column's drivers and its COL pull-down. The miss is counted in the testbench's `overrange_misses`, apart from its errors, and stands on the pending list.
+The empty frame after an over-range frame reads 5.0 to 20.4 e- from the reference on the tile, against the 1 e- asked for, and about as far after 10 times full scale as after 500 times. On the schematic it read 0.3 to 1.7 e-. Rerunning the schematic's deck at typ with reltol at 1e-5 and 1e-6 gave the same difference, so it is not the simulator's tolerance. Two mechanisms carry it. The fixture's bias lines are kicked when OUT falls 2.6 V at the next reset, through the devices' overlap capacitance, and their 1 uA to 8.5 uA masters on 10 pF are still recovering through the CDS window (VBN 126 uV, VBSF 152 uV and VCASN 65 uV off at 389 ns of the next frame at typ on the schematic; a VBP master ten times stronger removed its part). On the tile, COL, which an over-range row leaves above 2 V, still falls through the 5 uA sink at 5 mV/ns into the next frame's CDS window, and couples into IN (4.7 aF) and the other nodes. Both belong to the column's drivers and its COL pull-down. The miss is counted in the testbench's `overrange_misses`, apart from its errors, and stands on the pending list.
 
 ## Layout
 

@@ -227,8 +227,8 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
    * - R31
      - The forced-switch step over mismatch fell below 20 dB in 3 of 30 samples at slow.
      - serious
-     - Not mended here.
-     - On the pending list (pedestal over mismatch).
+     - No device was resized. On the extracted tile the nominal step at slow is 1.36 mV (36.9 dB, against 2.8 mV on the earlier core), and all 30 samples at slow lie between 22.9 and 39.8 dB. Centring the step at every corner and sizing against the spread are not done.
+     - ``signoff sim signoff/pixel.toml pedestal swpt --corner slow --samples 30`` on the tile, outside CI, recorded in the mismatch note.
    * - R32
      - The datasheet gives no power per pixel and per area.
      - minor

@@ -49,7 +49,9 @@ Every row below comes from CI's `make check` on a clean clone: `signoff run` on 
 
 The four planted faults are caught in the same run: the pre-charge switch on the wrong plate of C_L, in the netlist and the tile alike, fails pedestal_step (-2.0 dB at slow_cold), OUT routed along IN in the csa layout fails hg_gain on the tile (129.1 mV/fC at slow), SF1's current source biased from VBP fails model_agreement (51.5% at slow), and BLINE falling at clock 45 fails seq_bench.
 
-What is not met stands in `signoff/pending`, which `make check` prints: the missed stretch row, the pedestal step over mismatch (not yet run on the tile), the empty frame after an over-range frame (5.0 to 20.4 e- against 1 e-), the overflow device's leakage at the fast and hot crossing, the readout's PD node dipping below ground, and the work of the column and the integrator's datasheet. `doc/datasheet.md` has every table behind these rows.
+Over the same 30 mismatch samples at slow, run outside CI, the forced-switch step stays between 22.9 and 39.8 dB on the extracted tile (`doc/notes/mismatch.md`).
+
+What is not met stands in `signoff/pending`, which `make check` prints: the missed stretch row, the empty frame after an over-range frame (5.0 to 20.4 e- against 1 e-), the overflow device's leakage at the fast and hot crossing, the readout's PD node dipping below ground, and the work of the column and the integrator's datasheet. `doc/datasheet.md` has every table behind these rows.
 
 ## Getting started
 

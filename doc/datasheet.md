@@ -359,7 +359,7 @@ lg_inl is in percent of the 21.9 fC range, as in the results.
 
 ## Mismatch
 
-The switching-point spread is judged in CI over 30 fixed-seed mismatch samples at slow. The pedestal and cycle testbenches were run over the same samples outside CI, on the earlier core with only csa and cds drawn, and not again on the tile. The swpt and pedestal rows below come from `make mc` (`signoff sim signoff/pixel.toml swpt pedestal cycle --corner slow --samples 30`). The cycle row comes from `signoff sim signoff/pixel.toml cycle --corner slow --samples 30`, run again because one sample of the first run stopped with a time-step failure.
+The switching-point spread is judged in CI over 30 fixed-seed mismatch samples at slow. The pedestal and cycle testbenches were run over the same samples outside CI, on the earlier core with only csa and cds drawn. On the extracted tile the pedestal and switching-point testbenches were run again over the same samples (`signoff sim signoff/pixel.toml pedestal swpt --corner slow --samples 30`): the forced-switch step lies between 22.9 and 39.8 dB, every sample above 20 dB, and the switching point's sigma/mean is 0.017. The cycle testbench has not been run over mismatch on the tile. The swpt and pedestal rows below come from `make mc` (`signoff sim signoff/pixel.toml swpt pedestal cycle --corner slow --samples 30`). The cycle row comes from `signoff sim signoff/pixel.toml cycle --corner slow --samples 30`, run again because one sample of the first run stopped with a time-step failure.
 
 | Testbench | Result over 30 samples |
 |---|---|
@@ -411,9 +411,8 @@ The rows and parts below are on the pending list and are not met or not built ye
 
 | Item | Reason |
 |---|---|
-| `pedestal-mismatch` | 4 of 30 mismatch samples at slow fell below 20 dB (worst 18.6 dB) in make mc on the earlier core, from the column replica's V_PRE offset; make mc has not been run on the tile, whose nominal step at slow is 36.9 dB and at fast 29.9 dB |
 | `stretch-hg-enc` | the high-gain ENC stretch row is missed at slow on the extracted tile with 34.6 e- (static) and 32.8 e- (two-phase) against 20 e-; three recorded attempts show it out of reach within 20 uA and the settling time |
-| `overrange-memory` | the empty frame after 10, 50 and 500 times full scale reads 13.7 e- (typ), 9.8 e- (slow), 5.8 e- (slow_cold) and 21.3 e- (fast) from the empty frame after an empty one on the extracted tile, against 1 e-, because the fixture's bias lines recover through the next frame's CDS window and COL still falls into it; counted in the cycle testbench's overrange_misses, left for the column's drivers and the COL pull-down |
+| `overrange-memory` | the empty frame after 10, 50 and 500 times full scale reads up to 14.2 e- (typ), 9.8 e- (slow), 5.5 e- (slow_cold) and 20.4 e- (fast) from the empty frame after an empty one on the extracted tile, against 1 e-, because the fixture's bias lines recover through the next frame's CDS window and COL still falls into it; counted in the cycle testbench's overrange_misses, left for the column's drivers and the COL pull-down |
 | `overflow-leakage-ff-hot` | the overflow device leaks about 45 pA into IN at ff, 3.0 V, 60 C in an operating-point run, against 1 pA, because V_IN falls to 0.59 V there while VOF's master tracks a longer device; that crossing is outside CI and its leakage is not yet in a testbench |
 | `readout-pd-below-ground` | the node between the readout's two GCOL pull-down devices falls 0.19 V below ground when GH falls after a low-gain frame, so its junction forward-biases briefly; found in an all-node run of the over-range deck at typ, not yet mended |
 | `column-deck` | the column deck with a victim tile under 47 aggressors on the fixture's shared lines, and the sizing of the column's drivers, are not built yet |

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] spice.tcl]
 source [file join [file dirname [info script]] loop.tcl]
 source [file join [file dirname [info script]] cycle.tcl]
+source [file join [file dirname [info script]] wires.tcl]
 
 namespace eval noise {
     variable boltzmann 1.380649e-23
@@ -29,18 +30,13 @@ namespace eval noise {
     }
 }
 
-# 1 when the netlist's pixel is the tile's flat extraction; a netlist with no pixel is taken as blocks
-proc noise::flat {text} {
-    expr {[regexp -nocase -line {^\s*\.subckt\s+pixel\s} $text] ? [spice::flat_pixel $text] : 0}
-}
-
 # the netlist with a 0 V source in series with the gates of the input device (gate IN, a terminal
 # on the csa's CASCODE) and of the load (gate VBP, a terminal on the csa's LOAD), for transfers and
 # sources; these devices are in the csa, or in the pixel where it is the tile's flat extraction,
 # whose nets inside the csa are named xcsa_NET. input_transient is added to the input device's
 # source, such as a trrandom term
 proc noise::probe_netlist {text {input_transient ""}} {
-    if {[flat $text]} {
+    if {[spice::flat $text]} {
         set cell pixel
         set prefix xcsa_
     } else {
@@ -445,38 +441,14 @@ proc noise::low_gain {cdet high} {
 
 # extracted wiring capacitance on one net of one subcircuit, in farads: the C elements that touch it
 proc noise::wiring {text cell net} {
-    set units {f 1e-15 p 1e-12 a 1e-18 n 1e-9 u 1e-6 {} 1}
-    set inside 0
-    set seen 0
-    set sum 0.0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            set inside [expr {[string tolower [lindex $words 1]] eq $cell}]
-            if {$inside} { set seen 1 }
-        } elseif {$keyword eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [string match c* $keyword] && [llength $words] >= 4
-                && $net in [string tolower [lrange $words 1 2]]} {
-            if {![regexp -nocase {^([-+0-9.eE]+)([fpaun]?)$} [lindex $words 3] - number unit]
-                    || ![string is double -strict $number]} {
-                error "capacitor \"[string trim $line]\" has no value in farads"
-            }
-            set sum [expr {$sum + $number * [dict get $units [string tolower $unit]]}]
-        }
-    }
-    if {!$seen} {
-        error "the netlist holds no $cell subcircuit"
-    }
-    return $sum
+    wires::total [wires::parse $text "the netlist" $cell] $net
 }
 
 # noise groups of the budget, from the devices of the netlist: in the csa and cds subcircuits, or
 # in the tile's flat pixel, where a net inside a block is named after its instance (xcds_a)
 proc noise::budget_groups {text} {
     set groups [dict create]
-    if {[flat $text]} {
+    if {[spice::flat $text]} {
         set all [devices $text pixel n.xpix]
         set csa $all
         set cds [lsearch -all -inline -regexp $all {xcds_}]
@@ -552,7 +524,7 @@ proc noise::main {} {
     dict set figures c_in_ff [expr {1e15 * [dict get $high c_total]}]
     # IN's extracted wiring, where the pixel is the tile's extraction: the landing, its riser and
     # the blocks' own wiring on IN
-    if {[flat $text]} {
+    if {[spice::flat $text]} {
         dict set figures c_in_wiring_ff [expr {1e15 * [wiring $text pixel in]}]
     }
     dict set figures gain_b_mv_fc [expr {[dict get $high gain] * 1e-12}]

@@ -73,16 +73,20 @@ proc spice::flat_pixel {text} {
     error "the netlist holds no pixel subcircuit"
 }
 
+# flat_pixel for a netlist that may hold no pixel: signoff's netlist lacks it when the pixel is not
+# drawn, and cells/pixel.sp then gives it with its blocks in their hierarchy
+proc spice::flat {text} {
+    expr {[regexp -nocase -line {^\s*\.subckt\s+pixel\s} $text] ? [flat_pixel $text] : 0}
+}
+
 # name of a net inside one block of the pixel instance xpix: the tile's extraction flattens
-# instance/net to instance_net; a netlist without the pixel leaves it to cells/pixel.sp, whose
-# blocks keep their hierarchy
+# instance/net to instance_net
 proc spice::inner {instance net} {
     variable flat
     if {![info exists flat]} {
         set channel [open [setting SIGNOFF_NETLIST] r]
-        set text [read $channel]
+        set flat [spice::flat [read $channel]]
         close $channel
-        set flat [expr {[regexp -nocase -line {^\s*\.subckt\s+pixel\s} $text] ? [flat_pixel $text] : 0}]
     }
     expr {$flat ? "xpix.${instance}_$net" : "xpix.$instance.$net"}
 }

@@ -14,30 +14,50 @@ namespace eval wires {
     variable units {f 1e-15 p 1e-12 a 1e-18 n 1e-9 u 1e-6 {} 1}
 }
 
-# capacitors of an extracted netlist: a dict by sorted pair of lower-case nets of farads
-proc wires::capacitors {path} {
+# capacitors of an extracted netlist's text, or of one subcircuit in it: a dict by sorted pair of
+# lower-case nets of farads; where names where the text came from in errors
+proc wires::parse {text where {cell ""}} {
     variable units
+    set result [dict create]
+    set inside [expr {$cell eq ""}]
+    set seen $inside
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {$cell ne "" && $keyword eq ".subckt"} {
+            set inside [expr {[string tolower [lindex $words 1]] eq $cell}]
+            if {$inside} { set seen 1 }
+            continue
+        }
+        if {$cell ne "" && $keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match c* $keyword] || [llength $words] < 4} continue
+        if {![regexp -nocase {^([-+0-9.eE]+)([fpaun]?)$} [lindex $words 3] - number unit]
+                || ![string is double -strict $number]} {
+            error "capacitor \"[string trim $line]\" in $where has no value in farads"
+        }
+        set pair [lsort [list [string tolower [lindex $words 1]] [string tolower [lindex $words 2]]]]
+        set previous [expr {[dict exists $result $pair] ? [dict get $result $pair] : 0.0}]
+        dict set result $pair [expr {$previous + $number * [dict get $units [string tolower $unit]]}]
+    }
+    if {!$seen} {
+        error "$where holds no $cell subcircuit"
+    }
+    return $result
+}
+
+# capacitors of an extracted netlist file, which must hold at least one
+proc wires::capacitors {path} {
     if {![file readable $path]} {
         error "no extracted netlist at $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set result [dict create]
-    set count 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase c* [lindex $words 0]] || [llength $words] < 4} continue
-        if {![regexp -nocase {^([-+0-9.eE]+)([fpaun]?)$} [lindex $words 3] - number unit]
-                || ![string is double -strict $number]} {
-            error "capacitor \"[string trim $line]\" in $path has no value in farads"
-        }
-        set pair [lsort [list [string tolower [lindex $words 1]] [string tolower [lindex $words 2]]]]
-        set previous [expr {[dict exists $result $pair] ? [dict get $result $pair] : 0.0}]
-        dict set result $pair [expr {$previous + $number * [dict get $units [string tolower $unit]]}]
-        incr count
-    }
-    if {$count == 0} {
+    set result [parse $text $path]
+    if {![dict size $result]} {
         error "no capacitor in $path"
     }
     return $result

@@ -47,8 +47,9 @@ cdec_bsf VBSF VDDF 10p
 cdec_ref VREF VSS 10p
 .ends follower_bias
 
-* overflow gate, about 0.14 V above VBN: enough for 55 uA through the csa's overflow device with
-* IN above -0.3 V, and little enough to keep it under 1 pA at the reset level at 60 C
+* overflow gate: enough for 55 uA through the csa's overflow device with IN above -0.3 V, and
+* little enough to keep it under 1 pA at the reset level at ss and 60 C (not at ff and 60 C, where
+* its leakage grows steeply with VOF)
 .subckt overflow_bias VDDF VSS VOF
 iof VDDF VOF 1.2u
 xmaster_of VOF VOF VSS VSS sg13_hv_nmos w=1u l=4u ng=1 m=1

@@ -252,8 +252,8 @@ Unless a row says otherwise, figures come from ``signoff run signoff/pixel.toml`
    * - R36
      - Far beyond full scale IN falls below ground, and the n+ junctions on IN and CLF inject into the substrate.
      - serious
-     - An overflow device in csa (NMOS 1/0.45 um from VDD to IN, gate on the new bias line VOF, about 0.14 V above VBN) adds 0.86 fF and 0.42 pA at ss and 60 C to IN, and carries 61 uA with IN at -0.3 V at slow. The cycle testbench adds 10, 50 and 500 times full scale over 20, 20 and 200 ns: IN stays at -0.26 V or above at every corner on the extracted tile. The empty frame after them reads 5.0 to 20.4 e- from the reference, against 1 e-, through the fixture's bias lines and COL's fall reaching the next frame.
-     - The cycle testbench at every corner (overrange_in_v, overrange_clf_v, errors); overrange_memory_e and its misses on the pending list, and the overflow device's leakage at ff, 3.0 V and 60 C.
+     - An overflow device in csa (NMOS 1/0.45 um from VDD to IN, gate on the new bias line VOF from a 1/4 um master fed 1.2 uA) adds 0.86 fF and 0.42 pA at ss and 60 C to IN, and carries 61 uA with IN at -0.3 V at slow. The cycle testbench adds 10, 50 and 500 times full scale over 20, 20 and 200 ns: IN stays at -0.26 V or above at every corner on the extracted tile. The empty frame after them reads 5.0 to 20.4 e- from the reference, against 1 e-, through the fixture's bias lines and COL's fall reaching the next frame.
+     - The cycle testbench at every corner (overrange_in_v, overrange_clf_v, errors); overrange_memory_e and its misses on the pending list, and the overflow device's leakage at ff and 60 C, where it grows steeply with VOF and adds to the high-gain ENC; the README and the datasheet name that master and the 10 pF bias lines, and VOF is not to be set above it.
    * - R37
      - A resistive GCOL pull-up fast enough for 20 ns leaves the selected pixel's low too high.
      - moderate

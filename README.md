@@ -92,7 +92,7 @@ VDD and VSS run vertically on TopMetal2, 4.9 and 4.8 um a column, with TopMetal1
 | pixel | `cells/pixel.sp`, drawn in `layout/pixel.tcl` | the tile: the five blocks, whose wires come from its extraction |
 | wires | `cells/wires.sp`, written by `scripts/wires.tcl` | the loads and couplings that the tile adds between blocks, from its extraction, shared by the model's block runs and the blocks' own testbenches (`make wires` after `make pex`) |
 
-The pixel's ports are IN, COL, GCOL, RST, BLINE, CDSG, SH, SEL, FORCE, TP, VTHR, VPRE, VREF, VBP, VCASP, VCASN, VBN, VBSF, VOF, VDD and VSS. Testbenches reach OUT, CLF, LG and B as nets of the tile (`xpix.out`) and nets inside a block by the extraction's flattened names (`xpix.xcds_a`). Biases come from the column periphery, which `benches/fixture.sp` stands in for: ideal currents into diode-connected masters, a replica csa held in reset for V_PRE, V_THR = V_PRE + 0.7 V, and VOF from its own master about 0.14 V above VBN. The column subcircuit in `benches/phases.sp` has the 1 pF column with its 5 uA sink and a PMOS that precharges GCOL from 5 ns after SEL until 20 ns into the next frame, off during SEL.
+The pixel's ports are IN, COL, GCOL, RST, BLINE, CDSG, SH, SEL, FORCE, TP, VTHR, VPRE, VREF, VBP, VCASP, VCASN, VBN, VBSF, VOF, VDD and VSS. Testbenches reach OUT, CLF, LG and B as nets of the tile (`xpix.out`) and nets inside a block by the extraction's flattened names (`xpix.xcds_a`). Biases come from the column periphery, which `benches/fixture.sp` stands in for: ideal currents into diode-connected masters, a replica csa held in reset for V_PRE, and V_THR = V_PRE + 0.7 V. VOF comes from a diode-connected 1 by 4 um sg13_hv NMOS fed 1.2 uA, and each bias line carries 10 pF to its rail; every row is judged with this stand-in. At fast silicon and 60 C the overflow device's leakage into IN adds to the high-gain ENC and takes charge near full scale, and it grows steeply with VOF, so VOF must not be set above what that master gives. The column subcircuit in `benches/phases.sp` has the 1 pF column with its 5 uA sink and a PMOS that precharges GCOL from 5 ns after SEL until 20 ns into the next frame, off during SEL.
 
 The 86 fF of the noise band sets the high-gain noise bandwidth in the signal phase. During the baseline it would slow the CSA's settling of the reset step, together with C_CDS, so its bottom plate floats from the end of reset until the clamp opens, and the reset step settles to within 1% before the baseline is stored. BAND returns to VSS through a switch on CDSG inverted, whose inverter trips near the NMOS threshold, so only after the clamp is off.
 

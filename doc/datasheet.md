@@ -44,10 +44,10 @@ The pixel is built in IHP SG13G2 from sg13_hv devices. It runs from 3.0 to 3.6 V
 | VCASP, VCASN | bias | CSA cascodes |
 | VBN | bias | comparator current |
 | VBSF | bias | SF1 current (4 uA) |
-| VOF | bias | gate of the overflow device on IN, from a diode-connected master in the column |
+| VOF | bias | gate of the overflow device on IN, from a diode-connected 1 by 4 um sg13_hv NMOS fed 1.2 uA in the column |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
-Biases and VTHR come from the column periphery. The testbenches stand in for it with ideal currents into diode-connected masters and a replica CSA held in reset.
+Biases and VTHR come from the column periphery. The testbenches stand in for it with ideal currents into diode-connected masters and a replica CSA held in reset. VOF comes from a diode-connected 1 by 4 um sg13_hv NMOS fed 1.2 uA, and each bias line carries 10 pF to its rail; every row is judged with this stand-in. At fast silicon and 60 C the overflow device's leakage into IN adds to the high-gain ENC and takes charge near full scale, and it grows steeply with VOF, so VOF must not be set above what that master gives.
 
 ## Frame
 
@@ -413,7 +413,7 @@ The rows and parts below are on the pending list and are not met or not built ye
 |---|---|
 | `stretch-hg-enc` | the high-gain ENC stretch row is missed at slow on the extracted tile with 34.6 e- (static) and 32.8 e- (two-phase) against 20 e-; three recorded attempts show it out of reach within 20 uA and the settling time |
 | `overrange-memory` | the empty frame after 10, 50 and 500 times full scale reads up to 14.2 e- (typ), 9.8 e- (slow), 5.5 e- (slow_cold) and 20.4 e- (fast) from the empty frame after an empty one on the extracted tile, against 1 e-, because the fixture's bias lines recover through the next frame's CDS window and COL still falls into it; counted in the cycle testbench's overrange_misses, left for the column's drivers and the COL pull-down |
-| `overflow-leakage-ff-hot` | the overflow device leaks about 45 pA into IN at ff, 3.0 V, 60 C in an operating-point run, against 1 pA, because V_IN falls to 0.59 V there while VOF's master tracks a longer device; that crossing is outside CI and its leakage is not yet in a testbench |
+| `overflow-leakage-ff-hot` | the overflow device's leakage into IN at ff and 60 C is far above the 1 pA that IN may take, and highest at 3.6 V, because IN's reset level falls there while VOF's master tracks a longer device; it adds to the high-gain ENC and takes charge near full scale, ff at 60 C is outside CI's corners, and the leakage is neither in a testbench yet nor measured on the tile |
 | `readout-pd-below-ground` | the node between the readout's two GCOL pull-down devices falls 0.19 V below ground when GH falls after a low-gain frame, so its junction forward-biases briefly; found in an all-node run of the over-range deck at typ, not yet mended |
 | `column-deck` | the column deck with a victim tile under 47 aggressors on the fixture's shared lines, and the sizing of the column's drivers, are not built yet |
 | `column-read` | reading the rows back to back, COL pulled low before each SEL, B's longest hold and the sequencer's read mode are not built yet |

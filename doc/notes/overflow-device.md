@@ -2,9 +2,9 @@
 
 Far beyond full scale the feedback capacitors saturate and the rest of the charge lands on the roughly 137 fF of IN, which then falls below ground. From about ten times full scale the n+ junctions of the switches on IN and CLF would forward-bias, and in silicon that current is electrons injected into the substrate, which the neighbours' IN, CLF and A collect. ngspice shows none of that, so the testbench counts IN or CLF below -0.3 V as an error instead.
 
-M11 in csa is an NMOS (1/0.45 um) from VDD to IN with its gate on the new bias line VOF. VOF is the gate voltage of a diode-connected master (1/4 um at 1.2 uA in the fixture's `overflow_bias`), about 0.14 V above VBN. At the reset level of IN (0.70 V at slow) M11 is held off by about 0.25 V below its own threshold and leaks 0.42 pA at ss, 60 C, within the 1 pA that IN may take. With IN at -0.3 V it carries 61 uA at slow, more than the 55 uA of 50 or 500 times full scale delivered over 20 or 200 ns. Gating M11 from VBN itself was tried first: a 1 um device carried only 42 uA at -0.3 V at slow, and a device wide enough for 55 uA would have added more than 1 fF to IN. A second device on CLF does not help, because in a 20 ns delivery IN reaches its lowest level before the comparator has closed the gain switch.
+M11 in csa is an NMOS (1/0.45 um) from VDD to IN with its gate on the new bias line VOF. VOF is the gate voltage of a diode-connected master (1/4 um at 1.2 uA, with 10 pF to VSS, in the fixture's `overflow_bias`). At the reset level of IN (0.70 V at slow) M11 is held off by about 0.25 V below its own threshold and leaks 0.42 pA at ss, 60 C, within the 1 pA that IN may take. With IN at -0.3 V it carries 61 uA at slow, more than the 55 uA of 50 or 500 times full scale delivered over 20 or 200 ns. Gating M11 from VBN itself was tried first: a 1 um device carried only 42 uA at -0.3 V at slow, and a device wide enough for 55 uA would have added more than 1 fF to IN. A second device on CLF does not help, because in a 20 ns delivery IN reaches its lowest level before the comparator has closed the gain switch.
 
-At the fast and hot crossing (ff, 3.0 V, 60 C), which no corner of CI covers, V_IN falls to 0.59 V and M11 leaks about 45 pA in an operating-point run, enough for about 11 e- of shot noise over the 410 ns of the CDS. That crossing is run only by `make crossings`.
+At fast silicon and 60 C, which no corner of CI covers, IN's reset level falls while VOF's master tracks a longer device, and M11's leakage into IN is far above 1 pA, highest at 3.6 V. It adds shot noise that the CDS does not remove to the high-gain ENC, and near full scale, where IN dips under the charge, it takes charge from the low-gain output. It grows steeply with VOF, so VOF must not be set above what this master gives. The leakage there is neither in a testbench yet nor measured on the tile; `make crossings` runs ff at 3.0 V and 60 C, and no run covers ff at 3.6 V and 60 C.
 
 ## Over-range frames
 
